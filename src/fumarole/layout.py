@@ -1,0 +1,464 @@
+"""KLayout Python drawing of the arrays: MiM units, channel routes, dummies,
+guard ring and pins, from a fumarole.arrays.Placement.
+
+Floor plan of a MiM array (y up):
+
+    guard ring (p+ tap on the guard net, contacts along its whole length)
+      dummy ring row R
+      channel R        <- buses of one routed member
+      core row R-1
+      channel R-1      <- buses of the other routed member
+      ...
+      core row 0
+      channel 0
+      dummy ring row -1
+
+Channels alternate between the two routed members, so every row has one
+channel of each member next to it: a unit's met3 tab and met4 stub reach its
+member's buses without crossing another net on the same layer.  In a channel
+the met3 bus lies centred (capm.2b from both rows' plates, which also keeps it
+Magic's 1.34 um from every unrelated capm) and the met4 bus near the upper
+row, 0.3 um from its plates (m4.5ab against the upper row's straps), so the
+two buses of one member don't overlap.  Member 0's buses join on the left,
+member 1's on the right.  Direct units (the emulator pairs) leave on met2
+(bottom plate, from a via2 tab) and met5 (top plate, via4 on the strap).
+Dummies tie both plates to the dummy net through a via3/via2 tab and met1.
+"""
+
+from __future__ import annotations
+
+import math
+from dataclasses import dataclass, field
+
+from . import kit
+from .arrays import Device, Placement
+
+# Plate-to-plate gap between units, rows and columns alike (capm.2b).  With the
+# met3 enclosure of capm (capm.3) it also keeps every unrelated met3 1.34 um from
+# a capm, as Magic's capm.11 asks.
+PLATE_GAP = kit.rule("capm.2b")
+PLATE_MARGIN = kit.rule("capm.3")
+BUS_M3 = 0.5                 # channel met3 bus width
+BUS_M4 = 0.5                 # channel met4 bus width
+M4_BUS_CLEARANCE = 0.3       # from the upper row's plate edge: 0.44 um to its straps
+TAB = 1.0                    # met3 tab and met4 stub width
+JOIN = 1.0                   # width of the vertical bars that join the channels
+JOIN_SPACE = 0.5             # between the met3 and met4 join bars
+RING_CLEARANCE = 1.0         # from the array's outline to the guard ring's tap
+OUTSIDE = 1.0                # routes beyond the guard ring before their pins
+
+VIA3 = kit.rule("via3.1_a")
+VIA3_SPACE = kit.rule("via3.2")
+VIA3_EDGE = 0.5              # via3 array kept this far inside the capm (capm.4 asks 0.14)
+VIA3_COUNT = 5               # at most 5 x 5 via3 on a unit: the top plate carries no DC
+VIA2 = kit.rule("via2.1a_a")
+VIA1 = kit.rule("via.1a_a")
+VIA4 = kit.rule("via4.1_a")
+M5 = kit.rule("m5.1")
+# Magic measures capm.8 from its via2 contact, which includes the met2 enclosure
+# (via2.4, 0.04 um): via2 cuts stand 0.15 um from the capm.
+VIA2_FROM_CAPM = kit.rule("capm.8") + 0.05
+DIRECT_TAB = 0.45            # direct unit's via2 tab, from the capm edge: 0.15 + via2 + via2.5
+DUMMY_TAB = 0.45             # dummy's via3/via2 tab, from the capm edge: capm.5 0.14 + via3 + via3.5
+
+# guard ring cross-section
+TAP_W = kit.rule("licon.3") + 2 * kit.rule("licon.7")        # 0.41
+LI_W = kit.rule("licon.3") + 2 * kit.rule("li.5")            # 0.33
+M1_W = 0.33
+LICON_PITCH = kit.rule("licon.3") + kit.rule("licon.2")      # 0.34
+MCON_PITCH = kit.rule("ct.1_a") + kit.rule("ct.2")           # 0.36
+
+
+def _g(value: float) -> float:
+    """Snap to the manufacturing grid."""
+    return kit.snap(value)
+
+
+@dataclass(frozen=True)
+class Pitch:
+    a: float
+    px: float
+    py: float
+    channel: float           # plate edge to plate edge across a channel
+
+    @classmethod
+    def for_unit(cls, a: float) -> "Pitch":
+        plate = a + 2 * PLATE_MARGIN
+        channel = PLATE_GAP + BUS_M3 + PLATE_GAP
+        return cls(a, _g(plate + PLATE_GAP), _g(plate + channel), _g(channel))
+
+    def span_of(self, long_side: float) -> int:
+        """Columns a plate of capm length long_side needs."""
+        return max(1, math.ceil((long_side + 2 * PLATE_MARGIN + PLATE_GAP) / self.px - 1e-9))
+
+
+@dataclass
+class Shape:
+    layer: str
+    x1: float
+    y1: float
+    x2: float
+    y2: float
+    net: str = ""
+
+    def moved(self, dx, dy):
+        return Shape(self.layer, self.x1 + dx, self.y1 + dy, self.x2 + dx, self.y2 + dy, self.net)
+
+
+@dataclass
+class Pin:
+    net: str
+    layer: str
+    x1: float
+    y1: float
+    x2: float
+    y2: float
+
+
+@dataclass
+class Drawing:
+    cell: str
+    shapes: list[Shape] = field(default_factory=list)
+    pins: list[Pin] = field(default_factory=list)
+    centre: tuple[float, float] = (0.0, 0.0)     # the array centre, after the shift
+
+    def box(self, layer, x1, y1, x2, y2, net=""):
+        x1, x2 = sorted((x1, x2))
+        y1, y2 = sorted((y1, y2))
+        self.shapes.append(Shape(layer, _g(x1), _g(y1), _g(x2), _g(y2), net))
+
+    def pin(self, net, layer, x1, y1, x2, y2):
+        x1, x2 = sorted((x1, x2))
+        y1, y2 = sorted((y1, y2))
+        self.pins.append(Pin(net, layer, _g(x1), _g(y1), _g(x2), _g(y2)))
+
+    def bbox(self):
+        xs = [s.x1 for s in self.shapes] + [s.x2 for s in self.shapes]
+        ys = [s.y1 for s in self.shapes] + [s.y2 for s in self.shapes]
+        return min(xs), min(ys), max(xs), max(ys)
+
+    def shift_to_origin(self):
+        x1, y1, _, _ = self.bbox()
+        dx, dy = _g(-x1), _g(-y1)
+        self.shapes = [s.moved(dx, dy) for s in self.shapes]
+        self.pins = [Pin(p.net, p.layer, p.x1 + dx, p.y1 + dy, p.x2 + dx, p.y2 + dy) for p in self.pins]
+        self.centre = (self.centre[0] + dx, self.centre[1] + dy)
+
+
+def _via_array(d: Drawing, layer, cx, cy, w, h, size, space, edge, most, net):
+    """An n x m array of square vias centred on (cx, cy) inside a w x h area."""
+    def count(extent):
+        n = int((extent - 2 * edge + space) // (size + space))
+        return max(1, min(most, n))
+    nx, ny = count(w), count(h)
+    pitch = size + space
+    x0 = cx - (nx - 1) * pitch / 2
+    y0 = cy - (ny - 1) * pitch / 2
+    for i in range(nx):
+        for j in range(ny):
+            x, y = x0 + i * pitch, y0 + j * pitch
+            d.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2, net)
+
+
+class MimArrayDrawer:
+    def __init__(self, placement: Placement):
+        self.p = placement
+        self.pitch = Pitch.for_unit(placement.a)
+        self.d = Drawing(placement.array.cell)
+        self.routed = [m for m in placement.array.members if m.kind == "routed"]
+        self._dummy_m1: list = []
+        self.join_extent = (0.0, 0.0)
+
+    # slot geometry, array centre at (0, 0)
+    def x_of(self, col: float) -> float:
+        return (col - (self.p.cols - 1) / 2) * self.pitch.px
+
+    def y_of(self, row: float) -> float:
+        return (row - (self.p.rows - 1) / 2) * self.pitch.py
+
+    def centre_of(self, dev: Device):
+        return self.x_of(dev.col + (dev.span - 1) / 2), self.y_of(dev.row)
+
+    def channel_member(self, j: int):
+        return self.routed[j % 2]
+
+    def channel_floor(self, j: int) -> float:
+        """Plate edge of the row under channel j (between rows j-1 and j)."""
+        return self.y_of(j - 1) + self.p.a / 2 + PLATE_MARGIN
+
+    def m3_bus(self, j):
+        y0 = self.channel_floor(j)
+        return y0 + PLATE_GAP, y0 + PLATE_GAP + BUS_M3
+
+    def m4_bus(self, j):
+        top = self.channel_floor(j) + self.pitch.channel - M4_BUS_CLEARANCE
+        return top - BUS_M4, top
+
+    def draw(self) -> Drawing:
+        for dev in self.p.devices:
+            self.unit(dev)
+            if dev.kind == "routed":
+                self.routed_ties(dev)
+            elif dev.kind == "direct":
+                self.direct_ties(dev)
+            else:
+                self.dummy_ties(dev)
+        self.buses()
+        self.direct_routes()
+        self.guard_and_pins()
+        self.d.shift_to_origin()
+        return self.d
+
+    # ---- units -----------------------------------------------------------
+    def unit(self, dev: Device):
+        d = self.d
+        cx, cy = self.centre_of(dev)
+        w, h = dev.w, dev.h
+        d.box("capm", cx - w / 2, cy - h / 2, cx + w / 2, cy + h / 2, dev.top)
+        m = PLATE_MARGIN
+        d.box("met3", cx - w / 2 - m, cy - h / 2 - m, cx + w / 2 + m, cy + h / 2 + m, dev.bottom)
+        d.box("met4", cx - w / 2, cy - h / 2, cx + w / 2, cy + h / 2, dev.top)
+        _via_array(d, "via3", cx, cy, w, h, VIA3, VIA3_SPACE, VIA3_EDGE, VIA3_COUNT, dev.top)
+
+    def routed_ties(self, dev: Device):
+        d = self.d
+        cx, cy = self.centre_of(dev)
+        member = dev.member
+        up = self.channel_member(dev.row + 1).name == member
+        j = dev.row + 1 if up else dev.row
+        if not up and self.channel_member(j).name != member:
+            raise AssertionError(f"{dev.name}: no channel of {member} next to row {dev.row}")
+        q = self.p.a / 4
+        plate_edge = cy + (dev.h / 2 + PLATE_MARGIN) * (1 if up else -1)
+        capm_edge = cy + (dev.h / 2) * (1 if up else -1)
+        b3 = self.m3_bus(j)
+        b4 = self.m4_bus(j)
+        if up:
+            d.box("met3", cx - q - TAB / 2, plate_edge, cx - q + TAB / 2, b3[1], dev.bottom)
+            d.box("met4", cx + q - TAB / 2, capm_edge, cx + q + TAB / 2, b4[1], dev.top)
+        else:
+            d.box("met3", cx - q - TAB / 2, b3[0], cx - q + TAB / 2, plate_edge, dev.bottom)
+            d.box("met4", cx + q - TAB / 2, b4[0], cx + q + TAB / 2, capm_edge, dev.top)
+
+    def direct_up(self, dev: Device) -> bool:
+        """First unit of a pair leaves upwards, its image downwards."""
+        return dev.col < self.p.cols / 2
+
+    def direct_ties(self, dev: Device):
+        d = self.d
+        cx, cy = self.centre_of(dev)
+        up = self.direct_up(dev)
+        s = 1 if up else -1
+        q = self.p.a / 4
+        capm_edge = cy + s * dev.h / 2
+        tab_end = capm_edge + s * DIRECT_TAB
+        d.box("met3", cx + q - 0.4, cy + s * (dev.h / 2 - 0.1), cx + q + 0.4, tab_end, dev.bottom)
+        vy = capm_edge + s * (VIA2_FROM_CAPM + VIA2 / 2)
+        for vx in (cx + q - 0.2, cx + q + 0.2):
+            d.box("via2", vx - VIA2 / 2, vy - VIA2 / 2, vx + VIA2 / 2, vy + VIA2 / 2, dev.bottom)
+        # via4 on the strap for the top plate's met5 route
+        d.box("via4", cx - VIA4 / 2, cy - VIA4 / 2, cx + VIA4 / 2, cy + VIA4 / 2, dev.top)
+
+    def dummy_ties(self, dev: Device):
+        d = self.d
+        net = dev.top
+        cx, cy = self.centre_of(dev)
+        q = self.p.a / 4
+        capm_top = cy + dev.h / 2
+        tx = cx - q
+        d.box("met3", tx - 0.5, cy + dev.h / 2 - 0.1, tx + 0.5, capm_top + DUMMY_TAB, net)
+        # via3 on the tab (top plate to bottom plate), with its met4 from the strap
+        v3x = tx - 0.2
+        v3y = capm_top + kit.rule("capm.5") + VIA3 / 2
+        d.box("via3", v3x - VIA3 / 2, v3y - VIA3 / 2, v3x + VIA3 / 2, v3y + VIA3 / 2, net)
+        d.box("met4", v3x - 0.2, capm_top - 0.1, v3x + 0.2, v3y + VIA3 / 2 + kit.rule("m4.3"), net)
+        # via2 and via1 stacked, to met1
+        v2x = tx + 0.25
+        v2y = capm_top + VIA2_FROM_CAPM + VIA2 / 2
+        d.box("via2", v2x - VIA2 / 2, v2y - VIA2 / 2, v2x + VIA2 / 2, v2y + VIA2 / 2, net)
+        d.box("met2", v2x - 0.2, v2y - 0.2, v2x + 0.2, v2y + 0.2, net)
+        d.box("via1", v2x - VIA1 / 2, v2y - VIA1 / 2, v2x + VIA1 / 2, v2y + VIA1 / 2, net)
+        d.box("met1", v2x - 0.2, v2y - 0.2, v2x + 0.2, v2y + 0.2, net)
+        self._dummy_m1.append((dev, v2x, v2y))
+
+    # ---- buses -------------------------------------------------------------
+    def buses(self):
+        d = self.d
+        a, m, g = self.p.a, PLATE_MARGIN, PLATE_GAP
+        cols, rows = self.p.cols, self.p.rows
+        core_left = self.x_of(0) - a / 2 - m
+        core_right = self.x_of(cols - 1) + a / 2 + m
+        ring_left = self.x_of(-1) - a / 2 - m
+        ring_right = self.x_of(cols) + a / 2 + m
+        bars = {
+            0: ((ring_left - g - JOIN, ring_left - g),
+                (ring_left - g - JOIN - JOIN_SPACE - JOIN, ring_left - g - JOIN - JOIN_SPACE)),
+            1: ((ring_right + g, ring_right + g + JOIN),
+                (ring_right + g + JOIN + JOIN_SPACE, ring_right + g + 2 * JOIN + JOIN_SPACE)),
+        }
+        for idx, member in enumerate(self.routed):
+            channels = [j for j in range(rows + 1) if self.channel_member(j) is member]
+            (m3x1, m3x2), (m4x1, m4x2) = bars[idx]
+            for j in channels:
+                b3, b4 = self.m3_bus(j), self.m4_bus(j)
+                if idx == 0:
+                    d.box("met3", m3x1, b3[0], core_right, b3[1], member.bottom)
+                    d.box("met4", m4x1, b4[0], core_right, b4[1], member.top)
+                else:
+                    d.box("met3", core_left, b3[0], m3x2, b3[1], member.bottom)
+                    d.box("met4", core_left, b4[0], m4x2, b4[1], member.top)
+            lo3 = min(self.m3_bus(j)[0] for j in channels)
+            hi3 = max(self.m3_bus(j)[1] for j in channels)
+            lo4 = min(self.m4_bus(j)[0] for j in channels)
+            hi4 = max(self.m4_bus(j)[1] for j in channels)
+            d.box("met3", m3x1, lo3, m3x2, hi3, member.bottom)
+            d.box("met4", m4x1, lo4, m4x2, hi4, member.top)
+            mid3 = (lo3 + hi3) / 2
+            d.pin(member.bottom, "met3", m3x1, mid3 - JOIN / 2, m3x2, mid3 + JOIN / 2)
+            mid4 = (lo4 + hi4) / 2
+            d.pin(member.top, "met4", m4x1, mid4 - JOIN / 2, m4x2, mid4 + JOIN / 2)
+        self.join_extent = (bars[0][1][0], bars[1][1][1])
+
+    # ---- outline, routes that leave the array, guard ring, pins -------------
+    def outline(self):
+        a, m = self.p.a, PLATE_MARGIN
+        x1, x2 = self.join_extent
+        y1 = self.y_of(-1) - a / 2 - m
+        y2 = self.y_of(self.p.rows) + a / 2 + m + DUMMY_TAB
+        return x1, y1, x2, y2
+
+    def ring_box(self):
+        x1, y1, x2, y2 = self.outline()
+        c = RING_CLEARANCE
+        return x1 - c - TAP_W, y1 - c - TAP_W, x2 + c + TAP_W, y2 + c + TAP_W
+
+    def direct_routes(self):
+        """met2 (bottom plates) and met5 (top plates) of the direct units."""
+        d = self.d
+        rx1, ry1, rx2, ry2 = self.ring_box()
+        top_out = ry2 + OUTSIDE
+        bottom_out = ry1 - OUTSIDE
+        q = self.p.a / 4
+        tops: dict[tuple[str, bool], list[float]] = {}
+        direct = [dev for dev in self.p.devices if dev.kind == "direct"]
+        # a group's top net leaves on the side of the group's index: even up
+        group_order = []
+        for dev in direct:
+            if dev.group not in group_order:
+                group_order.append(dev.group)
+        for dev in direct:
+            cx, cy = self.centre_of(dev)
+            up = self.direct_up(dev)
+            s = 1 if up else -1
+            capm_edge = cy + s * dev.h / 2
+            vy = capm_edge + s * (VIA2_FROM_CAPM + VIA2 / 2)
+            end = top_out + 2 * M5 if up else bottom_out - 2 * M5
+            d.box("met2", cx + q - 0.4, vy - s * 0.3, cx + q + 0.4, end, dev.bottom)
+            d.pin(dev.bottom, "met2", cx + q - 0.4, end - s * 1.0, cx + q + 0.4, end)
+            top_up = group_order.index(dev.group) % 2 == 0
+            strap_y = (top_out, top_out + M5) if top_up else (bottom_out - M5, bottom_out)
+            far = strap_y[1] if top_up else strap_y[0]
+            t = 1 if top_up else -1
+            d.box("met5", cx - M5 / 2, cy - t * M5 / 2, cx + M5 / 2, far, dev.top)
+            tops.setdefault((dev.top, top_up), []).append(cx)
+        for (net, top_up), xs in tops.items():
+            y1, y2 = (top_out, top_out + M5) if top_up else (bottom_out - M5, bottom_out)
+            d.box("met5", min(xs) - M5 / 2, y1, max(xs) + M5 / 2, y2, net)
+            d.pin(net, "met5", min(xs) - M5 / 2, y1, max(xs) + M5 / 2, y2)
+
+    def guard_and_pins(self):
+        d = self.d
+        arr = self.p.array
+        rx1, ry1, rx2, ry2 = self.ring_box()
+        net = arr.guard_net
+        if arr.guard_ring:
+            draw_guard_ring(d, rx1, ry1, rx2, ry2, net)
+        # dummy ties on met1, to the guard ring's met1
+        inner = (rx1 + TAP_W / 2, ry1 + TAP_W / 2, rx2 - TAP_W / 2, ry2 - TAP_W / 2)
+        for dev, x, y in self._dummy_m1:
+            if dev.row == self.p.rows:
+                d.box("met1", x - 0.15, y, x + 0.15, inner[3], dev.top)
+            elif dev.row == -1:
+                d.box("met1", x - 0.15, inner[1], x + 0.15, y, dev.top)
+            elif x < 0:
+                d.box("met1", inner[0], y - 0.15, x, y + 0.15, dev.top)
+            else:
+                d.box("met1", x, y - 0.15, inner[2], y + 0.15, dev.top)
+        # guard net pin on the ring's met1 (bottom edge, middle)
+        cx = (rx1 + rx2) / 2
+        d.pin(net, "met1", cx - 1.0, ry1 + (TAP_W - M1_W) / 2, cx + 1.0, ry1 + (TAP_W + M1_W) / 2)
+
+
+def draw_guard_ring(d: Drawing, x1, y1, x2, y2, net):
+    """A closed p+ tap ring whose outer edge is (x1, y1, x2, y2), TAP_W wide,
+    with licon, li, mcon and met1 along its whole length."""
+    w = TAP_W
+    sides = [(x1, y1, x2, y1 + w), (x1, y2 - w, x2, y2), (x1, y1, x1 + w, y2), (x2 - w, y1, x2, y2)]
+    e = kit.PSDM_ENCLOSURE_OF_TAP
+    for (a1, b1, a2, b2) in sides:
+        d.box("tap", a1, b1, a2, b2, net)
+        d.box("psdm", a1 - e, b1 - e, a2 + e, b2 + e, net)
+        lw = (w - LI_W) / 2
+        d.box("li", a1 + lw, b1 + lw, a2 - lw, b2 - lw, net)
+        mw = (w - M1_W) / 2
+        d.box("met1", a1 + mw, b1 + mw, a2 - mw, b2 - mw, net)
+    lc = kit.rule("licon.3")
+    mc = kit.rule("ct.1_a")
+    # contacts: horizontal sides end to end, vertical sides between them
+    for size, pitch, layer in ((lc, LICON_PITCH, "licon"), (mc, MCON_PITCH, "mcon")):
+        for yc in (y1 + w / 2, y2 - w / 2):
+            n = int((x2 - x1 - w) // pitch)
+            start = (x1 + x2) / 2 - (n - 1) * pitch / 2
+            for i in range(n):
+                xc = start + i * pitch
+                d.box(layer, xc - size / 2, yc - size / 2, xc + size / 2, yc + size / 2, net)
+        for xc in (x1 + w / 2, x2 - w / 2):
+            span = (y2 - w / 2 - pitch) - (y1 + w / 2 + pitch)
+            n = int(span // pitch) + 1
+            start = (y1 + y2) / 2 - (n - 1) * pitch / 2
+            for i in range(n):
+                yc = start + i * pitch
+                d.box(layer, xc - size / 2, yc - size / 2, xc + size / 2, yc + size / 2, net)
+
+
+def draw_mim_array(placement: Placement) -> Drawing:
+    return MimArrayDrawer(placement).draw()
+
+
+def write_gds(drawing: Drawing, path) -> None:
+    import klayout.db as db
+    layout = db.Layout()
+    layout.dbu = kit.DBU
+    top = layout.create_cell(drawing.cell)
+
+    def dbu(v):
+        n = round(v / kit.DBU)
+        if n % round(kit.GRID / kit.DBU):
+            raise ValueError(f"{drawing.cell}: coordinate {v} um is off the {kit.GRID} um grid")
+        return n
+
+    indices = {}
+    for s in drawing.shapes:
+        key = kit.LAYERS[s.layer]
+        if key not in indices:
+            indices[key] = layout.layer(*key)
+        top.shapes(indices[key]).insert(db.Box(dbu(s.x1), dbu(s.y1), dbu(s.x2), dbu(s.y2)))
+    for p in drawing.pins:
+        key = kit.PIN_LAYERS[p.layer]
+        if key not in indices:
+            indices[key] = layout.layer(*key)
+        box = db.Box(dbu(p.x1), dbu(p.y1), dbu(p.x2), dbu(p.y2))
+        top.shapes(indices[key]).insert(box)
+        top.shapes(indices[key]).insert(db.Text(p.net, db.Trans(box.center().x, box.center().y)))
+    x1, y1, x2, y2 = drawing.bbox()
+    boundary = layout.layer(*kit.LAYERS["boundary"])
+    top.shapes(boundary).insert(db.Box(dbu(x1), dbu(y1), dbu(x2), dbu(y2)))
+    # merge each drawn layer, so that abutting boxes are one polygon
+    for key, index in indices.items():
+        if key in kit.PIN_LAYERS.values():
+            continue
+        region = db.Region(top.shapes(index))
+        region.merge()
+        top.shapes(index).clear()
+        top.shapes(index).insert(region)
+    layout.write(str(path))

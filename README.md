@@ -1,0 +1,39 @@
+# fumarole-sizer
+
+Sizes and draws low-power switched-capacitor readouts for capacitive MEMS
+accelerometers on SKY130, and signs them off over corners, mismatch and
+extraction.  Release 1 is the fully differential CDS charge integrator at
+1.4 V (1.3 to 1.5 V).
+
+## Set-up and test
+
+The whole set-up on a fresh machine, from the project's root:
+
+    make
+    make test
+
+`make` makes the virtual environment `.venv` from PyPI (pyproject.toml) and
+builds every view from source into build/.  `make test` runs the tests, builds,
+and runs the whole sign-off.  CI runs `bash .ci/run`, which first installs the
+Debian packages it uses and checks that every tool below answers.
+
+## Tools the project needs
+
+ngspice, Magic, Netgen, KLayout (with its Python module), OpenVAF, the SKY130
+kit under `$PDK_ROOT`, and `signoff`, the sign-off command of this machine.
+`signoff run signoff/integrator.toml` judges the design; only a run whose
+last line is `SIGNOFF PASS` is signed off.  `SIGNOFF OPEN` means every
+failing item stands on the pending list, `signoff/pending`, which also lists
+each part of the brief not built yet.
+
+## Layout of the repository
+
+| path | what |
+|---|---|
+| specs/, signoff/integrator.limits.toml | the locked specification (equal copies; `make lock` refreshes them) |
+| signoff/integrator.toml | the sign-off configuration: cells, views, benches, faults |
+| signoff/pending | what is not met or not built yet |
+| src/fumarole/ | the sizing engine, array compiler, netlister, views and own checks |
+| designs/ | the one description of each block |
+| tests/ | tests; tests/cases own inputs, tests/faults planted faults |
+| docs/ | design notes, the design-review table |
