@@ -11,7 +11,7 @@ ARRAYS := cfb_array
 VIEWS := $(foreach c,$(ARRAYS),build/spice/$(c).spice build/gds/$(c).gds build/lef/$(c).lef)
 SOURCES := $(wildcard src/fumarole/*.py src/fumarole/templates/*) designs/integrator.py specs/integrator.toml
 
-.PHONY: all views test pytest signoff check-guard check-pending lock clean
+.PHONY: all views update-views test pytest signoff check-guard check-pending lock clean
 
 all: views
 
@@ -24,6 +24,12 @@ views: $(VIEWS)
 
 $(VIEWS) &: $(SOURCES) | $(PYTHON)
 	$(PYTHON) -m fumarole build $(ARRAYS)
+
+# the committed copies of the small views; signoff's rebuilt check compares them
+update-views: views
+	mkdir -p views/lef views/spice
+	cp $(foreach c,$(ARRAYS),build/lef/$(c).lef) views/lef/
+	cp $(foreach c,$(ARRAYS),build/spice/$(c).spice) views/spice/
 
 pytest: | $(PYTHON)
 	$(PYTHON) -m pytest -q

@@ -17,7 +17,11 @@ KIT = "sky130A"
 
 # GDS layer/datatype pairs of sky130 (libs.tech/klayout/tech/sky130A.map).
 LAYERS = {
+    "nwell": (64, 20),
+    "diff": (65, 20),
     "tap": (65, 44),
+    "poly": (66, 20),
+    "nsdm": (93, 44),
     "psdm": (94, 20),
     "licon": (66, 44),
     "li": (67, 20),
@@ -44,6 +48,16 @@ PIN_LAYERS = {
     "met3": (70, 16),
     "met4": (71, 16),
     "met5": (72, 16),
+}
+
+# Label purpose (text only, not a port).
+LABEL_LAYERS = {
+    "li": (67, 5),
+    "met1": (68, 5),
+    "met2": (69, 5),
+    "met3": (70, 5),
+    "met4": (71, 5),
+    "met5": (72, 5),
 }
 
 METALS = ["li", "met1", "met2", "met3", "met4", "met5"]
