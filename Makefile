@@ -43,7 +43,7 @@ test: pytest views check-pending check-guard signoff
 check-guard: views
 	$(PYTHON) -m fumarole.checks.guard $(foreach c,$(ARRAYS),build/gds/$(c).gds)
 
-check-pending: | $(PYTHON)
+check-pending: views | $(PYTHON)
 	$(PYTHON) -m fumarole.checks.pending signoff/pending
 
 # refresh the locked copies on a developer's machine (CI compares through signoff)

@@ -4,6 +4,18 @@ The capacitor array `cfb_array` holds both feedback capacitors and the four
 emulator units of the two halves, all from one 100 fF unit.  Its unit counts
 come from the bandwidth relation (fumarole.loop.feedback_cap), never from
 constants: CFB = fclk (Cs1 + Cs2) / (2 pi A f3db), in units of Cs.
+
+Rules for the parts not built yet (cases of the second review of the plan,
+doc/design_review.rst; each stands in signoff/pending until its part exists):
+- Common-mode loop sign: a rising vcmfb lowers the output common mode.  The
+  SC CMFB's sense capacitors move vcmfb with the outputs, so the device that
+  vcmfb controls must turn that into negative feedback: an inverting mirror
+  inside ota ahead of the first stage's control, or the second stage's pfet
+  sources with the first stage's common mode set apart.  The ota bench's ideal
+  loop uses the same sign, and ota is simulated with cmfb before layout.
+- vcmfb_ref is made on chip from ibias through a replica of the device that
+  vcmfb controls, so it tracks process, temperature and supply; it is no pin of
+  cds_integrator, and its current counts in idd_ua.
 """
 
 from __future__ import annotations
