@@ -30,6 +30,9 @@ SPEC = ROOT / "specs/integrator.toml"
 
 def cfb_array(integrator: spec.IntegratorSpec | None = None) -> arrays.MimArray:
     s = integrator or spec.read_integrator(SPEC)
+    source = Path(s.source).resolve() if s.source else SPEC
+    if source.is_relative_to(ROOT):
+        source = source.relative_to(ROOT)
     cfb = loop.feedback_cap(s.fclk_hz, s.cs_sum_f, s.attenuation, s.f3db_hz)
     cfb_units = arrays.round_units(cfb / s.cs_nominal_f)
     members = (
@@ -45,7 +48,7 @@ def cfb_array(integrator: spec.IntegratorSpec | None = None) -> arrays.MimArray:
     return arrays.MimArray(
         cell="cfb_array", unit_f=s.cs_nominal_f, members=members,
         dummy_net="vssa", guard_net="vssa",
-        source=f"{SPEC.relative_to(ROOT)} via fumarole.loop.feedback_cap "
+        source=f"{source} via fumarole.loop.feedback_cap "
                f"(CFB = {cfb * 1e12:.4f} pF = {cfb_units} units)")
 
 

@@ -51,8 +51,8 @@ def _load(path: Path) -> dict:
     if not path.is_file():
         raise SpecError(f"{path}: specification file not found")
     try:
-        return tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
+        return tomllib.loads(path.read_text(encoding="utf-8"))
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
         raise SpecError(f"{path}: not readable as TOML: {error}") from None
 
 

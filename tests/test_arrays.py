@@ -1,0 +1,573 @@
+"""The MiM array compiler and the views it writes for cfb_array.
+
+The SPICE, GDS and LEF views are built once per session into a temporary
+directory.  Centroids and perimeter over area are measured on the written GDS;
+the ratio (Cs1 + Cs2) / CFB comes from the model (fumarole.kit.mim_model) and
+from ngspice on the written netlist at the kit's three capacitor corners.
+"""
+
+from __future__ import annotations
+
+import collections
+import dataclasses
+import math
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import jinja2
+import klayout.db as db
+import pytest
+
+from fumarole import arrays, cli, kit, layout, spec
+
+ROOT = Path(__file__).resolve().parent.parent
+CELL = "cfb_array"
+BENCH = Path(__file__).with_name("cases") / "mim_ratio.sp"
+
+# (Cs1 + Cs2) / CFB: 200 fF over 9.55 pF (designs/integrator.py, 95.5 units of 100 fF)
+TARGET_RATIO = 200e-15 / 9.55e-12
+RATIO_TOLERANCE = 5e-4
+CENTROID_TOLERANCE_UM = 0.5
+PA_TOLERANCE = 1e-3          # 10 nm rounding of the sides
+
+# capacitor corner of fumarole.kit.mim_model -> section of sky130.lib.spice
+SECTIONS = {"low": "ll", "nom": "tt", "high": "hh"}
+HALVES = ("p", "n")
+GROUP_NETS = {"cfb_p": "cfb_p_top", "cfb_n": "cfb_n_top", "emu_p": "beam_p", "emu_n": "beam_n"}
+
+
+# ---- readers of the written views ----------------------------------------
+
+Rect = collections.namedtuple("Rect", "x1 y1 x2 y2")     # um
+
+
+def rect_w(r):
+    return r.x2 - r.x1
+
+
+def rect_h(r):
+    return r.y2 - r.y1
+
+
+def rect_centre(r):
+    return (r.x1 + r.x2) / 2, (r.y1 + r.y2) / 2
+
+
+def gds_layer(gds, key):
+    index = gds.layout.find_layer(*key)
+    assert index is not None, f"layer {key} missing from the GDS"
+    return index
+
+
+def capm_rects(gds) -> list[Rect]:
+    rects = []
+    dbu = gds.layout.dbu
+    for shape in gds.top.shapes(gds_layer(gds, kit.LAYERS["capm"])).each():
+        polygon = shape.polygon
+        assert polygon is not None and polygon.is_box(), f"capm shape {shape} is not a rectangle"
+        b = polygon.bbox()
+        rects.append(Rect(b.left * dbu, b.bottom * dbu, b.right * dbu, b.top * dbu))
+    return rects
+
+
+def pin_texts(gds) -> dict[str, list[tuple[str, float, float]]]:
+    """net -> [(metal, x, y)] of the texts on the pin layers (xx/16)."""
+    texts = collections.defaultdict(list)
+    dbu = gds.layout.dbu
+    for metal, key in kit.PIN_LAYERS.items():
+        index = gds.layout.find_layer(*key)
+        if index is None:
+            continue
+        for shape in gds.top.shapes(index).each():
+            if shape.is_text():
+                texts[shape.text.string].append((metal, shape.text.x * dbu, shape.text.y * dbu))
+    return texts
+
+
+def metal_region(gds, metal) -> db.Region:
+    return db.Region(gds.top.shapes(gds_layer(gds, kit.LAYERS[metal])))
+
+
+def read_spice(text: str):
+    """(ports, [(name, top, bottom, w, l)]) of the one subcircuit in text."""
+    ports, devices = None, []
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt":
+            assert ports is None, "more than one .subckt"
+            assert words[1] == CELL, f"subcircuit {words[1]}, expected {CELL}"
+            ports = words[2:]
+        elif words[0].lower().startswith("x"):
+            params = dict(w.split("=", 1) for w in words if "=" in w)
+            plain = [w for w in words if "=" not in w]
+            assert len(plain) == 4 and plain[3] == kit.MIM, f"unexpected device line {line!r}"
+            assert set(params) == {"w", "l"}, f"device line {line!r} needs w= and l="
+            devices.append((plain[0], plain[1], plain[2], float(params["w"]), float(params["l"])))
+    assert ports, "no .subckt line"
+    assert devices, "no devices"
+    return ports, devices
+
+
+def read_lef_pins(text: str) -> dict[str, list[tuple[str, Rect]]]:
+    """PIN name -> [(LEF layer, rect)]; a malformed RECT fails."""
+    pins: dict[str, list[tuple[str, Rect]]] = {}
+    pin, layer = None, None
+    for line in text.splitlines():
+        words = line.replace(";", " ").split()
+        if not words:
+            continue
+        if words[0] == "PIN":
+            pin, layer = words[1], None
+            assert pin not in pins, f"PIN {pin} repeats"
+            pins[pin] = []
+        elif pin and words[0] == "END" and words[1:] == [pin]:
+            assert pins[pin], f"PIN {pin} has no RECT"
+            pin = None
+        elif pin and words[0] == "LAYER":
+            layer = words[1]
+        elif pin and words[0] == "RECT":
+            assert layer and len(words) == 5, f"malformed RECT line {line!r}"
+            pins[pin].append((layer, Rect(*map(float, words[1:]))))
+    assert pin is None, f"PIN {pin} not closed"
+    return pins
+
+
+NAME_VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+
+
+def read_values(output: str, names) -> dict[str, float]:
+    """The `name = value` lines the bench prints: each name once, a finite number."""
+    found = collections.defaultdict(list)
+    for line in output.splitlines():
+        m = NAME_VALUE.match(line)
+        if m:
+            found[m.group(1)].append(m.group(2))
+    values = {}
+    for name in names:
+        texts = found.get(name, [])
+        assert len(texts) == 1, f"{name}: expected one `{name} = value` line, got {texts}"
+        try:
+            value = float(texts[0])
+        except ValueError:
+            raise AssertionError(f"{name} = {texts[0]!r} is not a number") from None
+        assert math.isfinite(value), f"{name} = {texts[0]} is not finite"
+        values[name] = value
+    return values
+
+
+# ---- the views, built once -----------------------------------------------
+
+Gds = collections.namedtuple("Gds", "layout top")
+
+
+@dataclasses.dataclass
+class Built:
+    out: Path
+    placement: arrays.Placement
+    drawing: layout.Drawing
+    drawer: layout.MimArrayDrawer
+    gds: Gds
+    spice_text: str
+    lef_text: str
+
+    def device_centre(self, dev):
+        x, y = self.drawer.centre_of(dev)
+        return x + self.drawing.centre[0], y + self.drawing.centre[1]
+
+
+@pytest.fixture(scope="session")
+def built(tmp_path_factory) -> Built:
+    out = tmp_path_factory.mktemp("cfb_array_views")
+    cli.build_array(ROOT, out, "integrator", CELL)
+    description = cli.load_design(ROOT, "integrator").ARRAYS[CELL]()
+    placement = arrays.place(description)
+    drawer = layout.MimArrayDrawer(placement)
+    drawing = drawer.draw()
+    gds_layout = db.Layout()
+    gds_layout.read(str(out / "gds" / f"{CELL}.gds"))
+    tops = gds_layout.top_cells()
+    assert [c.name for c in tops] == [CELL], f"top cells {[c.name for c in tops]}"
+    return Built(out, placement, drawing, drawer, Gds(gds_layout, tops[0]),
+                 (out / "spice" / f"{CELL}.spice").read_text(),
+                 (out / "lef" / f"{CELL}.lef").read_text())
+
+
+@pytest.fixture(scope="session")
+def capm_of_device(built) -> dict[str, Rect]:
+    """Each placed device's capm rectangle in the GDS, matched by centre."""
+    rects = capm_rects(built.gds)
+    assert len(rects) == len(built.placement.devices)
+    matched, used = {}, set()
+    for dev in built.placement.devices:
+        cx, cy = built.device_centre(dev)
+        hits = [i for i, r in enumerate(rects)
+                if abs(rect_centre(r)[0] - cx) < 0.005 and abs(rect_centre(r)[1] - cy) < 0.005]
+        assert len(hits) == 1, f"{dev.name}: {len(hits)} capm rectangles at ({cx:.3f}, {cy:.3f})"
+        r = rects[hits[0]]
+        assert abs(rect_w(r) - dev.w) < 0.0005 and abs(rect_h(r) - dev.h) < 0.0005, dev.name
+        matched[dev.name] = r
+        used.add(hits[0])
+    assert len(used) == len(rects)
+    return matched
+
+
+# ---- 1. centroids ----------------------------------------------------------
+
+def array_centre(built, capm_of_device):
+    """Centre of the dummy ring's outline."""
+    ring = [capm_of_device[d.name] for d in built.placement.devices if d.kind == "dummy"]
+    return ((min(r.x1 for r in ring) + max(r.x2 for r in ring)) / 2,
+            (min(r.y1 for r in ring) + max(r.y2 for r in ring)) / 2)
+
+
+def centroid_offset(rects, centre) -> float:
+    area = sum(rect_w(r) * rect_h(r) for r in rects)
+    x = sum(rect_w(r) * rect_h(r) * rect_centre(r)[0] for r in rects) / area
+    y = sum(rect_w(r) * rect_h(r) * rect_centre(r)[1] for r in rects) / area
+    return math.hypot(x - centre[0], y - centre[1])
+
+
+def test_array_centre_is_the_dummy_ring_centre(built, capm_of_device):
+    x, y = array_centre(built, capm_of_device)
+    assert abs(x - built.drawing.centre[0]) < 0.001 and abs(y - built.drawing.centre[1]) < 0.001
+
+
+@pytest.mark.parametrize("group", sorted(GROUP_NETS))
+def test_group_centroid_is_central(built, capm_of_device, group):
+    devices = [d for d in built.placement.devices if d.group == group]
+    assert devices and {d.top for d in devices} == {GROUP_NETS[group]}
+    offset = centroid_offset([capm_of_device[d.name] for d in devices],
+                             array_centre(built, capm_of_device))
+    assert offset <= CENTROID_TOLERANCE_UM, f"{group}: centroid {offset:.3f} um off the centre"
+
+
+def test_single_emulator_unit_is_not_central(built, capm_of_device):
+    # DR-3 of the design review: only the pair cs1_p + cs2_p is central
+    centre = array_centre(built, capm_of_device)
+    alone = centroid_offset([capm_of_device[d.name] for d in built.placement.by_member("cs1_p")], centre)
+    pair = centroid_offset([capm_of_device[d.name] for d in built.placement.devices
+                            if d.member in ("cs1_p", "cs2_p")], centre)
+    assert alone > CENTROID_TOLERANCE_UM
+    assert pair <= CENTROID_TOLERANCE_UM
+
+
+def test_centroid_offset_measures_distance():
+    centre = (0.0, 0.0)
+    square = Rect(-1.0, -1.0, 1.0, 1.0)
+    assert centroid_offset([square], centre) == 0.0
+    assert centroid_offset([Rect(2.0, -1.0, 4.0, 1.0)], centre) == pytest.approx(3.0)
+    # area weighted: a plate of area 3 at x = +1 and one of area 1 at x = -3 balance at 0
+    big, small = Rect(0.5, -1.5, 1.5, 1.5), Rect(-3.5, -0.5, -2.5, 0.5)
+    assert centroid_offset([big, small], centre) == pytest.approx(0.0, abs=1e-12)
+    assert centroid_offset([small, big], centre) == pytest.approx(0.0, abs=1e-12)
+
+
+# ---- 2. perimeter over area ------------------------------------------------
+
+def test_every_capm_has_the_units_perimeter_over_area(built):
+    a = built.placement.a
+    for r in capm_rects(built.gds):
+        w, h = rect_w(r), rect_h(r)
+        pa = 2 * (w + h) / (w * h)
+        assert abs(pa / (4 / a) - 1) <= PA_TOLERANCE, f"capm {w:.3f} x {h:.3f}: P/A {pa:.5f}, unit {4 / a:.5f}"
+
+
+def test_rectangles_hold_k_units_of_area(built, capm_of_device):
+    a = built.placement.a
+    squares, k = arrays.split_units(95.5)
+    assert (squares, k) == (92, 1.75)
+    for member in ("cfb_p", "cfb_n"):
+        shapes = [capm_of_device[d.name] for d in built.placement.by_member(member)]
+        square = [r for r in shapes if abs(rect_w(r) - rect_h(r)) < 0.0005]
+        rectangles = [r for r in shapes if abs(rect_w(r) - rect_h(r)) >= 0.0005]
+        assert (len(square), len(rectangles)) == (92, 2), member
+        for r in square:
+            assert abs(rect_w(r) - a) < 0.0005 and abs(rect_h(r) - a) < 0.0005
+        for r in rectangles:
+            area = rect_w(r) * rect_h(r)
+            assert abs(area / (k * a * a) - 1) <= PA_TOLERANCE, f"{member}: area {area:.4f} um2"
+
+
+@pytest.mark.parametrize("a", [6.92, 4.37, 10.0])
+@pytest.mark.parametrize("k", [1.0, 1.25, 1.75, 2.5])
+def test_rectangle_sides_keep_perimeter_over_area(a, k):
+    long_side, short_side = arrays.rectangle_sides(a, k)
+    assert long_side >= short_side > 0
+    for side in (long_side, short_side):
+        assert abs(side / arrays.SIDE_GRID - round(side / arrays.SIDE_GRID)) < 1e-6
+    pa = 2 * (long_side + short_side) / (long_side * short_side)
+    assert abs(pa / (4 / a) - 1) <= PA_TOLERANCE
+    assert abs(long_side * short_side / (k * a * a) - 1) <= PA_TOLERANCE
+
+
+# ---- 3. ratio --------------------------------------------------------------
+
+@pytest.mark.parametrize("corner", sorted(SECTIONS))
+def test_model_ratio_at_each_corner(built, corner):
+    model = kit.mim_model(corner)
+    for half in HALVES:
+        emu = arrays.group_capacitance(built.placement, f"emu_{half}", model)
+        pair = sum(arrays.member_capacitance(built.placement, f"cs{i}_{half}", model) for i in (1, 2))
+        cfb = arrays.member_capacitance(built.placement, f"cfb_{half}", model)
+        assert emu == pytest.approx(pair, rel=1e-12)
+        assert abs((emu / cfb) / TARGET_RATIO - 1) <= RATIO_TOLERANCE, f"{corner} {half}: {emu / cfb:.6g}"
+
+
+def test_library_sections_are_the_capacitor_corners():
+    text = kit.model_library().read_text()
+    words = {"low": "low capacitance", "nom": "nominal capacitance", "high": "high capacitance"}
+    for corner, section in SECTIONS.items():
+        header = re.search(rf"^\*\s*{section}\s+---(.*)$", text, re.M)
+        assert header and header.group(1).strip().endswith(words[corner]), section
+        body = re.search(rf"^\.lib {section}\n(.*?)^\.endl {section}", text, re.M | re.S)
+        assert body and f"continuous/parameters_cap_{corner}.spice" in body.group(1), section
+
+
+MEMBERS = ["cfb_p", "cfb_n", "cs1_p", "cs2_p", "cs1_n", "cs2_n"]
+GROUPS = ["cfb_p_top", "cfb_n_top", "emu_p", "emu_n", "dummy"]
+
+
+@pytest.fixture(scope="session")
+def ngspice_outputs(built, tmp_path_factory) -> dict[str, subprocess.CompletedProcess]:
+    """One ngspice run per capacitor corner, single threaded, run side by side."""
+    template = jinja2.Template(BENCH.read_text(), keep_trailing_newline=True)
+    env = dict(os.environ, OMP_NUM_THREADS="1")
+    runs = {}
+    for corner, section in SECTIONS.items():
+        work = tmp_path_factory.mktemp(f"mim_ratio_{corner}")
+        deck = work / "mim_ratio.sp"
+        deck.write_text(template.render(library=kit.model_library(), section=section,
+                                        netlist=built.out / "spice" / f"{CELL}.spice"))
+        runs[corner] = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=work, env=env, text=True,
+                                        stdout=subprocess.PIPE, stderr=subprocess.PIPE)
+    outputs = {}
+    for corner, process in runs.items():
+        stdout, stderr = process.communicate()
+        outputs[corner] = subprocess.CompletedProcess(process.args, process.returncode, stdout, stderr)
+    return outputs
+
+
+def test_bench_instance_matches_the_subcircuit_ports(built):
+    ports, _ = read_spice(built.spice_text)
+    line = next(l for l in BENCH.read_text().splitlines() if l.startswith("xarray "))
+    assert line.split()[1:] == ports + [CELL]
+
+
+@pytest.mark.parametrize("corner", sorted(SECTIONS))
+def test_ngspice_ratio_at_each_corner(built, ngspice_outputs, corner):
+    run = ngspice_outputs[corner]
+    assert run.returncode == 0, run.stderr[-2000:]
+    c = read_values(run.stdout, MEMBERS + GROUPS)
+    model = kit.mim_model(corner)
+    assert c["dummy"] <= 1e-20                  # both plates of every dummy on vssa
+    for half in HALVES:
+        # each group's top current is the sum of its members' bottom currents
+        assert c[f"cfb_{half}_top"] == pytest.approx(c[f"cfb_{half}"], rel=1e-6)
+        assert c[f"emu_{half}"] == pytest.approx(c[f"cs1_{half}"] + c[f"cs2_{half}"], rel=1e-6)
+        cfb_model = arrays.member_capacitance(built.placement, f"cfb_{half}", model)
+        emu_model = arrays.group_capacitance(built.placement, f"emu_{half}", model)
+        # absolute values show that the section is the corner the model was read from
+        assert abs(c[f"cfb_{half}"] / cfb_model - 1) <= RATIO_TOLERANCE
+        assert abs(c[f"emu_{half}"] / emu_model - 1) <= RATIO_TOLERANCE
+        ratio = c[f"emu_{half}"] / c[f"cfb_{half}"]
+        assert abs(ratio / (emu_model / cfb_model) - 1) <= RATIO_TOLERANCE, f"{corner} {half}: {ratio:.7g}"
+        assert abs(ratio / TARGET_RATIO - 1) <= RATIO_TOLERANCE, f"{corner} {half}: {ratio:.7g}"
+
+
+def test_read_values_takes_name_value_lines():
+    output = "Circuit: * bench\ncfb_p = 9.546912400000e-12\nNote: done\nemu_p = 1.9994e-13\n"
+    assert read_values(output, ["cfb_p", "emu_p"]) == {"cfb_p": 9.5469124e-12, "emu_p": 1.9994e-13}
+
+
+@pytest.mark.parametrize("output", [
+    "cfb_p = 9.5e-12\n",                                  # emu_p missing
+    "cfb_p = 9.5e-12\nemu_p = \n",                        # value missing
+    "cfb_p = 9.5e-12\nemu_p = 1.9e-13x\n",                # garbled value
+    "cfb_p = 9.5e-12\nemu_p = nan\n",                     # not finite
+    "cfb_p = 9.5e-12\nemu_p = 1.9e-13\nemu_p = 2.0e-13\n",  # two values
+    "",
+])
+def test_read_values_fails_on_missing_or_garbled_lines(output):
+    with pytest.raises(AssertionError):
+        read_values(output, ["cfb_p", "emu_p"])
+
+
+# ---- 4. SPICE, GDS and LEF agree -------------------------------------------
+
+def test_spice_devices_are_the_gds_capm_rectangles(built):
+    _, devices = read_spice(built.spice_text)
+    spice = collections.Counter((round(w, 3), round(l, 3)) for _, _, _, w, l in devices)
+    gds = collections.Counter((round(rect_w(r), 3), round(rect_h(r), 3)) for r in capm_rects(built.gds))
+    assert len(devices) == sum(gds.values())
+    assert spice == gds
+
+
+def test_ports_are_the_gds_pin_texts_and_lef_pins(built):
+    ports, _ = read_spice(built.spice_text)
+    assert len(set(ports)) == len(ports)
+    assert set(pin_texts(built.gds)) == set(ports)
+    assert set(read_lef_pins(built.lef_text)) == set(ports)
+
+
+def test_pin_texts_lie_on_their_metal(built):
+    for net, texts in pin_texts(built.gds).items():
+        for metal, x, y in texts:
+            point = db.Box(round(x / kit.DBU) - 1, round(y / kit.DBU) - 1,
+                           round(x / kit.DBU) + 1, round(y / kit.DBU) + 1)
+            assert (db.Region(point) - metal_region(built.gds, metal)).is_empty(), f"{net} on {metal}"
+
+
+def test_lef_pin_rects_lie_on_the_named_metal(built):
+    metal_of = {lef: metal for metal, lef in kit.LEF_LAYER_NAMES.items()}
+    regions = {}
+    for net, rects in read_lef_pins(built.lef_text).items():
+        for lef_layer, r in rects:
+            assert lef_layer in metal_of, f"{net}: unknown LEF layer {lef_layer}"
+            metal = metal_of[lef_layer]
+            if metal not in regions:
+                regions[metal] = metal_region(built.gds, metal)
+            box = db.Box(*(round(v / kit.DBU) for v in r))
+            assert not box.empty() and box.area() > 0, f"{net}: empty RECT {r}"
+            assert (db.Region(box) - regions[metal]).is_empty(), f"{net}: RECT {r} not on {metal}"
+
+
+def test_lef_reader_fails_on_a_garbled_rect():
+    text = "  PIN a\n    PORT\n      LAYER met3 ;\n        RECT 0 0 1 ;\n    END\n  END a\n"
+    with pytest.raises(AssertionError):
+        read_lef_pins(text)
+
+
+# ---- 5. counts from the bandwidth relation ---------------------------------
+
+def integrator_spec_with(tmp_path, f3db_hz: float) -> Path:
+    text = (ROOT / "specs" / "integrator.toml").read_text()
+    changed, n = re.subn(r"^f3db_hz\s*=\s*[^#\n]*", f"f3db_hz = {f3db_hz!r} ", text, flags=re.M)
+    assert n == 1, "f3db_hz not found in specs/integrator.toml"
+    path = tmp_path / "integrator.toml"
+    path.write_text(changed)
+    return path
+
+
+@pytest.mark.parametrize("f3db_hz, units", [(100.0, 95.5), (200.0, 47.75)])
+def test_cfb_units_follow_the_bandwidth(tmp_path, f3db_hz, units):
+    design = cli.load_design(ROOT, "integrator")
+    description = design.cfb_array(spec.read_integrator(integrator_spec_with(tmp_path, f3db_hz)))
+    counts = {m.name: m.units for m in description.members}
+    assert counts == {"cfb_p": units, "cfb_n": units, "cs1_p": 1, "cs2_p": 1, "cs1_n": 1, "cs2_n": 1}
+    placement = arrays.place(description)
+    model = kit.mim_model("nom")
+    unit = model.capacitance(placement.a, placement.a)
+    for member in ("cfb_p", "cfb_n"):
+        assert abs(arrays.member_capacitance(placement, member, model) / (units * unit) - 1) <= PA_TOLERANCE
+
+
+def test_counts_name_the_spec_they_came_from(tmp_path):
+    path = integrator_spec_with(tmp_path, 200.0)
+    description = cli.load_design(ROOT, "integrator").cfb_array(spec.read_integrator(path))
+    assert "47.75 units" in description.source
+    assert str(path) in description.source, description.source
+
+
+# ---- 6. impossible or garbled descriptions ---------------------------------
+
+def small_array(**changes) -> arrays.MimArray:
+    members = (
+        arrays.Member("big", 9.5, top="big_top", bottom="big_bot"),
+        arrays.Member("small", 9.5, top="small_top", bottom="small_bot"),
+        arrays.Member("u1", 1, top="x", bottom="d1", kind="direct", group="pair"),
+        arrays.Member("u2", 1, top="x", bottom="d2", kind="direct", group="pair"),
+    )
+    return dataclasses.replace(arrays.MimArray(cell="small_array", unit_f=100e-15, members=members),
+                               **changes)
+
+
+def with_member(index: int, **changes) -> arrays.MimArray:
+    members = list(small_array().members)
+    members[index] = dataclasses.replace(members[index], **changes)
+    return small_array(members=tuple(members))
+
+
+def test_small_array_places():
+    placement = arrays.place(small_array())
+    assert len(placement.by_member("big")) == len(placement.by_member("small")) == 8
+    assert small_array(columns=2).validate() is None
+
+
+@pytest.mark.parametrize("description", [
+    pytest.param(lambda: with_member(0, units=0), id="zero units"),
+    pytest.param(lambda: with_member(0, units=-4), id="negative units"),
+    pytest.param(lambda: with_member(1, units=1.5), id="routed member under two units"),
+    pytest.param(lambda: small_array(unit_f=0.0), id="zero unit capacitance"),
+    pytest.param(lambda: small_array(unit_f=-100e-15), id="negative unit capacitance"),
+    pytest.param(lambda: with_member(0, bottom="big_top"), id="both plates on one net"),
+    pytest.param(lambda: with_member(2, bottom="x"), id="direct unit with both plates on one net"),
+    pytest.param(lambda: small_array(columns=15), id="odd column count"),
+    pytest.param(lambda: small_array(columns=0), id="no columns"),
+    pytest.param(lambda: small_array(members=small_array().members[:3]), id="direct group of one unit"),
+    pytest.param(lambda: with_member(3, units=2), id="direct member of two units"),
+    pytest.param(lambda: with_member(2, kind="routed", group=""), id="three routed members"),
+    pytest.param(lambda: small_array(members=small_array().members[1:]), id="one routed member"),
+    pytest.param(lambda: with_member(1, name="big"), id="repeated member name"),
+    pytest.param(lambda: small_array(cell="small array"), id="cell name with a space"),
+    pytest.param(lambda: small_array(unit_f=2.5e-15), id="unit side under capm.1"),
+])
+def test_impossible_description_fails(description):
+    with pytest.raises(arrays.DescriptionError):
+        arrays.place(description())
+
+
+def side_capacitance(side: float) -> float:
+    """Unit capacitance whose square side is `side` at the nominal corner."""
+    model = kit.mim_model("nom")
+    return model.ca_f_per_um2 * (side + model.dw_um) ** 2
+
+
+def test_unit_side_at_capm_1():
+    limit = kit.rule("capm.1")
+    assert arrays.unit_side(side_capacitance(limit)) == pytest.approx(limit)
+    with pytest.raises(arrays.DescriptionError):
+        arrays.unit_side(side_capacitance(limit - arrays.SIDE_GRID))
+
+
+@pytest.mark.parametrize("unit_f", [0.0, -100e-15, float("nan")])
+def test_unit_side_needs_a_positive_capacitance(unit_f):
+    with pytest.raises(arrays.DescriptionError):
+        arrays.unit_side(unit_f)
+
+
+def test_rectangle_of_one_unit_is_the_square():
+    assert arrays.rectangle_sides(6.92, 1.0) == (6.92, 6.92)
+
+
+@pytest.mark.parametrize("a, k", [(6.92, 0.99), (6.92, 0.0), (6.92, -1.5), (0.0, 1.5), (-6.92, 1.5),
+                                  (6.92, float("nan"))])
+def test_impossible_rectangle_fails(a, k):
+    with pytest.raises(arrays.DescriptionError):
+        arrays.rectangle_sides(a, k)
+
+
+@pytest.mark.parametrize("units, split", [(2, (2, None)), (2.0, (2, None)), (2.01, (0, 1.005)),
+                                          (3, (0, 1.5)), (95.5, (92, 1.75)), (47.75, (44, 1.875))])
+def test_split_units(units, split):
+    squares, k = arrays.split_units(units)
+    assert squares == split[0] and squares % 2 == 0
+    if split[1] is None:
+        assert k is None
+    else:
+        assert k == pytest.approx(split[1])
+
+
+@pytest.mark.parametrize("units", [1, 1.99, 0, -2, -0.5, float("nan"), float("inf"), "3", None, True])
+def test_split_units_fails(units):
+    with pytest.raises(arrays.DescriptionError):
+        arrays.split_units(units)
+
+
+@pytest.mark.parametrize("count", [0.0, -1.0, float("nan")])
+def test_round_units_needs_a_positive_count(count):
+    with pytest.raises(arrays.DescriptionError):
+        arrays.round_units(count)
