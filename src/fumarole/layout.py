@@ -41,7 +41,8 @@ PLATE_MARGIN = kit.rule("capm.3")
 BUS_M3 = 0.5                 # channel met3 bus width
 BUS_M4 = 0.5                 # channel met4 bus width
 M4_BUS_CLEARANCE = 0.3       # from the upper row's plate edge: 0.44 um to its straps
-TAB = 1.0                    # met3 tab and met4 stub width
+TAB = 0.5                    # met3 tab and met4 stub width: narrow, for little
+                             # top-to-bottom coupling (Magic counts met4 over met3)
 JOIN = 1.0                   # width of the vertical bars that join the channels
 JOIN_SPACE = 0.5             # between the met3 and met4 join bars
 RING_CLEARANCE = 1.0         # from the array's outline to the guard ring's tap
@@ -51,6 +52,7 @@ VIA3 = kit.rule("via3.1_a")
 VIA3_SPACE = kit.rule("via3.2")
 VIA3_EDGE = 0.5              # via3 array kept this far inside the capm (capm.4 asks 0.14)
 VIA3_COUNT = 5               # at most 5 x 5 via3 on a unit: the top plate carries no DC
+STRAP_ENCLOSURE = 0.1        # met4 around the via3 array (m4.3 asks 0.065)
 VIA2 = kit.rule("via2.1a_a")
 VIA1 = kit.rule("via.1a_a")
 VIA4 = kit.rule("via4.1_a")
@@ -146,7 +148,8 @@ class Drawing:
 
 
 def _via_array(d: Drawing, layer, cx, cy, w, h, size, space, edge, most, net):
-    """An n x m array of square vias centred on (cx, cy) inside a w x h area."""
+    """An n x m array of square vias centred on (cx, cy) inside a w x h area;
+    returns the half width and half height of the array."""
     def count(extent):
         n = int((extent - 2 * edge + space) // (size + space))
         return max(1, min(most, n))
@@ -158,6 +161,7 @@ def _via_array(d: Drawing, layer, cx, cy, w, h, size, space, edge, most, net):
         for j in range(ny):
             x, y = x0 + i * pitch, y0 + j * pitch
             d.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2, net)
+    return ((nx - 1) * pitch + size) / 2, ((ny - 1) * pitch + size) / 2
 
 
 class MimArrayDrawer:
@@ -167,6 +171,7 @@ class MimArrayDrawer:
         self.d = Drawing(placement.array.cell)
         self.routed = [m for m in placement.array.members if m.kind == "routed"]
         self._dummy_m1: list = []
+        self.strap_half: dict[str, tuple[float, float]] = {}
         self.join_extent = (0.0, 0.0)
 
     # slot geometry, array centre at (0, 0)
@@ -217,8 +222,16 @@ class MimArrayDrawer:
         d.box("capm", cx - w / 2, cy - h / 2, cx + w / 2, cy + h / 2, dev.top)
         m = PLATE_MARGIN
         d.box("met3", cx - w / 2 - m, cy - h / 2 - m, cx + w / 2 + m, cy + h / 2 + m, dev.bottom)
-        d.box("met4", cx - w / 2, cy - h / 2, cx + w / 2, cy + h / 2, dev.top)
-        _via_array(d, "via3", cx, cy, w, h, VIA3, VIA3_SPACE, VIA3_EDGE, VIA3_COUNT, dev.top)
+        hx, hy = _via_array(d, "via3", cx, cy, w, h, VIA3, VIA3_SPACE, VIA3_EDGE, VIA3_COUNT, dev.top)
+        if dev.kind == "dummy":
+            # both plates on the dummy net: a whole strap costs nothing
+            d.box("met4", cx - w / 2, cy - h / 2, cx + w / 2, cy + h / 2, dev.top)
+        else:
+            # the strap covers the via3 array only: Magic counts met4 over the
+            # met3 plate as coupling in parallel with the unit
+            e = STRAP_ENCLOSURE
+            d.box("met4", cx - hx - e, cy - hy - e, cx + hx + e, cy + hy + e, dev.top)
+            self.strap_half[dev.name] = (hx + e, hy + e)
 
     def routed_ties(self, dev: Device):
         d = self.d
@@ -230,15 +243,16 @@ class MimArrayDrawer:
             raise AssertionError(f"{dev.name}: no channel of {member} next to row {dev.row}")
         q = self.p.a / 4
         plate_edge = cy + (dev.h / 2 + PLATE_MARGIN) * (1 if up else -1)
-        capm_edge = cy + (dev.h / 2) * (1 if up else -1)
+        strap_edge = cy + self.strap_half[dev.name][1] * (1 if up else -1)
         b3 = self.m3_bus(j)
         b4 = self.m4_bus(j)
+        # met3 tab a quarter unit left of centre, met4 stub straight from the strap
         if up:
             d.box("met3", cx - q - TAB / 2, plate_edge, cx - q + TAB / 2, b3[1], dev.bottom)
-            d.box("met4", cx + q - TAB / 2, capm_edge, cx + q + TAB / 2, b4[1], dev.top)
+            d.box("met4", cx - TAB / 2, strap_edge, cx + TAB / 2, b4[1], dev.top)
         else:
             d.box("met3", cx - q - TAB / 2, b3[0], cx - q + TAB / 2, plate_edge, dev.bottom)
-            d.box("met4", cx + q - TAB / 2, b4[0], cx + q + TAB / 2, capm_edge, dev.top)
+            d.box("met4", cx - TAB / 2, b4[0], cx + TAB / 2, strap_edge, dev.top)
 
     def direct_up(self, dev: Device) -> bool:
         """First unit of a pair leaves upwards, its image downwards."""
@@ -258,6 +272,11 @@ class MimArrayDrawer:
             d.box("via2", vx - VIA2 / 2, vy - VIA2 / 2, vx + VIA2 / 2, vy + VIA2 / 2, dev.bottom)
         # via4 on the strap for the top plate's met5 route
         d.box("via4", cx - VIA4 / 2, cy - VIA4 / 2, cx + VIA4 / 2, cy + VIA4 / 2, dev.top)
+        # a met4 stub like a routed unit's, over the plate to its edge, so that
+        # the met4-over-met3 coupling per unit matches the feedback units'
+        strap_edge = cy + s * self.strap_half[dev.name][1]
+        plate_edge = capm_edge + s * PLATE_MARGIN
+        d.box("met4", cx - TAB / 2, strap_edge, cx + TAB / 2, plate_edge, dev.top)
 
     def dummy_ties(self, dev: Device):
         d = self.d
@@ -373,6 +392,9 @@ class MimArrayDrawer:
         net = arr.guard_net
         if arr.guard_ring:
             draw_guard_ring(d, rx1, ry1, rx2, ry2, net)
+        else:
+            # no tap ring: the met1 ring alone still joins the dummy ties
+            draw_metal_ring(d, rx1, ry1, rx2, ry2, net)
         # dummy ties on met1, to the guard ring's met1
         inner = (rx1 + TAP_W / 2, ry1 + TAP_W / 2, rx2 - TAP_W / 2, ry2 - TAP_W / 2)
         for dev, x, y in self._dummy_m1:
@@ -389,6 +411,15 @@ class MimArrayDrawer:
         d.pin(net, "met1", cx - 1.0, ry1 + (TAP_W - M1_W) / 2, cx + 1.0, ry1 + (TAP_W + M1_W) / 2)
 
 
+def draw_metal_ring(d: Drawing, x1, y1, x2, y2, net):
+    """The met1 of a guard ring whose outer edge is (x1, y1, x2, y2), alone."""
+    w = TAP_W
+    mw = (w - M1_W) / 2
+    for (a1, b1, a2, b2) in [(x1, y1, x2, y1 + w), (x1, y2 - w, x2, y2),
+                             (x1, y1, x1 + w, y2), (x2 - w, y1, x2, y2)]:
+        d.box("met1", a1 + mw, b1 + mw, a2 - mw, b2 - mw, net)
+
+
 def draw_guard_ring(d: Drawing, x1, y1, x2, y2, net):
     """A closed p+ tap ring whose outer edge is (x1, y1, x2, y2), TAP_W wide,
     with licon, li, mcon and met1 along its whole length."""
@@ -400,8 +431,7 @@ def draw_guard_ring(d: Drawing, x1, y1, x2, y2, net):
         d.box("psdm", a1 - e, b1 - e, a2 + e, b2 + e, net)
         lw = (w - LI_W) / 2
         d.box("li", a1 + lw, b1 + lw, a2 - lw, b2 - lw, net)
-        mw = (w - M1_W) / 2
-        d.box("met1", a1 + mw, b1 + mw, a2 - mw, b2 - mw, net)
+    draw_metal_ring(d, x1, y1, x2, y2, net)
     lc = kit.rule("licon.3")
     mc = kit.rule("ct.1_a")
     # contacts: horizontal sides end to end, vertical sides between them

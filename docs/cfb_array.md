@@ -93,10 +93,36 @@ build/signoff/integrator/report.json):
 |---|---|
 | MiM devices | 262 (188 of CFB, 4 emulator, 70 dummies) |
 | area (cfb_array.area_um2) | 25,719 um2 (160.47 x 160.27 um) |
-| wiring capacitance (cfb_array.wiring_fF) | 1,867 fF (Magic, parasitics "c") |
+| wiring capacitance (cfb_array.wiring_fF) | 1,178 fF (Magic, parasitics "c") |
 | drc, lvs, pex, lef | pass |
 | Magic's extraction (extract.log.cmd to extract.log) | 0.8 s |
 
 The extraction is far under the plan's 2 to 3 minutes for 256 units
 (architecture, section 7): Magic merges each unit's via3 array into one
 contact.
+
+## Coupling in parallel with the units
+
+Magic counts met4 over the met3 plate as coupling between the two plates of a
+unit, in parallel with the MiM device, although the capm between them is the
+top plate itself.  A whole-unit met4 strap gave 4.5 fF a unit (473 fF from
+cfb_p_top to cfb_p_bot).  The strap now covers the via3 array only, the tabs
+and stubs are 0.5 um wide, and each emulator unit carries a met4 stub over its
+plate like a feedback unit's, so that the coupling per unit is alike in both
+groups.  From the extracted netlist of the signoff run above
+(build/signoff/integrator/netlists/cfb_array.spice):
+
+| coupling | p half | n half |
+|---|---|---|
+| CFB top to own bottom | 179.5 fF | 180.4 fF |
+| CFB top to the other half's bottom | 23.8 fF | 24.8 fF |
+| beam to drv1 | 1.77 fF | 1.63 fF |
+| beam to drv2 | 1.59 fF | 1.77 fF |
+
+With the outputs in antiphase, the effective feedback capacitance is the own
+coupling less the cross one: 9546.9 + 179.5 - 23.8 = 9702.6 fF (+1.63 %), and
+the emulator pair 199.94 + 1.77 + 1.59 = 203.30 fF (+1.68 %).  The extracted
+ratio is then about +0.05 % off the specification's (p half; +0.06 % n half),
+an estimate from these couplings that the mc_gain bench (not built yet) is to
+measure.  Widening the channels by 1 um took the own coupling only from
+179.5 to 158.6 fF for 9 % more area, so the channels stay 2.9 um.
