@@ -17,5 +17,5 @@ review are in doc/design_review.rst.
 | DR-7 Magic extraction of many MiM units | CH, CMFB capacitors and Cc as a few large units (open with cmfb, ota); cfb_array's 262 units extract in 0.8 s (docs/cfb_array.md, signoff run of this commit) | partly: fumarole:cell:cmfb, fumarole:cell:ota |
 | DR-8 sizing to tau <= T/10 misses settling | OTA sized from the 2.5 us row with the real feedback factor; T/10 kept as a necessary check with its test | open: fumarole:engine:settling, fumarole:engine:tau_rule |
 | DR-9 benches below the simulator's accuracy | tight tolerances, halving test, single-pole stand-in for the settling measure | open: fumarole:bench:integ, fumarole:bench:noise |
-| DR-10 the guard-ring fault's phrase on a clean run | fault guard_ring_removed says "guard ring missing"; tests/test_guard.py holds a clean run free of the phrase; signoff's faults check runs the command on a clean copy first | answered |
+| DR-10 the guard-ring fault's phrase on a clean run | fault guard_ring_removed says "guard ring missing"; tests/test_guard.py: test_intact_ring_passes holds a clean run free of the phrase, test_missing_ring finds it; signoff's faults check runs the command on a clean copy first | answered |
 | DR-11 own pending rows never went stale | rows under fumarole:, tests/test_pending.py: test_cell_row_is_stale_when_its_layout_exists (and the bench and fault forms), test_own_row_under_a_configuration_name_fails, test_garbled_row_fails_naming_file_and_line, test_repository_pending_list_passes | answered for cell, bench and fault rows; agree rows with fumarole:engine:agreement |
