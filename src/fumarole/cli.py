@@ -20,8 +20,8 @@ def load_design(root: Path, name: str):
     return module
 
 
-def build_array(root: Path, out: Path, design: str, cell: str) -> None:
-    module = load_design(root, design)
+def build_array(root: Path, out: Path, design: str, cell: str, module=None) -> None:
+    module = module or load_design(root, design)
     description = module.ARRAYS[cell]()
     placement = arrays.place(description)
     drawing = layout.draw_mim_array(placement)
@@ -50,7 +50,7 @@ def main(argv=None) -> int:
     if args.command == "build":
         module = load_design(root, args.design)
         for cell in args.cells or list(module.ARRAYS):
-            build_array(root, Path(args.out), args.design, cell)
+            build_array(root, Path(args.out), args.design, cell, module)
     return 0
 
 
