@@ -1,4 +1,4 @@
-"""Tests of fumarole.checks.pending, the checker of signoff/pending."""
+"""Tests of the pending list's check."""
 
 from __future__ import annotations
 
@@ -134,13 +134,38 @@ def test_garbled_row_fails_naming_file_and_line(tmp_path, capsys, row, says):
 
 def test_own_row_under_a_configuration_name_fails(tmp_path):
     finding = only(project(tmp_path, "integrator:agree:ota2/tt/gm the engine's gm differs\n"))
-    assert finding.failed
+    assert finding.failed and not finding.own
     assert "own rows go under fumarole:" in finding.message
 
 
-def test_signoff_check_of_another_kind_fails_under_an_analog_configuration(tmp_path):
-    finding = only(project(tmp_path, "integrator:timing:setup a block's check\n"))
+@pytest.mark.parametrize("kind", pending.OWN_KINDS)
+def test_every_own_kind_fails_under_a_configuration_name(tmp_path, kind):
+    for row in (f"integrator:{kind}:ota not done\n", f"integrator:{kind} not done\n",
+                f"*:{kind}:ota not done\n"):
+        finding = only(project(tmp_path, row))
+        assert finding.failed, row
+        assert f"{kind!r} is an own kind: own rows go under fumarole:" in finding.message
+
+
+@pytest.mark.parametrize("kind", ["block", "cells", "nokind"])
+def test_own_kind_fails_under_a_configuration_of_any_kind(tmp_path, kind):
+    config = CONFIG.replace('kind = "analog"', f'kind = "{kind}"')
+    finding = only(project(tmp_path, "integrator:bench:ota no deck yet\n", config))
     assert finding.failed and "own rows go under fumarole:" in finding.message
+
+
+@pytest.mark.parametrize("check", ["spec", "drc", "timing", "setup", "nocheck", "cells",
+                                   "benches", "faults", "x", "*"])
+def test_other_check_words_go_to_signoff(tmp_path, check):
+    for row in (f"integrator:{check}:ota not met\n", f"integrator:{check} not met\n"):
+        finding = only(project(tmp_path, row))
+        assert finding.verdict == "signoff" and not finding.own, str(finding)
+
+
+def test_configuration_stating_no_kind_goes_to_signoff(tmp_path):
+    config = CONFIG.replace('kind = "analog"\n', "")
+    finding = only(project(tmp_path, "integrator:spec:ota_dc_gain no bench yet\n", config))
+    assert finding.verdict == "signoff"
 
 
 def test_unknown_name_fails(tmp_path):
@@ -314,8 +339,17 @@ def test_pending_file_that_is_not_text_exits_2(tmp_path, capsys):
     ('kind = "analog"\ncell = "ota"\n', "[[cell]] must be a list of tables"),
     ('kind = "analog"\n[[cell]]\nname = "ota"\nlayout = 3\n', "layout must be a string"),
     ('kind = "analog"\nlibrary = ["ota"]\n', "[library] must be a table"),
-    ('kit = "sky130"\n', "states no kind"),
-    ('kind = "nokind"\n', "unknown kind"),
+    ('kind = "analog"\n[library]\ncells = "ota"\n', "library.cells must be a list of names"),
+    ('kind = "analog"\n[library]\ncells = ["ota", 2]\n', "library.cells must be a list of names"),
+    ('kind = "analog"\n[library]\nlayout = 1\n', "library.layout must be a string"),
+    ('kind = "analog"\nvars = ["dense"]\n', "[vars] must be a table"),
+    ('kind = "analog"\n[[cell]]\nname = 3\n', "[[cell]] name must be a string"),
+    ('kind = "analog"\nbench = [1]\n', "[[bench]] must be a list of tables"),
+    ('kind = "analog"\n[[bench]]\nname = "ac"\ndeck = 1\n', "[[bench]] deck must be a string"),
+    ('kind = "analog"\n[[bench]]\nname = "ac"\ncommand = ["sh"]\n',
+     "[[bench]] command must be a string"),
+    ('kind = "analog"\nfault = "cut"\n', "[[fault]] must be a list of tables"),
+    ('kind = "analog"\n[[fault]]\npatch = true\n', "[[fault]] patch must be a string"),
 ])
 def test_unreadable_configuration_exits_2(tmp_path, capsys, config, says):
     root = project(tmp_path, "fumarole:cell:ota no layout yet\n", config)
@@ -325,20 +359,17 @@ def test_unreadable_configuration_exits_2(tmp_path, capsys, config, says):
     assert "failed" not in out
 
 
+def test_configuration_that_is_not_text_exits_2(tmp_path, capsys):
+    root = project(tmp_path, "fumarole:cell:ota no layout yet\n")
+    (root / "signoff" / "integrator.toml").write_bytes(b'kind = "analog"\n# \xff\xfe\n')
+    code, _, err = run_main(root, capsys)
+    assert code == 2 and "integrator.toml" in err and "garbled configuration" in err
+
+
 def test_missing_configuration_exits_2(tmp_path, capsys):
     root = project(tmp_path, "fumarole:cell:ota no layout yet\n")
     code, _, err = run_main(root, capsys, "--config", str(root / "signoff" / "absent.toml"))
     assert code == 2 and "absent.toml" in err
-
-
-def test_kind_is_read_through_include(tmp_path):
-    config = CONFIG.replace('kind = "analog"\n', 'include = "signoff/integrator.limits.toml"\n')
-    root = project(tmp_path, "integrator:spec:ota_dc_gain no bench yet\n", config)
-    (root / "signoff" / "integrator.limits.toml").write_text('kind = "analog"\n')
-    assert only(root).verdict == "signoff"
-    (root / "signoff" / "integrator.limits.toml").unlink()
-    with pytest.raises(pending.InputError, match="integrator.limits.toml"):
-        findings(root)
 
 
 # ---- default configurations ------------------------------------------------------------
@@ -374,5 +405,10 @@ def test_repository_pending_list_passes():
     listing, config = REPO / "signoff" / "pending", REPO / "signoff" / "integrator.toml"
     assert listing.is_file(), f"{listing} is missing: the project keeps its open items there"
     assert config.is_file(), f"{config} is missing"
-    failures = [str(f) for f in pending.check(listing, [config], REPO) if f.failed]
-    assert failures == []
+
+    # read every configuration, as check-pending does
+    configs = pending.default_configurations(REPO)
+    print("pending: configurations", " ".join(p.name for p in configs))
+    result = pending.check(listing, configs, REPO)
+    print(f"pending: {len(result)} rows of {listing}")
+    assert [str(f) for f in result if f.failed] == []

@@ -1,16 +1,4 @@
-"""Checks signoff/pending, the project's one list of what is not met or not built yet.
-
-Each row is `KEY reason`, KEY being NAME:CHECK or NAME:CHECK:ITEM.  Rows under a
-configuration's name are signoff's, which judges them itself; rows under
-`fumarole` are the project's own, `fumarole:KIND:ITEM`.  An own row whose item
-the configurations show as done (a drawn cell, a bench with its deck, a
-planted fault) is stale and must be removed.
-
-    python -m fumarole.checks.pending signoff/pending [--config signoff/NAME.toml ...] [--root .]
-
-Exit 0 when no row fails, 1 when one does, 2 when the list or a configuration
-can't be read.
-"""
+"""Own rows of the pending list."""
 
 from __future__ import annotations
 
@@ -19,26 +7,12 @@ import os
 import re
 import sys
 import tomllib
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from fnmatch import fnmatchcase
 from pathlib import Path
 from string import Template
 
 OWNER = "fumarole"
-
-# signoff's checks for each kind of configuration ('signoff help checks')
-SIGNOFF_CHECKS = {
-    "analog": ("lock", "drc", "lvs", "pex", "lef", "spec", "rebuilt", "goals", "faults"),
-    "cells": ("lock", "drc", "abutment", "lvs", "pex", "lef", "original", "routed", "logic",
-              "liberty", "arcs", "spec", "rebuilt", "goals", "faults"),
-    "models": ("lock", "logic", "liberty", "arcs", "reference", "spec", "rebuilt", "goals",
-               "faults"),
-    "block": ("lock", "design", "bench", "coverage", "mutants", "gatesim", "size", "equiv",
-              "rtl", "structure", "crossings", "frozen", "placement", "macros", "grid",
-              "routing", "antenna", "power", "ir", "drc", "lvs", "corners", "parasitics",
-              "slack", "clocks", "electrical", "sdc", "constrained", "exceptions", "rebuilt",
-              "levels", "goals", "faults", "record"),
-}
 
 OWN_KINDS = ("cell", "bench", "fault", "engine", "array", "view", "check", "block", "agree",
              "case", "doc")
@@ -75,9 +49,8 @@ class Finding:
 class Configuration:
     path: Path
     name: str  # the file's stem, which signoff's keys use
-    kind: str
     data: dict
-    variants: bool = field(default=False)  # [vars] allow NAME-VARIANT keys
+    variants: bool = False  # [vars] allow NAME-VARIANT keys
 
     def covers(self, name: str) -> bool:
         if fnmatchcase(self.name, name):
@@ -98,30 +71,6 @@ def _read_toml(path: Path) -> dict:
         raise InputError(f"{path}: garbled configuration: {error}") from None
 
 
-def _includes(data: dict, path: Path) -> list[str]:
-    include = data.get("include", [])
-    if isinstance(include, str):
-        include = [include]
-    if not isinstance(include, list) or not all(isinstance(i, str) for i in include):
-        raise InputError(f"{path}: include must be a path or a list of paths")
-    return include
-
-
-def _kind(data: dict, path: Path, root: Path, seen: set[Path]) -> str | None:
-    """The configuration's kind, from the file itself or the files it includes."""
-    if "kind" in data:
-        return data["kind"]
-    for include in _includes(data, path):
-        included = (root / include).resolve()
-        if included in seen:
-            continue
-        seen.add(included)
-        kind = _kind(_read_toml(included), included, root, seen)
-        if kind is not None:
-            return kind
-    return None
-
-
 def _tables(data: dict, key: str, path: Path) -> list[dict]:
     tables = data.get(key, [])
     if not isinstance(tables, list) or not all(isinstance(t, dict) for t in tables):
@@ -133,8 +82,10 @@ def _tables(data: dict, key: str, path: Path) -> list[dict]:
     return tables
 
 
-def load_configuration(path: Path, root: Path) -> Configuration:
+def load_configuration(path: Path) -> Configuration:
     data = _read_toml(path)
+
+    # check the parts the own rows read
     library = data.get("library", {})
     if not isinstance(library, dict):
         raise InputError(f"{path}: [library] must be a table")
@@ -148,12 +99,8 @@ def load_configuration(path: Path, root: Path) -> Configuration:
         raise InputError(f"{path}: [vars] must be a table")
     for key in ("cell", "bench", "fault"):
         _tables(data, key, path)
-    kind = _kind(data, path, root, {path.resolve()})
-    if kind is None:
-        raise InputError(f"{path}: states no kind, nor does any file it includes")
-    if kind not in SIGNOFF_CHECKS:
-        raise InputError(f"{path}: unknown kind {kind!r}")
-    return Configuration(path, path.stem, kind, data, variants=bool(variables))
+
+    return Configuration(path, path.stem, data, variants=bool(variables))
 
 
 def default_configurations(root: Path) -> list[Path]:
@@ -165,12 +112,15 @@ def default_configurations(root: Path) -> list[Path]:
 
 
 def _existing(text: str, config: Configuration, root: Path) -> list[Path]:
-    """Files that a configuration's path names, after $VARS and * are expanded."""
+    """Files a configuration's path names, with $VARS and * expanded."""
+    # expand $VARS from [vars], then the environment
     values = {k: str(v) for k, v in config.data.get("vars", {}).items()}
     for name in ("PDK_ROOT", "FLOW_HOME"):
         if name in os.environ:
             values.setdefault(name, os.environ[name])
     expanded = Template(text).safe_substitute(values)
+
+    # expand * from the root, or from / for an absolute path
     if "*" in expanded:
         if Path(expanded).is_absolute():
             return sorted(p for p in Path("/").glob(expanded.lstrip("/")) if p.is_file())
@@ -179,20 +129,23 @@ def _existing(text: str, config: Configuration, root: Path) -> list[Path]:
     return [path] if path.is_file() else []
 
 
-# ---- judging own items --------------------------------------------------------
+# ---- own items ----------------------------------------------------------------
 
 def _cell_done(name: str, configs: list[Configuration], root: Path) -> str | None:
     for config in configs:
         library = config.data.get("library", {})
         listed = name in library.get("cells", [])
+
+        # take the cell's own layout; "" takes the library's default away
         layout = None
         for cell in config.data.get("cell", []):
             if cell.get("name") == name:
                 listed = True
                 if "layout" in cell:
-                    layout = cell["layout"]  # "" takes the library's default away
+                    layout = cell["layout"]
         if layout is None and listed:
             layout = library.get("layout", "").replace("{cell}", name)
+
         if layout and _existing(layout, config, root):
             return f"{config.path} draws cell {name} in {layout}"
     return None
@@ -241,13 +194,18 @@ def _judge_row(key: str, configs: list[Configuration], root: Path) -> tuple[str,
     """(verdict, message, own) of a well-formed key."""
     name, check, *rest = key.split(":")
     item = rest[0] if rest else ""
+
+    # hand a configuration's rows to signoff
     config = next((c for c in configs if c.covers(name)), None)
     if config is not None:
-        checks = SIGNOFF_CHECKS[config.kind]
-        if check in checks:
-            return SIGNOFF, "", False
-        return (FAIL, f"{check!r} is not a check of signoff for kind {config.kind} "
-                      f"({' '.join(checks)}): own rows go under {OWNER}:", False)
+        # Fail an own kind word whatever the configuration's kind.  signoff's
+        # block kind has a bench check, but the project's configurations are
+        # analog, so the word marks an own row under the wrong name.
+        if check in OWN_KINDS:
+            return FAIL, f"{check!r} is an own kind: own rows go under {OWNER}:", False
+        return SIGNOFF, "", False
+
+    # check the name, kind and item
     if name != OWNER:
         known = " ".join([OWNER] + [c.name for c in configs])
         return FAIL, f"unknown name {name!r}, neither {OWNER} nor a configuration's ({known})", False
@@ -255,6 +213,8 @@ def _judge_row(key: str, configs: list[Configuration], root: Path) -> tuple[str,
         return FAIL, f"unknown kind {check!r} (one of {' '.join(OWN_KINDS)})", True
     if not item:
         return FAIL, f"an own row needs an item: {OWNER}:{check}:ITEM", True
+
+    # judge cells, benches and faults; list the other kinds
     judge = JUDGES.get(check)
     if judge is None:
         return LISTED, "", True
@@ -269,8 +229,10 @@ def _judge_row(key: str, configs: list[Configuration], root: Path) -> tuple[str,
 def check(pending_path, config_paths=None, root=".") -> list[Finding]:
     """One finding for each row of the pending list; raises InputError for unreadable input."""
     pending_path, root = Path(pending_path), Path(root)
+
+    # read the configurations and the list
     paths = [Path(p) for p in config_paths] if config_paths else default_configurations(root)
-    configs = [load_configuration(p, root) for p in paths]
+    configs = [load_configuration(p) for p in paths]
     try:
         text = pending_path.read_text(encoding="utf-8")
     except OSError as error:
@@ -283,9 +245,12 @@ def check(pending_path, config_paths=None, root=".") -> list[Finding]:
     first_line: dict[str, int] = {}
     shown = str(pending_path)
     for number, raw in enumerate(text.splitlines(), start=1):
+        # skip blanks and comments
         line = raw.strip()
         if not line or line.startswith("#"):
             continue
+
+        # fail garbled rows
         row = ROW.fullmatch(line)
         if row is None:
             findings.append(Finding(shown, number, line.split()[0], FAIL,
@@ -296,6 +261,8 @@ def check(pending_path, config_paths=None, root=".") -> list[Finding]:
         if garbled:
             findings.append(Finding(shown, number, key, FAIL, f"garbled: {garbled}"))
             continue
+
+        # judge the row, then fail a repeated key
         verdict, message, own = _judge_row(key, configs, root)
         if key in first_line and verdict != FAIL:
             verdict, message = FAIL, f"the same key as line {first_line[key]}"
@@ -305,19 +272,27 @@ def check(pending_path, config_paths=None, root=".") -> list[Finding]:
 
 
 def main(argv=None) -> int:
-    parser = argparse.ArgumentParser(prog="python -m fumarole.checks.pending",
-                                     description=__doc__.splitlines()[0])
+    parser = argparse.ArgumentParser(
+        prog="python -m fumarole.checks.pending",
+        description="Check signoff/pending: rows under a configuration's name go to signoff, "
+                    f"own rows under {OWNER}: are judged here.",
+        epilog="Exit 0 when no row fails, 1 when one does, 2 when the list or a "
+               "configuration can't be read.")
     parser.add_argument("pending", help="the pending list, signoff/pending")
     parser.add_argument("--config", action="append", default=[],
                         help="a sign-off configuration (default: every signoff/*.toml "
                              "that is not a *.limits.toml)")
     parser.add_argument("--root", default=".", help="the project's root (default: .)")
     args = parser.parse_args(argv)
+
+    # exit 2 on unreadable input: a check that can't run fails
     try:
         findings = check(args.pending, args.config, args.root)
     except InputError as error:
         print(f"pending: ERROR: {error}", file=sys.stderr)
         return 2
+
+    # print each row, then exit 1 if one fails
     for finding in findings:
         print(finding)
     failed = sum(f.failed for f in findings)
