@@ -1,3 +1,3 @@
-"""fumarole-sizer: sizes and draws switched-capacitor readout blocks on SKY130."""
+"""fumarole-sizer."""
 
 __version__ = "0.1.0"

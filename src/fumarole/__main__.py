@@ -1,3 +1,5 @@
+"""fumarole command."""
+
 import sys
 
 from .cli import main

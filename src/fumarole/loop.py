@@ -1,11 +1,4 @@
-"""Loop equations of the CDS charge integrator, one tested function each.
-
-Sources, by title and section:
-  Design of a Low Power Capacitive Sensor for a Micromachined Accelerometer
-  (the thesis), section 5.1: the loop's bandwidth, f3db = fclk (Cs1 + Cs2) /
-  (2 pi A CFB), which gives CFB = 9.55 pF for A = 10/3, f3db = 100 Hz,
-  fclk = 100 kHz and Cs1 + Cs2 = 200 fF.
-"""
+"""Loop equations."""
 
 from __future__ import annotations
 

@@ -1,4 +1,4 @@
-"""The netlister: a description to a SPICE subcircuit with the kit's devices."""
+"""SPICE netlister."""
 
 from __future__ import annotations
 

@@ -1,8 +1,4 @@
-"""Design inputs of a block, read from specs/<block>.toml in SI units.
-
-A missing file, a missing key or a value that is not a positive number fails
-with a message that names it.
-"""
+"""Design inputs of a block."""
 
 from __future__ import annotations
 

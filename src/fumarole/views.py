@@ -1,4 +1,4 @@
-"""Views written from a drawing: the LEF abstract (jinja2)."""
+"""LEF views."""
 
 from __future__ import annotations
 

@@ -1,1 +1,1 @@
-"""The project's own checks."""
+"""Own checks."""

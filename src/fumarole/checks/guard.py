@@ -1,27 +1,4 @@
-"""Guard rings around the device arrays of a layout.
-
-The architecture (section 4) asks for a closed p+ tap ring on vssa around
-every n-device array and every MiM array, and an n+ tap ring in n-well on vdda
-around every p-device array, each with contacts along its whole length.  This
-check finds each device region in the top cell of a GDS file and fails if its
-ring is open, missing, short of contacts or on the wrong net.
-
-    python -m fumarole.checks.guard FILE.gds [FILE.gds ...] [--p-net vssa] [--n-net vdda]
-
-Device regions: capm (MiM) and diff AND poly (MOS gates; n-type outside
-nwell, p-type inside), each grouped into arrays by GROUP_DISTANCE.  A region
-is guarded when a merged polygon of its ring layer (p+ tap = tap AND psdm NOT
-nwell, n+ tap = tap AND nsdm AND nwell) has a hole holding the whole region;
-of several such rings the innermost is the region's ring.  Every part of the
-ring lies within CONTACT_REACH of a licon on it.  The ring's net is found by
-flooding from its tap through licon, li, mcon, met1 ... via4, met5 (via3 over
-capm lands on the top plate, not on met3) and collecting the texts on the pin
-and label layers of the metals reached: it must be the expected net alone.
-Positions are the centre of the region's bounding box, in um.
-
-Exit 0 when every region is guarded, 1 on any miss (a file without a device
-region is one), 2 when a file is missing or can't be read as GDS.
-"""
+"""Guard rings around device arrays."""
 
 from __future__ import annotations
 
@@ -160,6 +137,8 @@ def group(shapes: db.Region, distance: int, taps: db.Region) -> list[db.Region]:
     return sorted(groups, key=lambda g: (g.bbox().left, g.bbox().bottom))
 
 
+# Device regions are capm (MiM) and diff AND poly (MOS gates: n-type outside
+# nwell, p-type inside), each grouped into arrays by GROUP_DISTANCE.
 def device_regions(layers: Layers) -> list[DeviceRegion]:
     distance = layers.to_dbu(GROUP_DISTANCE)
     taps = layers.region("tap")
@@ -173,6 +152,9 @@ def device_regions(layers: Layers) -> list[DeviceRegion]:
     return found
 
 
+# A region is guarded when a merged polygon of its ring layer has a hole
+# holding the whole region, the innermost such ring being its own.  p+ tap is
+# tap AND psdm NOT nwell, n+ tap is tap AND nsdm AND nwell.
 def ring_layers(layers: Layers) -> dict[str, db.Region]:
     tap, nwell = layers.region("tap"), layers.region("nwell")
     return {
@@ -340,7 +322,11 @@ def check_file(path: Path, p_net: str = "vssa", n_net: str = "vdda") -> tuple[in
 
 
 def main(argv=None) -> int:
-    parser = argparse.ArgumentParser(prog="python -m fumarole.checks.guard", description=__doc__.splitlines()[0])
+    # exit 0 when every region is guarded, 1 on a miss (a file with no device
+    # region is one), 2 when a file is missing or is no GDS
+    parser = argparse.ArgumentParser(prog="python -m fumarole.checks.guard",
+                                     description="Check the guard ring around every device "
+                                                 "array of GDS files.")
     parser.add_argument("files", nargs="+", type=Path, metavar="FILE.gds")
     parser.add_argument("--p-net", default="vssa", help="net of the p+ tap rings (default vssa)")
     parser.add_argument("--n-net", default="vdda", help="net of the n+ tap rings (default vdda)")
