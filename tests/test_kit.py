@@ -402,3 +402,40 @@ def test_snap_lands_on_the_grid():
 def test_snap_of_a_non_number_fails(value):
     with pytest.raises((TypeError, ValueError, OverflowError)):
         kit.snap(value)
+
+
+@pytest.mark.parametrize("value, count", [
+    (0.0025, 1),         # an exact half step rounds up
+    (-0.0025, 0),        # and up on the negative side too
+    (0.0075, 2),
+    (0.00249, 0),
+    (0.00251, 1),
+    (12.1275, 2426),
+])
+def test_steps_round_half_up(value, count):
+    assert kit.steps(value) == count
+
+
+def test_half_step_lands_alike_from_both_edges():
+    # the two edges of a 0.15 um cut centred on a half step
+    centre = 2.1275
+    assert kit.snap(centre + 0.075) - kit.snap(centre - 0.075) == pytest.approx(0.15, abs=1e-9)
+
+
+@pytest.mark.parametrize("value, grid, snapped", [(8.4, 0.01, 8.4), (8.401, 0.01, 8.41),
+                                                  (8.395, 0.01, 8.4), (10.105, 0.01, 10.11)])
+def test_snap_up(value, grid, snapped):
+    assert kit.snap_up(value, grid) == pytest.approx(snapped, abs=1e-9)
+
+
+@pytest.mark.parametrize("value, on", [(0.15, True), (0.0025, False), (12.345, True), (0.2025, False)])
+def test_on_grid(value, on):
+    assert kit.on_grid(value) is on
+
+
+@pytest.mark.parametrize("value", [float("nan"), float("inf")])
+def test_steps_and_snap_up_of_a_non_number_fail(value):
+    with pytest.raises(ValueError):
+        kit.steps(value)
+    with pytest.raises(ValueError):
+        kit.snap_up(value)

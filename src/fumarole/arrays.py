@@ -1,29 +1,4 @@
-"""The array compiler: one description of a capacitor array, its placement.
-
-A MimArray (a dataclass) names the unit, the members with their unit counts
-(fractions allowed), the dummy ring's net and the guard ring's net.  From it
-come the SPICE subcircuit (fumarole.netlist), the GDS cell (fumarole.layout)
-and the LEF abstract (fumarole.views), so the three can't disagree.
-
-Unit.  A square capm of side a over met3, 100 fF at the typical corner from
-the model's area term and width offset: C = ca (a + dw)^2
-(libs.tech/combined/continuous/models_capacitors.spice).
-
-Non-integer counts keep perimeter over area equal (the thesis, chapter 6):
-a rectangle of k >= 1 units has sides a (k +- sqrt(k^2 - k)), area k a^2 and
-perimeter 4 k a, so an over-etch moves it by the same fraction as a square.
-A member of U units is drawn as N squares and two such rectangles of
-k = (U - N) / 2 with N the largest even count that leaves k >= 1; the two
-rectangles sit point-symmetric, so the member's centroid stays central.
-
-Pattern.  The core is a grid of R rows (odd) and C columns (even).  Every slot
-(r, c) pairs with (R-1-r, C-1-c), its image through the array centre; both
-slots of a pair belong to one ratio-setting group, so each group's centroid
-is the centre.  The centre row holds the rectangles (outermost) and the
-single units of the direct members (the emulator pairs: unit 1 of a pair at
-column i, unit 2 at its image).  Spare pairs become dummies.  One ring of
-dummy units surrounds the core.
-"""
+"""MiM array compiler: descriptions and placement."""
 
 from __future__ import annotations
 
@@ -31,6 +6,7 @@ import math
 from dataclasses import dataclass, field
 
 from . import kit
+from .floorplan import MIN_SIDE, SIDE_GRID, Pitch
 
 
 class DescriptionError(ValueError):
@@ -39,9 +15,6 @@ class DescriptionError(ValueError):
 
 # ---- unit and rectangles -------------------------------------------------
 
-SIDE_GRID = 0.01       # sides on 10 nm, so a centred shape's edges are on grid
-
-
 def unit_side(unit_f: float, model: kit.MimModel | None = None) -> float:
     """Side a of the square unit: ca (a + dw)^2 = unit_f, rounded to 10 nm."""
     if not unit_f > 0:
@@ -49,8 +22,9 @@ def unit_side(unit_f: float, model: kit.MimModel | None = None) -> float:
     model = model or kit.mim_model("nom")
     side = math.sqrt(unit_f / model.ca_f_per_um2) - model.dw_um
     side = round(side / SIDE_GRID) * SIDE_GRID
-    if side < kit.rule("capm.1"):
-        raise DescriptionError(f"unit side {side:.3f} um is under capm.1 ({kit.rule('capm.1')} um)")
+    if side < MIN_SIDE - 1e-9:
+        raise DescriptionError(f"unit side {side:.3f} um is under the {MIN_SIDE:.2f} um that the "
+                               f"drawing holds (five via3 a side under a direct unit's via4)")
     return round(side, 3)
 
 
@@ -147,8 +121,11 @@ class MimArray:
             raise DescriptionError(f"{self.cell}: unit capacitance must be positive, got {self.unit_f!r}")
         routed = [m for m in self.members if m.kind == "routed"]
         direct = [m for m in self.members if m.kind == "direct"]
-        if len(routed) != 2 or len(routed) + len(direct) != len(self.members):
-            raise DescriptionError(f"{self.cell}: the compiler draws two routed members and direct pairs")
+        if len(routed) not in (0, 2) or len(routed) + len(direct) != len(self.members):
+            raise DescriptionError(f"{self.cell}: the compiler draws two routed members or none, "
+                                   f"and direct pairs")
+        if not self.members:
+            raise DescriptionError(f"{self.cell}: the array has no member")
         names = [m.name for m in self.members]
         if len(set(names)) != len(names):
             raise DescriptionError(f"{self.cell}: member names repeat: {names}")
@@ -166,7 +143,23 @@ class MimArray:
         for g, ms in groups.items():
             if len(ms) != 2:
                 raise DescriptionError(f"{self.cell}: direct group {g} needs two units, has {len(ms)}")
-        if self.columns < 2 or self.columns % 2:
+            if ms[0].top != ms[1].top:
+                raise DescriptionError(f"{self.cell}: the units of direct group {g} need one top net, "
+                                       f"have {ms[0].top} and {ms[1].top}")
+
+        # Each net is drawn in one piece of its own: a net named twice would
+        # come out as two pieces with one label.
+        pieces = [m.top for m in routed] + [ms[0].top for ms in groups.values()]
+        pieces += [m.bottom for m in self.members]
+        pieces += sorted({self.dummy_net, self.guard_net})
+        for net in pieces:
+            if not net or not net.replace("_", "").isalnum():
+                raise DescriptionError(f"{self.cell}: net name {net!r} is not a plain name")
+        repeated = sorted({net for net in pieces if pieces.count(net) > 1})
+        if repeated:
+            raise DescriptionError(f"{self.cell}: nets {repeated} are named for more than one "
+                                   f"piece (member plates, dummy or guard net)")
+        if not isinstance(self.columns, int) or self.columns < 2 or self.columns % 2:
             raise DescriptionError(f"{self.cell}: columns must be even and positive, got {self.columns}")
 
 
@@ -212,39 +205,50 @@ class Placement:
 
 
 def place(array: MimArray, model: kit.MimModel | None = None) -> Placement:
+    """Place a description on the fewest core rows that hold it."""
     array.validate()
     a = unit_side(array.unit_f, model)
+    pitch = Pitch.for_unit(a)
     routed = [m for m in array.members if m.kind == "routed"]
-    direct = [m for m in array.members if m.kind == "direct"]
     cols = array.columns
 
-    # rectangles and the columns each spans
-    from . import layout  # pitch rules live with the drawing
-    pitch = layout.Pitch.for_unit(a)
-    rects = {}
+    # split each routed member into squares and two rectangles
+    parts = {}
     for m in routed:
         squares, k = split_units(m.units)
-        if k is not None:
-            long_side, short_side = rectangle_sides(a, k)
-            span = pitch.span_of(long_side)
-            rects[m.name] = (squares, k, long_side, short_side, span)
-        else:
-            rects[m.name] = (squares, None, 0.0, 0.0, 0)
+        if k is None:
+            parts[m.name] = (squares, None, 0.0, 0.0, 0)
+            continue
+        long_side, short_side = rectangle_sides(a, k)
+        if short_side < kit.rule("capm.1"):
+            raise DescriptionError(f"{array.cell}: {m.name}'s rectangle is {short_side} um short, "
+                                   f"under capm.1")
+        parts[m.name] = (squares, k, long_side, short_side, pitch.span_of(long_side))
 
-    # centre row: rectangles outermost, direct pairs in the middle
-    centre_used = sum(2 * r[4] for r in rects.values()) + len(direct)
-    if centre_used > cols:
+    # count slot pairs: a rectangle pair covers its span, a direct pair one
+    groups = direct_groups(array)
+    middle = sum(p[4] for p in parts.values()) + len(groups)
+    if middle > cols // 2:
         raise DescriptionError(
-            f"{array.cell}: the centre row needs {centre_used} columns, the description gives {cols}")
-    need_pairs = {m.name: rects[m.name][0] // 2 for m in routed}
-    free_centre = cols - centre_used
-    centre_pairs = free_centre // 2
-    other_pairs_needed = sum(need_pairs.values())
-    # rows: the centre row plus pairs of rows for the squares
-    half_rows = max(1, math.ceil(max(0, other_pairs_needed - centre_pairs) / cols))
-    rows = 2 * half_rows + 1
+            f"{array.cell}: the middle row needs {2 * middle} columns, the description gives {cols}")
+    pairs = middle + sum(p[0] // 2 for p in parts.values())
+    rows = max(1, math.ceil(2 * pairs / cols))
+    return _fill(array, a, rows, parts, groups)
+
+
+def direct_groups(array: MimArray) -> dict[str, tuple[Member, Member]]:
+    groups: dict[str, list[Member]] = {}
+    for m in array.members:
+        if m.kind == "direct":
+            groups.setdefault(m.group_name, []).append(m)
+    return {g: (ms[0], ms[1]) for g, ms in groups.items()}
+
+
+def _fill(array: MimArray, a: float, rows: int, parts: dict, groups: dict) -> Placement:
+    """Fill a core of rows x columns; every slot pairs with its image through the centre."""
+    routed = [m for m in array.members if m.kind == "routed"]
+    cols = array.columns
     placement = Placement(array, a, rows, cols)
-    c = rows // 2
     counter: dict[str, int] = {}
 
     def add(member: Member | None, row: int, col: int, span: int, w: float, h: float):
@@ -258,69 +262,75 @@ def place(array: MimArray, model: kit.MimModel | None = None) -> Placement:
             placement.devices.append(Device(f"{member.name}_{index}", member.name, member.group_name,
                                             member.top, member.bottom, row, col, span, w, h, member.kind))
 
+    def add_pair(member: Member | None, row: int, col: int, span: int = 1, w: float = a, h: float = a):
+        add(member, row, col, span, w, h)
+        add(member, rows - 1 - row, cols - col - span, span, w, h)
+
+    # The middle row (the lower of the two middle rows of an even core) holds,
+    # in its left half, the rectangles outermost and the first units of the
+    # direct pairs nearest the centre; the images fill the right half (odd
+    # core) or the upper middle row (even core).
+    c = (rows - 1) // 2
     col = 0
     for m in routed:
-        squares, k, long_side, short_side, span = rects[m.name]
-        if k is None:
-            continue
-        add(m, c, col, span, long_side, short_side)
-        add(m, c, cols - col - span, span, long_side, short_side)
-        col += span
-    # direct pairs around the centre: first units left of centre, second at their images
-    groups: dict[str, list[Member]] = {}
-    for m in direct:
-        groups.setdefault(m.group_name, []).append(m)
+        squares, k, long_side, short_side, span = parts[m.name]
+        if k is not None:
+            add_pair(m, c, col, span, long_side, short_side)
+            col += span
     first = cols // 2 - len(groups)
-    for i, (g, (m1, m2)) in enumerate(groups.items()):
+    for i, (m1, m2) in enumerate(groups.values()):
         add(m1, c, first + i, 1, a, a)
-        add(m2, c, cols - 1 - (first + i), 1, a, a)
-    # the rest of the centre row's left half: square pairs, else dummies
-    centre_free = [cc for cc in range(col, first)]
+        add(m2, rows - 1 - c, cols - 1 - (first + i), 1, a, a)
+
+    # the rest of the middle row's left half: square pairs, alternating
     order = [m.name for m in routed]
-    pending = dict(need_pairs)
-    for i, cc in enumerate(centre_free):
+    pending = {m.name: parts[m.name][0] // 2 for m in routed}
+    for i, cc in enumerate(range(col, first)):
         choice = next((n for n in order[i % 2:] + order[:i % 2] if pending[n] > 0), None)
         member = next((m for m in routed if m.name == choice), None)
         if member:
             pending[choice] -= 1
-        add(member, c, cc, 1, a, a)
-        add(member, c, cols - 1 - cc, 1, a, a)
-    # lower half rows (their images make the upper half): interleave the two
-    # routed members as a checkerboard; spare pairs go to the row ends of the
-    # outermost rows, next to the dummy ring
-    lower = [(r, cc) for r in range(c) for cc in range(cols)]
-    spare = sum(1 for _ in lower) - sum(pending.values())
-    if spare < 0:
+        add_pair(member, c, cc)
+
+    # The free slots whose images lie above them: the rows under the middle
+    # row, and the right half of the lower middle row of an even core.
+    free = [(r, cc) for r in range(c) for cc in range(cols)]
+    if rows % 2 == 0:
+        free += [(c, cc) for cc in range(cols // 2, cols)]
+    if len(free) < sum(pending.values()):
         raise DescriptionError(f"{array.cell}: placement ran out of slots")
-    ends = sorted(lower, key=lambda rc: (rc[0], min(rc[1], cols - 1 - rc[1]), rc[1]))
-    spare_slots = set()
-    # take spares evenly from both members' checkerboard colours
-    colour_spare = {0: 0, 1: 0}
-    for n, idx in ((order[0], 0), (order[1], 1)):
-        colour_spare[idx] = sum(1 for (r, cc) in lower if (r + cc) % 2 == idx) - pending[n]
-    for (r, cc) in ends:
-        idx = (r + cc) % 2
-        if colour_spare[idx] > 0:
-            spare_slots.add((r, cc))
-            colour_spare[idx] -= 1
-    if any(v < 0 for v in colour_spare.values()):
-        raise DescriptionError(f"{array.cell}: the checkerboard can't hold the members' counts")
-    for (r, cc) in lower:
-        if (r, cc) in spare_slots:
-            member = None
-        else:
-            member = routed[(r + cc) % 2]
-            pending[member.name] -= 1
-        add(member, r, cc, 1, a, a)
-        add(member, rows - 1 - r, cols - 1 - cc, 1, a, a)
-    if any(v != 0 for v in pending.values()):
-        raise DescriptionError(f"{array.cell}: placement left counts {pending}")
+    assigned = _checkerboard(free, routed, pending, cols)
+    for (r, cc) in free:
+        add_pair(assigned.get((r, cc)), r, cc)
+
     # the dummy ring
     for r in range(-1, rows + 1):
         for cc in range(-1, cols + 1):
             if r in (-1, rows) or cc in (-1, cols):
                 add(None, r, cc, 1, a, a)
     return placement
+
+
+def _checkerboard(free: list, routed: list, pending: dict, cols: int) -> dict:
+    """Slot -> member: the two routed members on the two colours of a checkerboard.
+
+    Each member takes the innermost slots of its colour first; a member with
+    more pairs than its colour has takes the innermost slots left of the other
+    colour.  What is left, at the ends of the outermost rows, is spare.
+    """
+    outer_first = sorted(free, key=lambda rc: (rc[0], min(rc[1], cols - 1 - rc[1]), rc[1]))
+    inner_first = outer_first[::-1]
+    assigned: dict = {}
+    for idx, m in enumerate(routed):
+        own = [s for s in inner_first if (s[0] + s[1]) % 2 == idx and s not in assigned]
+        for slot in own[:pending[m.name]]:
+            assigned[slot] = m
+    for m in routed:
+        short = pending[m.name] - sum(1 for v in assigned.values() if v is m)
+        rest = [s for s in inner_first if s not in assigned]
+        for slot in rest[:short]:
+            assigned[slot] = m
+    return assigned
 
 
 def member_capacitance(placement: Placement, member: str, model: kit.MimModel) -> float:

@@ -1,13 +1,8 @@
-"""SKY130 facts in one place: layer numbers, rule values and device names.
-
-Every rule value carries the rule's name as the kit's KLayout deck
-(libs.tech/klayout/drc/sky130A_mr.drc) or Magic's technology file
-(libs.tech/magic/sky130A.tech) spells it; tests/test_kit.py finds each value
-in that text under $PDK_ROOT.  Lengths are in um.
-"""
+"""SKY130 facts."""
 
 from __future__ import annotations
 
+import math
 import os
 import re
 from dataclasses import dataclass
@@ -80,6 +75,9 @@ def _r(name, value, what, source="klayout"):
     return Rule(name, value, source, what)
 
 
+# Each rule value carries the rule's name as the kit's KLayout deck
+# (libs.tech/klayout/drc/sky130A_mr.drc) or Magic's technology file
+# (libs.tech/magic/sky130A.tech) spells it, in um.
 RULES = {r.name: r for r in [
     # MiM capacitor, capm (89/44)
     _r("capm.1", 1.0, "min. capm width"),
@@ -228,6 +226,26 @@ def mim_model(corner: str = "nom") -> MimModel:
     return MimModel(corner, found["sw_cap_mim_ca"], found["sw_cap_mim_dw"] * 1e6)
 
 
+def steps(value: float, grid: float = GRID) -> int:
+    """Whole grid steps nearest to value; an exact half step rounds up."""
+    if not math.isfinite(value):
+        raise ValueError(f"{value!r} can't be put on the grid")
+    # Round half up with a little slack, so that a half step computed two ways
+    # (x - 0.075 and x + 0.075 - 0.15) lands on the same side.
+    return math.floor(value / grid + 0.5 + 1e-6)
+
+
 def snap(value: float, grid: float = GRID) -> float:
     """Round to the manufacturing grid."""
-    return round(round(value / grid) * grid, 6)
+    return round(steps(value, grid) * grid, 6)
+
+
+def snap_up(value: float, grid: float = GRID) -> float:
+    """Round up to a multiple of grid."""
+    if not math.isfinite(value):
+        raise ValueError(f"{value!r} can't be put on the grid")
+    return round(math.ceil(value / grid - 1e-6) * grid, 6)
+
+
+def on_grid(value: float, grid: float = GRID) -> bool:
+    return abs(value / grid - round(value / grid)) < 1e-6

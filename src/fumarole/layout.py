@@ -1,29 +1,4 @@
-"""KLayout Python drawing of the arrays: MiM units, channel routes, dummies,
-guard ring and pins, from a fumarole.arrays.Placement.
-
-Floor plan of a MiM array (y up):
-
-    guard ring (p+ tap on the guard net, contacts along its whole length)
-      dummy ring row R
-      channel R        <- buses of one routed member
-      core row R-1
-      channel R-1      <- buses of the other routed member
-      ...
-      core row 0
-      channel 0
-      dummy ring row -1
-
-Channels alternate between the two routed members, so every row has one
-channel of each member next to it: a unit's met3 tab and met4 stub reach its
-member's buses without crossing another net on the same layer.  In a channel
-the met3 bus lies centred (capm.2b from both rows' plates, which also keeps it
-Magic's 1.34 um from every unrelated capm) and the met4 bus near the upper
-row, 0.3 um from its plates (m4.5ab against the upper row's straps), so the
-two buses of one member don't overlap.  Member 0's buses join on the left,
-member 1's on the right.  Direct units (the emulator pairs) leave on met2
-(bottom plate, from a via2 tab) and met5 (top plate, via4 on the strap).
-Dummies tie both plates to the dummy net through a via3/via2 tab and met1.
-"""
+"""MiM array drawing in KLayout Python."""
 
 from __future__ import annotations
 
@@ -32,13 +7,9 @@ from dataclasses import dataclass, field
 
 from . import kit
 from .arrays import Device, Placement
+from .floorplan import (BUS_M3, PLATE_GAP, PLATE_MARGIN, VIA3, VIA3_COUNT, VIA3_EDGE, VIA3_SPACE,
+                        Pitch, cuts_that_fit)
 
-# Plate-to-plate gap between units, rows and columns alike (capm.2b).  With the
-# met3 enclosure of capm (capm.3) it also keeps every unrelated met3 1.34 um from
-# a capm, as Magic's capm.11 asks.
-PLATE_GAP = kit.rule("capm.2b")
-PLATE_MARGIN = kit.rule("capm.3")
-BUS_M3 = 0.5                 # channel met3 bus width
 BUS_M4 = 0.5                 # channel met4 bus width
 M4_BUS_CLEARANCE = 0.3       # from the upper row's plate edge: 0.44 um to its straps
 TAB = 0.5                    # met3 tab and met4 stub width: narrow, for little
@@ -48,10 +19,6 @@ JOIN_SPACE = 0.5             # between the met3 and met4 join bars
 RING_CLEARANCE = 1.0         # from the array's outline to the guard ring's tap
 OUTSIDE = 1.0                # routes beyond the guard ring before their pins
 
-VIA3 = kit.rule("via3.1_a")
-VIA3_SPACE = kit.rule("via3.2")
-VIA3_EDGE = 0.5              # via3 array kept this far inside the capm (capm.4 asks 0.14)
-VIA3_COUNT = 5               # at most 5 x 5 via3 on a unit: the top plate carries no DC
 STRAP_ENCLOSURE = 0.1        # met4 around the via3 array (m4.3 asks 0.065)
 VIA2 = kit.rule("via2.1a_a")
 VIA1 = kit.rule("via.1a_a")
@@ -71,27 +38,13 @@ LICON_PITCH = kit.rule("licon.3") + kit.rule("licon.2")      # 0.34
 MCON_PITCH = kit.rule("ct.1_a") + kit.rule("ct.2")           # 0.36
 
 
+class LayoutError(ValueError):
+    pass
+
+
 def _g(value: float) -> float:
     """Snap to the manufacturing grid."""
     return kit.snap(value)
-
-
-@dataclass(frozen=True)
-class Pitch:
-    a: float
-    px: float
-    py: float
-    channel: float           # plate edge to plate edge across a channel
-
-    @classmethod
-    def for_unit(cls, a: float) -> "Pitch":
-        plate = a + 2 * PLATE_MARGIN
-        channel = PLATE_GAP + BUS_M3 + PLATE_GAP
-        return cls(a, _g(plate + PLATE_GAP), _g(plate + channel), _g(channel))
-
-    def span_of(self, long_side: float) -> int:
-        """Columns a plate of capm length long_side needs."""
-        return max(1, math.ceil((long_side + 2 * PLATE_MARGIN + PLATE_GAP) / self.px - 1e-9))
 
 
 @dataclass
@@ -129,6 +82,30 @@ class Drawing:
         y1, y2 = sorted((y1, y2))
         self.shapes.append(Shape(layer, _g(x1), _g(y1), _g(x2), _g(y2), net))
 
+    def cut(self, layer, cx, cy, size, net=""):
+        """A square cut centred on (cx, cy) as near as the grid allows."""
+        return self.cut_array(layer, cx, cy, 1, 1, size, 0.0, net)
+
+    def cut_array(self, layer, cx, cy, nx, ny, size, space, net=""):
+        """An nx by ny array of cuts centred on (cx, cy); returns its extent.
+
+        Only the array's corner is snapped, and every cut is placed from it on
+        the exact pitch: snapping both edges of a cut whose centre is off the
+        grid can take a grid step off its side or its spacing.
+        """
+        if nx < 1 or ny < 1:
+            raise LayoutError(f"{self.cell}: no {layer} cut fits at ({cx:.3f}, {cy:.3f})")
+        pitch = size + space
+        if not (kit.on_grid(size) and kit.on_grid(pitch)):
+            raise LayoutError(f"{self.cell}: {layer} size {size} or pitch {pitch} is off the grid")
+        x0 = _g(cx - ((nx - 1) * pitch + size) / 2)
+        y0 = _g(cy - ((ny - 1) * pitch + size) / 2)
+        for i in range(nx):
+            for j in range(ny):
+                x, y = round(x0 + i * pitch, 6), round(y0 + j * pitch, 6)
+                self.shapes.append(Shape(layer, x, y, round(x + size, 6), round(y + size, 6), net))
+        return x0, y0, round(x0 + (nx - 1) * pitch + size, 6), round(y0 + (ny - 1) * pitch + size, 6)
+
     def pin(self, net, layer, x1, y1, x2, y2):
         x1, x2 = sorted((x1, x2))
         y1, y2 = sorted((y1, y2))
@@ -147,21 +124,11 @@ class Drawing:
         self.centre = (self.centre[0] + dx, self.centre[1] + dy)
 
 
-def _via_array(d: Drawing, layer, cx, cy, w, h, size, space, edge, most, net):
-    """An n x m array of square vias centred on (cx, cy) inside a w x h area;
-    returns the half width and half height of the array."""
-    def count(extent):
-        n = int((extent - 2 * edge + space) // (size + space))
-        return max(1, min(most, n))
-    nx, ny = count(w), count(h)
-    pitch = size + space
-    x0 = cx - (nx - 1) * pitch / 2
-    y0 = cy - (ny - 1) * pitch / 2
-    for i in range(nx):
-        for j in range(ny):
-            x, y = x0 + i * pitch, y0 + j * pitch
-            d.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2, net)
-    return ((nx - 1) * pitch + size) / 2, ((ny - 1) * pitch + size) / 2
+def _plate_vias(d: Drawing, cx, cy, w, h, net):
+    """The via3 array of a plate, centred, VIA3_EDGE inside the capm; returns its extent."""
+    nx = cuts_that_fit(w, VIA3, VIA3_SPACE, VIA3_EDGE, VIA3_COUNT)
+    ny = cuts_that_fit(h, VIA3, VIA3_SPACE, VIA3_EDGE, VIA3_COUNT)
+    return d.cut_array("via3", cx, cy, nx, ny, VIA3, VIA3_SPACE, net)
 
 
 class MimArrayDrawer:
@@ -171,8 +138,10 @@ class MimArrayDrawer:
         self.d = Drawing(placement.array.cell)
         self.routed = [m for m in placement.array.members if m.kind == "routed"]
         self._dummy_m1: list = []
-        self.strap_half: dict[str, tuple[float, float]] = {}
-        self.join_extent = (0.0, 0.0)
+        self.strap: dict[str, tuple[float, float, float, float]] = {}
+        self.join_extent: tuple[float, float] | None = None
+        # tabs sit a quarter unit off the plate's centre, on the grid
+        self.q = _g(placement.a / 4)
 
     # slot geometry, array centre at (0, 0)
     def x_of(self, col: float) -> float:
@@ -222,7 +191,7 @@ class MimArrayDrawer:
         d.box("capm", cx - w / 2, cy - h / 2, cx + w / 2, cy + h / 2, dev.top)
         m = PLATE_MARGIN
         d.box("met3", cx - w / 2 - m, cy - h / 2 - m, cx + w / 2 + m, cy + h / 2 + m, dev.bottom)
-        hx, hy = _via_array(d, "via3", cx, cy, w, h, VIA3, VIA3_SPACE, VIA3_EDGE, VIA3_COUNT, dev.top)
+        vx1, vy1, vx2, vy2 = _plate_vias(d, cx, cy, w, h, dev.top)
         if dev.kind == "dummy":
             # both plates on the dummy net: a whole strap costs nothing
             d.box("met4", cx - w / 2, cy - h / 2, cx + w / 2, cy + h / 2, dev.top)
@@ -230,8 +199,9 @@ class MimArrayDrawer:
             # the strap covers the via3 array only: Magic counts met4 over the
             # met3 plate as coupling in parallel with the unit
             e = STRAP_ENCLOSURE
-            d.box("met4", cx - hx - e, cy - hy - e, cx + hx + e, cy + hy + e, dev.top)
-            self.strap_half[dev.name] = (hx + e, hy + e)
+            strap = (vx1 - e, vy1 - e, vx2 + e, vy2 + e)
+            d.box("met4", *strap, dev.top)
+            self.strap[dev.name] = strap
 
     def routed_ties(self, dev: Device):
         d = self.d
@@ -241,9 +211,9 @@ class MimArrayDrawer:
         j = dev.row + 1 if up else dev.row
         if not up and self.channel_member(j).name != member:
             raise AssertionError(f"{dev.name}: no channel of {member} next to row {dev.row}")
-        q = self.p.a / 4
+        q = self.q
         plate_edge = cy + (dev.h / 2 + PLATE_MARGIN) * (1 if up else -1)
-        strap_edge = cy + self.strap_half[dev.name][1] * (1 if up else -1)
+        strap_edge = self.strap[dev.name][3 if up else 1]
         b3 = self.m3_bus(j)
         b4 = self.m4_bus(j)
         # met3 tab a quarter unit left of centre, met4 stub straight from the strap
@@ -263,18 +233,21 @@ class MimArrayDrawer:
         cx, cy = self.centre_of(dev)
         up = self.direct_up(dev)
         s = 1 if up else -1
-        q = self.p.a / 4
+        q = self.q
         capm_edge = cy + s * dev.h / 2
         tab_end = capm_edge + s * DIRECT_TAB
         d.box("met3", cx + q - 0.4, cy + s * (dev.h / 2 - 0.1), cx + q + 0.4, tab_end, dev.bottom)
+
+        # two via2 on the tab
         vy = capm_edge + s * (VIA2_FROM_CAPM + VIA2 / 2)
-        for vx in (cx + q - 0.2, cx + q + 0.2):
-            d.box("via2", vx - VIA2 / 2, vy - VIA2 / 2, vx + VIA2 / 2, vy + VIA2 / 2, dev.bottom)
+        d.cut_array("via2", cx + q, vy, 2, 1, VIA2, kit.rule("via2.2"), dev.bottom)
+
         # via4 on the strap for the top plate's met5 route
-        d.box("via4", cx - VIA4 / 2, cy - VIA4 / 2, cx + VIA4 / 2, cy + VIA4 / 2, dev.top)
+        d.cut("via4", cx, cy, VIA4, dev.top)
+
         # a met4 stub like a routed unit's, over the plate to its edge, so that
         # the met4-over-met3 coupling per unit matches the feedback units'
-        strap_edge = cy + s * self.strap_half[dev.name][1]
+        strap_edge = self.strap[dev.name][3 if up else 1]
         plate_edge = capm_edge + s * PLATE_MARGIN
         d.box("met4", cx - TAB / 2, strap_edge, cx + TAB / 2, plate_edge, dev.top)
 
@@ -282,21 +255,22 @@ class MimArrayDrawer:
         d = self.d
         net = dev.top
         cx, cy = self.centre_of(dev)
-        q = self.p.a / 4
         capm_top = cy + dev.h / 2
-        tx = cx - q
+        tx = cx - self.q
         d.box("met3", tx - 0.5, cy + dev.h / 2 - 0.1, tx + 0.5, capm_top + DUMMY_TAB, net)
+
         # via3 on the tab (top plate to bottom plate), with its met4 from the strap
         v3x = tx - 0.2
         v3y = capm_top + kit.rule("capm.5") + VIA3 / 2
-        d.box("via3", v3x - VIA3 / 2, v3y - VIA3 / 2, v3x + VIA3 / 2, v3y + VIA3 / 2, net)
+        d.cut("via3", v3x, v3y, VIA3, net)
         d.box("met4", v3x - 0.2, capm_top - 0.1, v3x + 0.2, v3y + VIA3 / 2 + kit.rule("m4.3"), net)
+
         # via2 and via1 stacked, to met1
         v2x = tx + 0.25
         v2y = capm_top + VIA2_FROM_CAPM + VIA2 / 2
-        d.box("via2", v2x - VIA2 / 2, v2y - VIA2 / 2, v2x + VIA2 / 2, v2y + VIA2 / 2, net)
+        d.cut("via2", v2x, v2y, VIA2, net)
         d.box("met2", v2x - 0.2, v2y - 0.2, v2x + 0.2, v2y + 0.2, net)
-        d.box("via1", v2x - VIA1 / 2, v2y - VIA1 / 2, v2x + VIA1 / 2, v2y + VIA1 / 2, net)
+        d.cut("via1", v2x, v2y, VIA1, net)
         d.box("met1", v2x - 0.2, v2y - 0.2, v2x + 0.2, v2y + 0.2, net)
         self._dummy_m1.append((dev, v2x, v2y))
 
@@ -326,22 +300,28 @@ class MimArrayDrawer:
                 else:
                     d.box("met3", core_left, b3[0], m3x2, b3[1], member.bottom)
                     d.box("met4", core_left, b4[0], m4x2, b4[1], member.top)
-            lo3 = min(self.m3_bus(j)[0] for j in channels)
-            hi3 = max(self.m3_bus(j)[1] for j in channels)
-            lo4 = min(self.m4_bus(j)[0] for j in channels)
-            hi4 = max(self.m4_bus(j)[1] for j in channels)
-            d.box("met3", m3x1, lo3, m3x2, hi3, member.bottom)
-            d.box("met4", m4x1, lo4, m4x2, hi4, member.top)
-            mid3 = (lo3 + hi3) / 2
-            d.pin(member.bottom, "met3", m3x1, mid3 - JOIN / 2, m3x2, mid3 + JOIN / 2)
-            mid4 = (lo4 + hi4) / 2
-            d.pin(member.top, "met4", m4x1, mid4 - JOIN / 2, m4x2, mid4 + JOIN / 2)
-        self.join_extent = (bars[0][1][0], bars[1][1][1])
+
+            # join bars, at least as tall as their pins: a member with one
+            # channel has a bar only a bus wide
+            for layer, net, (x1, x2), bus in (("met3", member.bottom, (m3x1, m3x2), self.m3_bus),
+                                              ("met4", member.top, (m4x1, m4x2), self.m4_bus)):
+                lo = min(bus(j)[0] for j in channels)
+                hi = max(bus(j)[1] for j in channels)
+                mid = _g((lo + hi) / 2)
+                lo, hi = min(lo, mid - JOIN / 2), max(hi, mid + JOIN / 2)
+                d.box(layer, x1, lo, x2, hi, net)
+                d.pin(net, layer, x1, mid - JOIN / 2, x2, mid + JOIN / 2)
+        if self.routed:
+            self.join_extent = (bars[0][1][0], bars[1][1][1])
 
     # ---- outline, routes that leave the array, guard ring, pins -------------
     def outline(self):
         a, m = self.p.a, PLATE_MARGIN
-        x1, x2 = self.join_extent
+        if self.join_extent is None:
+            # no routed member, no join bars: the dummy ring's plates are the edge
+            x1, x2 = self.x_of(-1) - a / 2 - m, self.x_of(self.p.cols) + a / 2 + m
+        else:
+            x1, x2 = self.join_extent
         y1 = self.y_of(-1) - a / 2 - m
         y2 = self.y_of(self.p.rows) + a / 2 + m + DUMMY_TAB
         return x1, y1, x2, y2
@@ -357,14 +337,27 @@ class MimArrayDrawer:
         rx1, ry1, rx2, ry2 = self.ring_box()
         top_out = ry2 + OUTSIDE
         bottom_out = ry1 - OUTSIDE
-        q = self.p.a / 4
-        tops: dict[tuple[str, bool], list[float]] = {}
+        q = self.q
+        tops: dict[str, list[float]] = {}
         direct = [dev for dev in self.p.devices if dev.kind == "direct"]
-        # a group's top net leaves on the side of the group's index: even up
-        group_order = []
+
+        # Even groups leave upwards, odd ones downwards.  The groups lie nested
+        # about the centre (the first outermost), so an inner group's met5 bar
+        # takes the nearer track and the outer groups' lines pass beside it.
+        order = []
         for dev in direct:
-            if dev.group not in group_order:
-                group_order.append(dev.group)
+            if dev.group not in order:
+                order.append(dev.group)
+        up_of = {g: i % 2 == 0 for i, g in enumerate(order)}
+        track_of = {g: sum(1 for h in order[i + 1:] if up_of[h] == up_of[g]) for i, g in enumerate(order)}
+
+        def bar(group):
+            if up_of[group]:
+                y1 = top_out + 2 * M5 * track_of[group]
+                return y1, y1 + M5
+            y2 = bottom_out - 2 * M5 * track_of[group]
+            return y2 - M5, y2
+
         for dev in direct:
             cx, cy = self.centre_of(dev)
             up = self.direct_up(dev)
@@ -374,14 +367,13 @@ class MimArrayDrawer:
             end = top_out + 2 * M5 if up else bottom_out - 2 * M5
             d.box("met2", cx + q - 0.4, vy - s * 0.3, cx + q + 0.4, end, dev.bottom)
             d.pin(dev.bottom, "met2", cx + q - 0.4, end - s * 1.0, cx + q + 0.4, end)
-            top_up = group_order.index(dev.group) % 2 == 0
-            strap_y = (top_out, top_out + M5) if top_up else (bottom_out - M5, bottom_out)
-            far = strap_y[1] if top_up else strap_y[0]
-            t = 1 if top_up else -1
-            d.box("met5", cx - M5 / 2, cy - t * M5 / 2, cx + M5 / 2, far, dev.top)
-            tops.setdefault((dev.top, top_up), []).append(cx)
-        for (net, top_up), xs in tops.items():
-            y1, y2 = (top_out, top_out + M5) if top_up else (bottom_out - M5, bottom_out)
+            y1, y2 = bar(dev.group)
+            t = 1 if up_of[dev.group] else -1
+            d.box("met5", cx - M5 / 2, cy - t * M5 / 2, cx + M5 / 2, y2 if t > 0 else y1, dev.top)
+            tops.setdefault(dev.group, []).append(cx)
+        for group, xs in tops.items():
+            net = next(dev.top for dev in direct if dev.group == group)
+            y1, y2 = bar(group)
             d.box("met5", min(xs) - M5 / 2, y1, max(xs) + M5 / 2, y2, net)
             d.pin(net, "met5", min(xs) - M5 / 2, y1, max(xs) + M5 / 2, y2)
 
@@ -436,19 +428,12 @@ def draw_guard_ring(d: Drawing, x1, y1, x2, y2, net):
     mc = kit.rule("ct.1_a")
     # contacts: horizontal sides end to end, vertical sides between them
     for size, pitch, layer in ((lc, LICON_PITCH, "licon"), (mc, MCON_PITCH, "mcon")):
+        n = math.floor((x2 - x1 - w) / pitch + 1e-9)
         for yc in (y1 + w / 2, y2 - w / 2):
-            n = int((x2 - x1 - w) // pitch)
-            start = (x1 + x2) / 2 - (n - 1) * pitch / 2
-            for i in range(n):
-                xc = start + i * pitch
-                d.box(layer, xc - size / 2, yc - size / 2, xc + size / 2, yc + size / 2, net)
+            d.cut_array(layer, (x1 + x2) / 2, yc, n, 1, size, pitch - size, net)
+        n = math.floor((y2 - y1 - w - 2 * pitch) / pitch + 1e-9) + 1
         for xc in (x1 + w / 2, x2 - w / 2):
-            span = (y2 - w / 2 - pitch) - (y1 + w / 2 + pitch)
-            n = int(span // pitch) + 1
-            start = (y1 + y2) / 2 - (n - 1) * pitch / 2
-            for i in range(n):
-                yc = start + i * pitch
-                d.box(layer, xc - size / 2, yc - size / 2, xc + size / 2, yc + size / 2, net)
+            d.cut_array(layer, xc, (y1 + y2) / 2, 1, n, size, pitch - size, net)
 
 
 def draw_mim_array(placement: Placement) -> Drawing:
