@@ -1,5 +1,4 @@
-# fumarole-sizer: `make` builds every view from source into build/;
-# `make test` runs the tests, builds, and runs the whole sign-off.
+# fumarole-sizer
 
 VENV := .venv
 PYTHON := $(VENV)/bin/python
@@ -7,13 +6,20 @@ export PYTHONPATH := $(CURDIR)/src
 export PDK_ROOT ?= /opt/pdk
 export OMP_NUM_THREADS := 1
 
+COMPILER := $(wildcard src/fumarole/*.py src/fumarole/templates/*)
+
+# the integrator's arrays
 ARRAYS := cfb_array
 VIEWS := $(foreach c,$(ARRAYS),build/spice/$(c).spice build/gds/$(c).gds build/lef/$(c).lef)
-SOURCES := $(wildcard src/fumarole/*.py src/fumarole/templates/*) designs/integrator.py specs/integrator.toml
 
-.PHONY: all views update-views test pytest signoff check-guard check-pending lock clean
+# the compiler's fixed test list, signed off by signoff/arrays.toml
+CASES := mim_050 mim_100 mim_150 mim_200 mim_smallest mim_pair
+CASE_VIEWS := $(foreach c,$(CASES),build/cases/spice/$(c).spice build/cases/gds/$(c).gds build/cases/lef/$(c).lef)
 
-all: views
+.PHONY: all views case-views update-views test pytest signoff signoff-arrays \
+	check-guard check-pending lock clean
+
+all: views case-views
 
 # the virtual environment with the Python dependencies of pyproject.toml
 $(PYTHON):
@@ -22,10 +28,15 @@ $(PYTHON):
 
 views: $(VIEWS)
 
-$(VIEWS) &: $(SOURCES) | $(PYTHON)
+$(VIEWS) &: $(COMPILER) designs/integrator.py specs/integrator.toml | $(PYTHON)
 	$(PYTHON) -m fumarole build $(ARRAYS)
 
-# the committed copies of the small views; signoff's rebuilt check compares them
+case-views: $(CASE_VIEWS)
+
+$(CASE_VIEWS) &: $(COMPILER) tests/cases/mim_arrays.py | $(PYTHON)
+	$(PYTHON) -m fumarole build --design tests/cases/mim_arrays.py --out build/cases $(CASES)
+
+# copy the built small views to views/, which signoff's rebuilt check compares
 update-views: views
 	mkdir -p views/lef views/spice
 	cp $(foreach c,$(ARRAYS),build/lef/$(c).lef) views/lef/
@@ -37,13 +48,17 @@ pytest: | $(PYTHON)
 signoff: views
 	signoff run signoff/integrator.toml
 
-test: pytest views check-pending check-guard signoff
+signoff-arrays: case-views
+	signoff run signoff/arrays.toml
+
+test: pytest check-pending check-guard signoff-arrays signoff
 
 # own checks
-check-guard: views
-	$(PYTHON) -m fumarole.checks.guard $(foreach c,$(ARRAYS),build/gds/$(c).gds)
+check-guard: views case-views
+	$(PYTHON) -m fumarole.checks.guard $(foreach c,$(ARRAYS),build/gds/$(c).gds) \
+		$(foreach c,$(CASES),build/cases/gds/$(c).gds)
 
-check-pending: views | $(PYTHON)
+check-pending: views case-views | $(PYTHON)
 	$(PYTHON) -m fumarole.checks.pending signoff/pending
 
 # refresh the locked copies on a developer's machine (CI compares through signoff)

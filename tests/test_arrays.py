@@ -1,10 +1,4 @@
-"""The MiM array compiler and the views it writes for cfb_array.
-
-The SPICE, GDS and LEF views are built once per session into a temporary
-directory.  Centroids and perimeter over area are measured on the written GDS;
-the ratio (Cs1 + Cs2) / CFB comes from the model (fumarole.kit.mim_model) and
-from ngspice on the written netlist at the kit's three capacitor corners.
-"""
+"""MiM array compiler."""
 
 from __future__ import annotations
 
@@ -20,11 +14,15 @@ import jinja2
 import klayout.db as db
 import pytest
 
-from fumarole import arrays, cli, kit, layout, spec
+from fumarole import arrays, cli, floorplan, kit, layout, netlist, spec
 
 ROOT = Path(__file__).resolve().parent.parent
 CELL = "cfb_array"
 BENCH = Path(__file__).with_name("cases") / "mim_ratio.sp"
+
+# the integrator's array and the compiler's fixed test list
+CASES = "tests/cases/mim_arrays.py"
+LIST = [("integrator", CELL)] + [(CASES, cell) for cell in cli.load_design(ROOT, CASES).ARRAYS]
 
 # (Cs1 + Cs2) / CFB: 200 fF over 9.55 pF (designs/integrator.py, 95.5 units of 100 fF)
 TARGET_RATIO = 200e-15 / 9.55e-12
@@ -90,7 +88,7 @@ def metal_region(gds, metal) -> db.Region:
     return db.Region(gds.top.shapes(gds_layer(gds, kit.LAYERS[metal])))
 
 
-def read_spice(text: str):
+def read_spice(text: str, cell: str = CELL):
     """(ports, [(name, top, bottom, w, l)]) of the one subcircuit in text."""
     ports, devices = None, []
     for line in text.splitlines():
@@ -99,7 +97,7 @@ def read_spice(text: str):
             continue
         if words[0].lower() == ".subckt":
             assert ports is None, "more than one .subckt"
-            assert words[1] == CELL, f"subcircuit {words[1]}, expected {CELL}"
+            assert words[1] == cell, f"subcircuit {words[1]}, expected {cell}"
             ports = words[2:]
         elif words[0].lower().startswith("x"):
             params = dict(w.split("=", 1) for w in words if "=" in w)
@@ -166,6 +164,7 @@ Gds = collections.namedtuple("Gds", "layout top")
 
 @dataclasses.dataclass
 class Built:
+    cell: str
     out: Path
     placement: arrays.Placement
     drawing: layout.Drawing
@@ -173,31 +172,32 @@ class Built:
     gds: Gds
     spice_text: str
     lef_text: str
+    capm_of_device: dict = dataclasses.field(default_factory=dict)
 
     def device_centre(self, dev):
         x, y = self.drawer.centre_of(dev)
         return x + self.drawing.centre[0], y + self.drawing.centre[1]
 
 
-@pytest.fixture(scope="session")
-def built(tmp_path_factory) -> Built:
-    out = tmp_path_factory.mktemp("cfb_array_views")
-    cli.build_array(ROOT, out, "integrator", CELL)
-    description = cli.load_design(ROOT, "integrator").ARRAYS[CELL]()
-    placement = arrays.place(description)
+def build(out: Path, design: str, cell: str) -> Built:
+    """Write the three views of one array and read them back."""
+    print(f"building {cell} from {design}")
+    cli.build_array(ROOT, out, design, cell)
+    placement = arrays.place(cli.load_design(ROOT, design).ARRAYS[cell]())
     drawer = layout.MimArrayDrawer(placement)
     drawing = drawer.draw()
     gds_layout = db.Layout()
-    gds_layout.read(str(out / "gds" / f"{CELL}.gds"))
+    gds_layout.read(str(out / "gds" / f"{cell}.gds"))
     tops = gds_layout.top_cells()
-    assert [c.name for c in tops] == [CELL], f"top cells {[c.name for c in tops]}"
-    return Built(out, placement, drawing, drawer, Gds(gds_layout, tops[0]),
-                 (out / "spice" / f"{CELL}.spice").read_text(),
-                 (out / "lef" / f"{CELL}.lef").read_text())
+    assert [c.name for c in tops] == [cell], f"top cells {[c.name for c in tops]}"
+    built = Built(cell, out, placement, drawing, drawer, Gds(gds_layout, tops[0]),
+                  (out / "spice" / f"{cell}.spice").read_text(),
+                  (out / "lef" / f"{cell}.lef").read_text())
+    built.capm_of_device = match_capm(built)
+    return built
 
 
-@pytest.fixture(scope="session")
-def capm_of_device(built) -> dict[str, Rect]:
+def match_capm(built: Built) -> dict[str, Rect]:
     """Each placed device's capm rectangle in the GDS, matched by centre."""
     rects = capm_rects(built.gds)
     assert len(rects) == len(built.placement.devices)
@@ -215,13 +215,35 @@ def capm_of_device(built) -> dict[str, Rect]:
     return matched
 
 
+@pytest.fixture(scope="session")
+def built(tmp_path_factory) -> Built:
+    return build(tmp_path_factory.mktemp("cfb_array_views"), "integrator", CELL)
+
+
+@pytest.fixture(scope="session")
+def capm_of_device(built) -> dict[str, Rect]:
+    return built.capm_of_device
+
+
+@pytest.fixture(scope="session", params=LIST, ids=[cell for _, cell in LIST])
+def listed(request, tmp_path_factory) -> Built:
+    design, cell = request.param
+    return build(tmp_path_factory.mktemp(f"{cell}_views"), design, cell)
+
+
 # ---- 1. centroids ----------------------------------------------------------
 
-def array_centre(built, capm_of_device):
+def array_centre(built, capm_of_device=None):
     """Centre of the dummy ring's outline."""
-    ring = [capm_of_device[d.name] for d in built.placement.devices if d.kind == "dummy"]
+    capm = capm_of_device or built.capm_of_device
+    ring = [capm[d.name] for d in built.placement.devices if d.kind == "dummy"]
     return ((min(r.x1 for r in ring) + max(r.x2 for r in ring)) / 2,
             (min(r.y1 for r in ring) + max(r.y2 for r in ring)) / 2)
+
+
+def ratio_groups(built) -> list[str]:
+    """The groups that set a ratio: each routed member, each direct pair."""
+    return sorted({d.group for d in built.placement.devices if d.kind != "dummy"})
 
 
 def centroid_offset(rects, centre) -> float:
@@ -231,18 +253,46 @@ def centroid_offset(rects, centre) -> float:
     return math.hypot(x - centre[0], y - centre[1])
 
 
-def test_array_centre_is_the_dummy_ring_centre(built, capm_of_device):
-    x, y = array_centre(built, capm_of_device)
-    assert abs(x - built.drawing.centre[0]) < 0.001 and abs(y - built.drawing.centre[1]) < 0.001
+def test_array_centre_is_the_dummy_ring_centre(listed):
+    x, y = array_centre(listed)
+    assert abs(x - listed.drawing.centre[0]) < 0.001 and abs(y - listed.drawing.centre[1]) < 0.001
+
+
+def test_group_centroid_is_central(listed):
+    centre = array_centre(listed)
+    groups = ratio_groups(listed)
+    assert groups, f"{listed.cell}: no group"
+    for group in groups:
+        devices = [d for d in listed.placement.devices if d.group == group]
+        offset = centroid_offset([listed.capm_of_device[d.name] for d in devices], centre)
+        print(f"{listed.cell} {group}: {len(devices)} plates, centroid {offset:.4f} um off the centre")
+        assert offset <= CENTROID_TOLERANCE_UM, f"{listed.cell} {group}: centroid {offset:.3f} um off"
 
 
 @pytest.mark.parametrize("group", sorted(GROUP_NETS))
-def test_group_centroid_is_central(built, capm_of_device, group):
+def test_cfb_array_groups_are_on_their_nets(built, group):
     devices = [d for d in built.placement.devices if d.group == group]
     assert devices and {d.top for d in devices} == {GROUP_NETS[group]}
-    offset = centroid_offset([capm_of_device[d.name] for d in devices],
-                             array_centre(built, capm_of_device))
-    assert offset <= CENTROID_TOLERANCE_UM, f"{group}: centroid {offset:.3f} um off the centre"
+
+
+def test_list_covers_odd_and_even_cores_and_a_lone_pair(listed):
+    # the list's spread, checked once per entry and summed over the session
+    rows = listed.placement.rows
+    routed = [m for m in listed.placement.array.members if m.kind == "routed"]
+    SPREAD.setdefault("rows", set()).add(rows % 2)
+    SPREAD.setdefault("lone pair", set()).add(not routed)
+    for m in routed:
+        SPREAD.setdefault("fractions", set()).add(m.units % 1)
+    SPREAD.setdefault("units", set()).add(round(listed.placement.array.unit_f * 1e15))
+    if listed.cell == LIST[-1][1]:
+        print(f"spread of the list: {SPREAD}")
+        assert SPREAD["rows"] == {0, 1}
+        assert SPREAD["lone pair"] == {True, False}
+        assert {0.0, 0.25, 0.5, 0.75} <= SPREAD["fractions"]
+        assert {50, 100, 150, 200} < SPREAD["units"]
+
+
+SPREAD: dict[str, set] = {}
 
 
 def test_single_emulator_unit_is_not_central(built, capm_of_device):
@@ -268,28 +318,34 @@ def test_centroid_offset_measures_distance():
 
 # ---- 2. perimeter over area ------------------------------------------------
 
-def test_every_capm_has_the_units_perimeter_over_area(built):
-    a = built.placement.a
-    for r in capm_rects(built.gds):
+def test_every_capm_has_the_units_perimeter_over_area(listed):
+    a = listed.placement.a
+    for r in capm_rects(listed.gds):
         w, h = rect_w(r), rect_h(r)
         pa = 2 * (w + h) / (w * h)
         assert abs(pa / (4 / a) - 1) <= PA_TOLERANCE, f"capm {w:.3f} x {h:.3f}: P/A {pa:.5f}, unit {4 / a:.5f}"
 
 
-def test_rectangles_hold_k_units_of_area(built, capm_of_device):
-    a = built.placement.a
-    squares, k = arrays.split_units(95.5)
-    assert (squares, k) == (92, 1.75)
-    for member in ("cfb_p", "cfb_n"):
-        shapes = [capm_of_device[d.name] for d in built.placement.by_member(member)]
+def test_rectangles_hold_k_units_of_area(listed):
+    a = listed.placement.a
+    routed = [m for m in listed.placement.array.members if m.kind == "routed"]
+    for member in routed:
+        squares, k = arrays.split_units(member.units)
+        shapes = [listed.capm_of_device[d.name] for d in listed.placement.by_member(member.name)]
         square = [r for r in shapes if abs(rect_w(r) - rect_h(r)) < 0.0005]
         rectangles = [r for r in shapes if abs(rect_w(r) - rect_h(r)) >= 0.0005]
-        assert (len(square), len(rectangles)) == (92, 2), member
+        print(f"{listed.cell} {member.name}: {member.units} units, {len(square)} squares, "
+              f"{len(rectangles)} rectangles of k = {k}")
+        assert (len(square), len(rectangles)) == (squares, 0 if k is None else 2), member.name
         for r in square:
             assert abs(rect_w(r) - a) < 0.0005 and abs(rect_h(r) - a) < 0.0005
         for r in rectangles:
             area = rect_w(r) * rect_h(r)
-            assert abs(area / (k * a * a) - 1) <= PA_TOLERANCE, f"{member}: area {area:.4f} um2"
+            assert abs(area / (k * a * a) - 1) <= PA_TOLERANCE, f"{member.name}: area {area:.4f} um2"
+
+
+def test_cfb_members_are_92_squares_and_two_rectangles():
+    assert arrays.split_units(95.5) == (92, 1.75)
 
 
 @pytest.mark.parametrize("a", [6.92, 4.37, 10.0])
@@ -398,19 +454,19 @@ def test_read_values_fails_on_missing_or_garbled_lines(output):
 
 # ---- 4. SPICE, GDS and LEF agree -------------------------------------------
 
-def test_spice_devices_are_the_gds_capm_rectangles(built):
-    _, devices = read_spice(built.spice_text)
+def test_spice_devices_are_the_gds_capm_rectangles(listed):
+    _, devices = read_spice(listed.spice_text, listed.cell)
     spice = collections.Counter((round(w, 3), round(l, 3)) for _, _, _, w, l in devices)
-    gds = collections.Counter((round(rect_w(r), 3), round(rect_h(r), 3)) for r in capm_rects(built.gds))
+    gds = collections.Counter((round(rect_w(r), 3), round(rect_h(r), 3)) for r in capm_rects(listed.gds))
     assert len(devices) == sum(gds.values())
     assert spice == gds
 
 
-def test_ports_are_the_gds_pin_texts_and_lef_pins(built):
-    ports, _ = read_spice(built.spice_text)
+def test_ports_are_the_gds_pin_texts_and_lef_pins(listed):
+    ports, _ = read_spice(listed.spice_text, listed.cell)
     assert len(set(ports)) == len(ports)
-    assert set(pin_texts(built.gds)) == set(ports)
-    assert set(read_lef_pins(built.lef_text)) == set(ports)
+    assert set(pin_texts(listed.gds)) == set(ports)
+    assert set(read_lef_pins(listed.lef_text)) == set(ports)
 
 
 def test_pin_texts_lie_on_their_metal(built):
@@ -514,6 +570,17 @@ def test_small_array_places():
     pytest.param(lambda: with_member(1, name="big"), id="repeated member name"),
     pytest.param(lambda: small_array(cell="small array"), id="cell name with a space"),
     pytest.param(lambda: small_array(unit_f=2.5e-15), id="unit side under capm.1"),
+    pytest.param(lambda: small_array(unit_f=15e-15), id="unit side under the smallest drawn"),
+    pytest.param(lambda: with_member(3, top="y"), id="direct pair on two top nets"),
+    pytest.param(lambda: with_member(1, top="big_top"), id="two members on one top net"),
+    pytest.param(lambda: with_member(3, bottom="d1"), id="two direct units on one bottom net"),
+    pytest.param(lambda: with_member(0, bottom="vssa"), id="member plate on the dummy net"),
+    pytest.param(lambda: with_member(0, top="big top"), id="net name with a space"),
+    pytest.param(lambda: with_member(0, top=""), id="empty net name"),
+    pytest.param(lambda: small_array(members=()), id="no member"),
+    pytest.param(lambda: small_array(columns=8.0), id="columns not a whole number"),
+    pytest.param(lambda: small_array(columns=4), id="middle row wider than the columns"),
+    pytest.param(lambda: with_member(2, kind="lone"), id="unknown kind"),
 ])
 def test_impossible_description_fails(description):
     with pytest.raises(arrays.DescriptionError):
@@ -526,8 +593,9 @@ def side_capacitance(side: float) -> float:
     return model.ca_f_per_um2 * (side + model.dw_um) ** 2
 
 
-def test_unit_side_at_capm_1():
-    limit = kit.rule("capm.1")
+def test_unit_side_at_the_smallest_side_the_drawing_holds():
+    limit = floorplan.MIN_SIDE
+    assert limit >= kit.rule("capm.1")
     assert arrays.unit_side(side_capacitance(limit)) == pytest.approx(limit)
     with pytest.raises(arrays.DescriptionError):
         arrays.unit_side(side_capacitance(limit - arrays.SIDE_GRID))
@@ -571,3 +639,237 @@ def test_split_units_fails(units):
 def test_round_units_needs_a_positive_count(count):
     with pytest.raises(arrays.DescriptionError):
         arrays.round_units(count)
+
+
+# ---- 7. placement of other shapes ----------------------------------------------
+
+def pair_only(columns: int = 2) -> arrays.MimArray:
+    members = (arrays.Member("u1", 1, top="x", bottom="d1", kind="direct", group="pair"),
+               arrays.Member("u2", 1, top="x", bottom="d2", kind="direct", group="pair"))
+    return arrays.MimArray(cell="pair_only", unit_f=100e-15, members=members, columns=columns)
+
+
+def routed_of(units_big: float, units_small: float, columns: int = 16) -> arrays.MimArray:
+    big, small, *pair = small_array().members
+    return small_array(members=(dataclasses.replace(big, units=units_big),
+                                dataclasses.replace(small, units=units_small), *pair), columns=columns)
+
+
+def images_match(placement: arrays.Placement) -> bool:
+    """Every core slot holds the same group as its image through the centre."""
+    slots = {}
+    for d in placement.devices:
+        if 0 <= d.row < placement.rows:
+            for c in range(d.col, d.col + d.span):
+                slots[(d.row, c)] = d.group
+    return all(slots[(placement.rows - 1 - r, placement.cols - 1 - c)] == g for (r, c), g in slots.items())
+
+
+def test_lone_pair_fills_one_row():
+    placement = arrays.place(pair_only())
+    assert (placement.rows, placement.cols) == (1, 2)
+    assert [d.kind for d in placement.devices].count("direct") == 2
+    assert [d.kind for d in placement.devices].count("dummy") == 10
+    assert images_match(placement)
+
+
+def test_core_has_the_fewest_rows_that_hold_the_members():
+    for units, rows in ((9.5, 2), (17.5, 3), (25.5, 4)):
+        placement = arrays.place(routed_of(units, units))
+        slots = rows * placement.cols
+        used = sum(d.span for d in placement.devices if 0 <= d.row < placement.rows and d.kind != "dummy")
+        print(f"{units} units a member: {placement.rows} rows, {used} of {slots} slots")
+        assert placement.rows == rows
+        assert used > slots - placement.cols
+        assert images_match(placement)
+
+
+def test_even_core_pairs_every_slot_with_its_image():
+    placement = arrays.place(routed_of(25.5, 25.5))
+    assert placement.rows == 4
+    assert images_match(placement)
+    assert len(placement.by_member("big")) == len(placement.by_member("small")) == 24
+
+
+@pytest.mark.parametrize("big, small", [(30, 2), (2, 30)])
+def test_unequal_members_overflow_the_checkerboard(big, small):
+    big_top, small_top, *_ = small_array().members
+    description = small_array(members=(dataclasses.replace(big_top, units=big),
+                                       dataclasses.replace(small_top, units=small)), columns=8)
+    placement = arrays.place(description)
+    assert len(placement.by_member("big")) == big and len(placement.by_member("small")) == small
+    assert images_match(placement)
+
+
+# ---- 8. cuts on the grid ---------------------------------------------------------
+
+CUTS = {"via": kit.rule("via.1a_a"), "via2": kit.rule("via2.1a_a"), "via3": kit.rule("via3.1_a"),
+        "via4": kit.rule("via4.1_a"), "licon": kit.rule("licon.3"), "mcon": kit.rule("ct.1_a")}
+
+
+def steps(value: float) -> float:
+    return value / kit.GRID
+
+
+@pytest.mark.parametrize("layer", sorted(CUTS))
+@pytest.mark.parametrize("offset", [0.0, 0.0025, 0.00249, 0.00251, 0.001, 0.0075, -0.0025])
+def test_cut_array_keeps_size_and_pitch_off_the_grid(layer, offset):
+    size = CUTS[layer]
+    space = 0.2
+    drawing = layout.Drawing("cuts")
+    cx, cy = 12.3 + offset, -4.1 - offset
+    x1, y1, x2, y2 = drawing.cut_array(layer, cx, cy, 3, 2, size, space)
+    xs = sorted({s.x1 for s in drawing.shapes})
+    ys = sorted({s.y1 for s in drawing.shapes})
+    assert len(drawing.shapes) == 6 and len(xs) == 3 and len(ys) == 2
+    for s in drawing.shapes:
+        assert s.x2 - s.x1 == pytest.approx(size, abs=1e-9) and s.y2 - s.y1 == pytest.approx(size, abs=1e-9)
+        for v in (s.x1, s.y1, s.x2, s.y2):
+            assert steps(v) == pytest.approx(round(steps(v)), abs=1e-6), f"{v} off the grid"
+    for a, b in zip(xs, xs[1:]):
+        assert b - a == pytest.approx(size + space, abs=1e-9)
+    assert abs((x1 + x2) / 2 - cx) <= kit.GRID / 2 + 1e-9
+    assert abs((y1 + y2) / 2 - cy) <= kit.GRID / 2 + 1e-9
+
+
+def test_cut_of_no_count_or_off_grid_size_fails():
+    drawing = layout.Drawing("cuts")
+    with pytest.raises(layout.LayoutError):
+        drawing.cut_array("via3", 0.0, 0.0, 0, 1, 0.2, 0.2)
+    with pytest.raises(layout.LayoutError):
+        drawing.cut_array("via3", 0.0, 0.0, 1, 1, 0.2025, 0.2)
+
+
+@pytest.mark.parametrize("extent, count", [(1.8 + 2 * 0.5, 5), (1.8 + 2 * 0.5 - 0.001, 4),
+                                           (1.4 + 2 * 0.5, 4), (0.2 + 2 * 0.5 - 0.001, 0),
+                                           (20.0, 5)])
+def test_cuts_that_fit_are_the_floor_inside_the_edge(extent, count):
+    assert floorplan.cuts_that_fit(extent, 0.2, 0.2, 0.5, 5) == count
+
+
+def test_every_cut_of_a_listed_array_has_its_exact_size(listed):
+    sizes = {"via": CUTS["via"], "via2": CUTS["via2"], "via3": CUTS["via3"], "via4": CUTS["via4"],
+             "licon": CUTS["licon"], "mcon": CUTS["mcon"]}
+    layers = {"via1": "via"}
+    counted = collections.Counter()
+    for s in listed.drawing.shapes:
+        name = layers.get(s.layer, s.layer)
+        if name in sizes:
+            counted[name] += 1
+            assert s.x2 - s.x1 == pytest.approx(sizes[name], abs=1e-9), f"{s}"
+            assert s.y2 - s.y1 == pytest.approx(sizes[name], abs=1e-9), f"{s}"
+    print(f"{listed.cell}: cuts {dict(counted)}")
+    assert counted["via3"] and counted["licon"] and counted["mcon"]
+
+
+# ---- 9. the test list's bench ----------------------------------------------------
+
+MATCH_BENCH = ROOT / "benches" / "mim_arrays.sp"
+PER_UNIT = re.compile(r"^let (mim_\w+?)_(\w+) = imag\(i\(v\1_\2\)\) / omega(?: / ([0-9.]+))?$")
+
+
+def bench_lines() -> list[str]:
+    return MATCH_BENCH.read_text().splitlines()
+
+
+def test_bench_instances_match_the_subcircuit_ports():
+    design = cli.load_design(ROOT, CASES)
+    instances = [line for line in bench_lines() if line.startswith("x")]
+    assert instances, "no instance in the bench"
+    for line in instances:
+        words = line.split()
+        cell, nodes = words[-1], words[1:-1]
+        placement = arrays.place(design.ARRAYS[cell]())
+        ports = netlist.ports_of(placement)
+        probe = words[0][1:]
+        print(f"{words[0]}: {len(nodes)} nodes for {cell}'s {len(ports)} ports")
+        assert len(nodes) == len(ports), line
+        assert nodes.count(probe) == 1, f"{line}: the probed top plate {probe} is not one port"
+        assert nodes.count("drive") >= 1, f"{line}: no bottom plate is driven"
+        top = ports[nodes.index(probe)]
+        assert top.endswith("_top"), f"{line}: {top} is no top plate"
+        for port, node in zip(ports, nodes):
+            if node == "drive":
+                assert port.startswith(top.removesuffix("_top")), f"{line}: drives {port} of another group"
+
+
+def test_bench_counts_are_the_descriptions():
+    design = cli.load_design(ROOT, CASES)
+    counts = {}
+    for line in bench_lines():
+        m = PER_UNIT.match(line)
+        if m:
+            counts[(m.group(1), m.group(2))] = float(m.group(3) or 1)
+    assert counts, "no per-unit line in the bench"
+    for cell, make in design.ARRAYS.items():
+        description = make()
+        for m in description.members:
+            if m.kind == "routed":
+                assert counts.pop((cell, m.name)) == m.units, f"{cell} {m.name}"
+        groups = arrays.direct_groups(description)
+        for group, units in groups.items():
+            if (cell, group) in counts:
+                assert counts.pop((cell, group)) == 2, f"{cell} {group}"
+            else:
+                # a lone pair is measured unit by unit
+                for i, unit in enumerate(units, start=1):
+                    assert counts.pop((cell, f"{group}{i}")) == 1, f"{cell} {unit.name}"
+    assert not counts, f"bench lines of no description: {counts}"
+
+
+def per_unit_of_model(description: arrays.MimArray, model: kit.MimModel) -> dict[str, float]:
+    """Each bench label of an array and its model capacitance per unit."""
+    placement = arrays.place(description)
+    values = {}
+    for m in description.members:
+        if m.kind == "routed":
+            values[m.name] = arrays.member_capacitance(placement, m.name, model) / m.units
+    for group, units in arrays.direct_groups(description).items():
+        if values:
+            values[group] = arrays.group_capacitance(placement, group, model) / 2
+        else:
+            # a lone pair is measured unit by unit
+            for i, unit in enumerate(units, start=1):
+                values[f"{group}{i}"] = arrays.member_capacitance(placement, unit.name, model)
+    return values
+
+
+@pytest.fixture(scope="session")
+def match_on_written_netlists(tmp_path_factory) -> dict[str, float]:
+    """What the bench prints on the written netlists at tt."""
+    out = tmp_path_factory.mktemp("list_views")
+    design = cli.load_design(ROOT, CASES)
+    for cell in design.ARRAYS:
+        cli.build_array(ROOT, out, CASES, cell, design)
+
+    # put the kit's models and the netlists under the bench's title
+    title, *rest = bench_lines()
+    includes = [f".lib {kit.model_library()} tt"]
+    includes += [f".include {out / 'spice' / f'{cell}.spice'}" for cell in design.ARRAYS]
+    deck = out / "mim_arrays.sp"
+    deck.write_text("\n".join([title, *includes, *rest]) + "\n")
+
+    print(f"running ngspice on {deck}")
+    run = subprocess.run(["ngspice", "-b", str(deck)], cwd=out, capture_output=True, text=True,
+                         env=dict(os.environ, OMP_NUM_THREADS="1"))
+    assert run.returncode == 0, run.stderr[-2000:]
+    names = re.findall(r"^let (mim_\w+?_(?:err_pct|unit_ff)) =", MATCH_BENCH.read_text(), re.M)
+    return read_values(run.stdout, names)
+
+
+def test_bench_figures_are_the_models_on_the_written_netlists(match_on_written_netlists):
+    # a second simulation: without wiring each figure is the model's
+    printed = dict(match_on_written_netlists)
+    model = kit.mim_model("nom")
+    for cell, make in cli.load_design(ROOT, CASES).ARRAYS.items():
+        per_unit = per_unit_of_model(make(), model)
+        reference, *others = per_unit
+        unit_ff = printed.pop(f"{cell}_unit_ff")
+        print(f"{cell}: {unit_ff:.4f} fF a unit, model {per_unit[reference] * 1e15:.4f} fF")
+        assert unit_ff == pytest.approx(per_unit[reference] * 1e15, rel=1e-5)
+        for label in others:
+            name = f"{cell}_{label.rstrip('0123456789')}_err_pct"
+            hand = 100 * (per_unit[label] / per_unit[reference] - 1)
+            print(f"{name} = {printed[name]:.6f}, model {hand:.6f}")
+            assert printed.pop(name) == pytest.approx(hand, abs=1e-5)
+    assert not printed, f"figures of no description: {printed}"

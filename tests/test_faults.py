@@ -1,5 +1,4 @@
-"""The planted faults: each patch says it is a deliberate test bug, applies to
-the tree as it is, and is run by signoff's faults check."""
+"""Planted faults."""
 
 import shutil
 import subprocess
@@ -10,7 +9,14 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 PATCHES = sorted((ROOT / "tests/faults").glob("*.patch"))
-CONFIG = tomllib.loads((ROOT / "signoff/integrator.toml").read_text())
+CONFIGS = {name: tomllib.loads((ROOT / f"signoff/{name}.toml").read_text())
+           for name in ("integrator", "arrays")}
+CONFIG = CONFIGS["integrator"]
+
+# the configurations that plant each fault: the compiler's on both
+PLANTED = {"mim_spacing_cut": ("integrator", "arrays"),
+           "guard_ring_removed": ("integrator",),
+           "case_guard_ring_removed": ("arrays",)}
 
 
 def test_there_are_faults():
@@ -26,7 +32,7 @@ def test_patch_says_deliberate_test_bug(patch):
 @pytest.mark.parametrize("patch", PATCHES, ids=lambda p: p.stem)
 def test_patch_applies_to_the_tree(patch, tmp_path):
     assert shutil.which("patch"), "the patch program is missing"
-    for folder in ("src", "designs"):
+    for folder in ("src", "designs", "tests/cases"):
         shutil.copytree(ROOT / folder, tmp_path / folder)
     result = subprocess.run(["patch", "-p1", "--dry-run", "-F0", "-i", str(patch)],
                             cwd=tmp_path, capture_output=True, text=True)
@@ -35,12 +41,18 @@ def test_patch_applies_to_the_tree(patch, tmp_path):
 
 
 @pytest.mark.parametrize("patch", PATCHES, ids=lambda p: p.stem)
-def test_patch_is_an_entry_of_the_configuration(patch):
-    entries = [f for f in CONFIG.get("fault", []) if f.get("patch") == f"tests/faults/{patch.name}"]
-    assert len(entries) == 1, f"{patch.name} is not one [[fault]] of signoff/integrator.toml"
-    assert entries[0].get("name") == patch.stem
+def test_patch_is_an_entry_of_its_configurations(patch):
+    assert patch.stem in PLANTED, f"{patch.name} is planted by no configuration"
+    for name, config in CONFIGS.items():
+        entries = [f for f in config.get("fault", []) if f.get("patch") == f"tests/faults/{patch.name}"]
+        expected = 1 if name in PLANTED[patch.stem] else 0
+        print(f"{patch.stem}: {len(entries)} entries in signoff/{name}.toml")
+        assert len(entries) == expected, f"{patch.name}: {len(entries)} [[fault]] in signoff/{name}.toml"
+        if entries:
+            assert entries[0].get("name") == patch.stem
 
 
-def test_guard_fault_looks_for_the_miss_phrase():
-    guard = [f for f in CONFIG["fault"] if f.get("command") == "make check-guard"]
-    assert guard and guard[0]["says"] == "guard ring missing"
+@pytest.mark.parametrize("name", sorted(CONFIGS))
+def test_guard_faults_look_for_the_miss_phrase(name):
+    guard = [f for f in CONFIGS[name]["fault"] if f.get("command") == "make check-guard"]
+    assert len(guard) == 1 and guard[0]["says"] == "guard ring missing"

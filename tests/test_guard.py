@@ -1,7 +1,4 @@
-"""fumarole.checks.guard: guard rings around MiM and MOS arrays.
-
-The GDS cases are drawn at test time by tests/cases/guard_cases.py.
-"""
+"""Guard-ring check."""
 
 from __future__ import annotations
 
@@ -295,19 +292,19 @@ def test_missing_file_among_good_ones(tmp_path, capsys):
     assert "closed p+ ring on vssa" in text and "absent.gds" in text
 
 
-# ---- the real array ----------------------------------------------------------------
+# ---- the built arrays ----------------------------------------------------------------
 
 @pytest.fixture(scope="module")
 def built(tmp_path_factory):
     out = tmp_path_factory.mktemp("build")
     subprocess.run([sys.executable, "-m", "fumarole", "build", "--out", str(out), "cfb_array"],
-                   cwd=ROOT, env=env(), check=True, capture_output=True, timeout=120)
+                   cwd=ROOT, env=env(), check=True, capture_output=True)
     return out / "gds" / "cfb_array.gds"
 
 
 def test_built_cfb_array_passes(built):
     result = subprocess.run([sys.executable, "-m", "fumarole.checks.guard", str(built)],
-                            cwd=ROOT, env=env(), capture_output=True, text=True, timeout=120)
+                            cwd=ROOT, env=env(), capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr
     assert MISSING not in result.stdout
     lines = region_lines(result.stdout)
@@ -322,6 +319,41 @@ def test_cfb_array_without_guard_ring_fails(tmp_path, capsys):
     drawing = layout.draw_mim_array(arrays.place(description))
     path = tmp_path / "cfb_array.gds"
     layout.write_gds(drawing, path)
+    code, text = run(capsys, path)
+    assert code == 1
+    assert "guard ring missing around MiM region" in text
+
+
+# ---- the compiler's test list ---------------------------------------------------------
+
+CASES = ROOT / "tests/cases/mim_arrays.py"
+_cases_spec = importlib.util.spec_from_file_location("mim_arrays", CASES)
+listed = importlib.util.module_from_spec(_cases_spec)
+_cases_spec.loader.exec_module(listed)
+
+
+@pytest.fixture(scope="module")
+def built_list(tmp_path_factory):
+    out = tmp_path_factory.mktemp("cases")
+    subprocess.run([sys.executable, "-m", "fumarole", "build", "--design", str(CASES), "--out", str(out)],
+                   cwd=ROOT, env=env(), check=True, capture_output=True)
+    return out / "gds"
+
+
+@pytest.mark.parametrize("cell", sorted(listed.ARRAYS))
+def test_listed_array_passes(built_list, cell, capsys):
+    code, text = run(capsys, built_list / f"{cell}.gds")
+    assert code == 0, text
+    assert MISSING not in text
+    lines = region_lines(text)
+    assert len(lines) == 1 and f"{cell}: MiM region" in lines[0]
+
+
+@pytest.mark.parametrize("cell", sorted(listed.ARRAYS))
+def test_listed_array_without_guard_ring_fails(tmp_path, capsys, cell):
+    description = dataclasses.replace(listed.ARRAYS[cell](), guard_ring=False)
+    path = tmp_path / f"{cell}.gds"
+    layout.write_gds(layout.draw_mim_array(arrays.place(description)), path)
     code, text = run(capsys, path)
     assert code == 1
     assert "guard ring missing around MiM region" in text

@@ -13,18 +13,20 @@ The whole set-up on a fresh machine, from the project's root:
     make test
 
 `make` makes the virtual environment `.venv` from PyPI (pyproject.toml) and
-builds every view from source into build/.  `make test` runs the tests, builds,
-and runs the whole sign-off.  CI runs `bash .ci/run`, which first installs the
-Debian packages it uses and checks that every tool below answers.
+builds every view from source into build/.  `make test` runs the tests and the
+own checks, builds, and runs both sign-off configurations whole.  CI runs
+`bash .ci/run`, which first installs the Debian packages it uses and checks
+that every tool below answers.
 
 ## Tools the project needs
 
 ngspice, Magic, Netgen, KLayout (with its Python module), OpenVAF, the SKY130
 kit under `$PDK_ROOT`, and `signoff`, the sign-off command of this machine.
-`signoff run signoff/integrator.toml` judges the design; only a run whose
-last line is `SIGNOFF PASS` is signed off.  `SIGNOFF OPEN` means every
-failing item stands on the pending list, `signoff/pending`, which also lists
-each part of the brief not built yet.
+`signoff run signoff/integrator.toml` judges the design, and
+`signoff run signoff/arrays.toml` judges the array compiler on its fixed test
+list.  Only a run whose last line is `SIGNOFF PASS` is signed off.
+`SIGNOFF OPEN` means every failing item stands on the pending list,
+`signoff/pending`, which also lists each part of the brief not built yet.
 
 ## Layout of the repository
 
@@ -32,8 +34,10 @@ each part of the brief not built yet.
 |---|---|
 | specs/, signoff/integrator.limits.toml | the locked specification (equal copies; `make lock` refreshes them) |
 | signoff/integrator.toml | the sign-off configuration: cells, views, benches, faults |
+| signoff/arrays.toml | the array compiler's test list through sign-off |
 | signoff/pending | what is not met or not built yet |
 | src/fumarole/ | the sizing engine, array compiler, netlister, views and own checks |
 | designs/ | the one description of each block |
-| tests/ | tests; tests/cases own inputs, tests/faults planted faults |
-| docs/ | design notes, the design-review table |
+| benches/ | ngspice benches that signoff runs |
+| tests/ | tests; tests/cases own inputs (the compiler's test list among them), tests/faults planted faults |
+| docs/ | design notes: the compiler (mim_arrays.md), cfb_array, the design-review answers |
