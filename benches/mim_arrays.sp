@@ -1,10 +1,7 @@
 * MiM arrays of the test list: each group per unit
 
-* Each group's bottom plates take the 1 V AC drive in an instance of its own,
-* every other port sits at 0 V, and the top plate's current through a 0 V
-* source gives the group's capacitance alone, C = Im(I) / (2 pi f).  The unit
-* counts below are the test list's, written here and not read from the
-* descriptions, so that a dropped or added unit shows as an error.
+* Drive one group's bottom plates in an instance of its own, every other port
+* at 0 V, so that its top plate's current holds no other group's coupling.
 vdrive drive 0 dc 0 ac 1
 
 * mim_050: a and b of 24.25 units, direct pairs p and q
@@ -60,7 +57,8 @@ set numdgt = 9
 ac lin 1 1meg 1meg
 let omega = 2 * pi * real(frequency)
 
-* capacitance per unit of each group
+* Divide by the test list's unit counts, written here and not read from the
+* descriptions, so that a dropped or added unit shows as an error.
 let mim_050_a = imag(i(vmim_050_a)) / omega / 24.25
 let mim_050_b = imag(i(vmim_050_b)) / omega / 24.25
 let mim_050_p = imag(i(vmim_050_p)) / omega / 2

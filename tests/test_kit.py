@@ -1,10 +1,4 @@
-"""fumarole.kit against the kit's own text under $PDK_ROOT.
-
-Each rule value is found in the KLayout deck (libs.tech/klayout/drc/sky130A_mr.drc)
-or in Magic's technology file (libs.tech/magic/sky130A.tech); each layer pair
-in Magic's GDS output style and, where it names the layer, in KLayout's
-layer map (libs.tech/klayout/tech/sky130A.map).
-"""
+"""SKY130 facts against the kit's own text."""
 
 from __future__ import annotations
 
@@ -19,6 +13,10 @@ NUMBER = r"[0-9]+(?:\.[0-9]*)?|\.[0-9]+"
 
 
 # ---- the KLayout deck ------------------------------------------------------
+
+# Each rule value is found in libs.tech/klayout/drc/sky130A_mr.drc or in
+# libs.tech/magic/sky130A.tech, each layer pair in Magic's GDS output style and
+# in libs.tech/klayout/tech/sky130A.map where that names the layer.
 
 def _top_level_arguments(text: str, start: int) -> list[str]:
     """Arguments of the call whose '(' is at text[start], split at depth 0."""
