@@ -793,45 +793,37 @@ def test_bench_instances_match_the_subcircuit_ports():
                 assert port.startswith(top.removesuffix("_top")), f"{line}: drives {port} of another group"
 
 
+def bench_groups(description: arrays.MimArray) -> dict[str, tuple[float, list[str]]]:
+    """Each bench label of an array: its unit count and the members it holds."""
+    groups = {m.name: (m.units, [m.name]) for m in description.members if m.kind == "routed"}
+    for group, units in arrays.direct_groups(description).items():
+        if groups:
+            groups[group] = (2, [u.name for u in units])
+        else:
+            # a lone pair is measured unit by unit
+            for i, unit in enumerate(units, start=1):
+                groups[f"{group}{i}"] = (1, [unit.name])
+    return groups
+
+
 def test_bench_counts_are_the_descriptions():
-    design = cli.load_design(ROOT, CASES)
     counts = {}
     for line in bench_lines():
         m = PER_UNIT.match(line)
         if m:
             counts[(m.group(1), m.group(2))] = float(m.group(3) or 1)
     assert counts, "no per-unit line in the bench"
-    for cell, make in design.ARRAYS.items():
-        description = make()
-        for m in description.members:
-            if m.kind == "routed":
-                assert counts.pop((cell, m.name)) == m.units, f"{cell} {m.name}"
-        groups = arrays.direct_groups(description)
-        for group, units in groups.items():
-            if (cell, group) in counts:
-                assert counts.pop((cell, group)) == 2, f"{cell} {group}"
-            else:
-                # a lone pair is measured unit by unit
-                for i, unit in enumerate(units, start=1):
-                    assert counts.pop((cell, f"{group}{i}")) == 1, f"{cell} {unit.name}"
+    for cell, make in cli.load_design(ROOT, CASES).ARRAYS.items():
+        for label, (units, _) in bench_groups(make()).items():
+            assert counts.pop((cell, label)) == units, f"{cell} {label}"
     assert not counts, f"bench lines of no description: {counts}"
 
 
 def per_unit_of_model(description: arrays.MimArray, model: kit.MimModel) -> dict[str, float]:
     """Each bench label of an array and its model capacitance per unit."""
     placement = arrays.place(description)
-    values = {}
-    for m in description.members:
-        if m.kind == "routed":
-            values[m.name] = arrays.member_capacitance(placement, m.name, model) / m.units
-    for group, units in arrays.direct_groups(description).items():
-        if values:
-            values[group] = arrays.group_capacitance(placement, group, model) / 2
-        else:
-            # a lone pair is measured unit by unit
-            for i, unit in enumerate(units, start=1):
-                values[f"{group}{i}"] = arrays.member_capacitance(placement, unit.name, model)
-    return values
+    return {label: sum(arrays.member_capacitance(placement, name, model) for name in names) / units
+            for label, (units, names) in bench_groups(description).items()}
 
 
 @pytest.fixture(scope="session")

@@ -282,7 +282,7 @@ def _fill(array: MimArray, a: float, rows: int, parts: dict, groups: dict) -> Pl
         add(m1, c, first + i, 1, a, a)
         add(m2, rows - 1 - c, cols - 1 - (first + i), 1, a, a)
 
-    # the rest of the middle row's left half: square pairs, alternating
+    # fill the rest of the middle row's left half, alternating
     order = [m.name for m in routed]
     pending = {m.name: parts[m.name][0] // 2 for m in routed}
     for i, cc in enumerate(range(col, first)):
@@ -292,8 +292,8 @@ def _fill(array: MimArray, a: float, rows: int, parts: dict, groups: dict) -> Pl
             pending[choice] -= 1
         add_pair(member, c, cc)
 
-    # The free slots whose images lie above them: the rows under the middle
-    # row, and the right half of the lower middle row of an even core.
+    # Collect the free slots whose images lie above them: the rows under the
+    # middle row, and the right half of the lower middle row of an even core.
     free = [(r, cc) for r in range(c) for cc in range(cols)]
     if rows % 2 == 0:
         free += [(c, cc) for cc in range(cols // 2, cols)]
@@ -303,7 +303,7 @@ def _fill(array: MimArray, a: float, rows: int, parts: dict, groups: dict) -> Pl
     for (r, cc) in free:
         add_pair(assigned.get((r, cc)), r, cc)
 
-    # the dummy ring
+    # ring the core with dummies
     for r in range(-1, rows + 1):
         for cc in range(-1, cols + 1):
             if r in (-1, rows) or cc in (-1, cols):

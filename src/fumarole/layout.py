@@ -140,10 +140,10 @@ class MimArrayDrawer:
         self._dummy_m1: list = []
         self.strap: dict[str, tuple[float, float, float, float]] = {}
         self.join_extent: tuple[float, float] | None = None
-        # tabs sit a quarter unit off the plate's centre, on the grid
+        # put tabs a quarter unit off the plate's centre, on the grid
         self.q = _g(placement.a / 4)
 
-    # slot geometry, array centre at (0, 0)
+    # place slots about the array centre at (0, 0)
     def x_of(self, col: float) -> float:
         return (col - (self.p.cols - 1) / 2) * self.pitch.px
 
@@ -193,11 +193,11 @@ class MimArrayDrawer:
         d.box("met3", cx - w / 2 - m, cy - h / 2 - m, cx + w / 2 + m, cy + h / 2 + m, dev.bottom)
         vx1, vy1, vx2, vy2 = _plate_vias(d, cx, cy, w, h, dev.top)
         if dev.kind == "dummy":
-            # both plates on the dummy net: a whole strap costs nothing
+            # strap the whole plate: both plates are on the dummy net
             d.box("met4", cx - w / 2, cy - h / 2, cx + w / 2, cy + h / 2, dev.top)
         else:
-            # the strap covers the via3 array only: Magic counts met4 over the
-            # met3 plate as coupling in parallel with the unit
+            # Strap the via3 array only.  Magic counts met4 over the met3 plate
+            # as coupling in parallel with the unit.
             e = STRAP_ENCLOSURE
             strap = (vx1 - e, vy1 - e, vx2 + e, vy2 + e)
             d.box("met4", *strap, dev.top)
@@ -216,7 +216,7 @@ class MimArrayDrawer:
         strap_edge = self.strap[dev.name][3 if up else 1]
         b3 = self.m3_bus(j)
         b4 = self.m4_bus(j)
-        # met3 tab a quarter unit left of centre, met4 stub straight from the strap
+        # run the met3 tab and the met4 stub to the channel's buses
         if up:
             d.box("met3", cx - q - TAB / 2, plate_edge, cx - q + TAB / 2, b3[1], dev.bottom)
             d.box("met4", cx - TAB / 2, strap_edge, cx + TAB / 2, b4[1], dev.top)
@@ -238,15 +238,15 @@ class MimArrayDrawer:
         tab_end = capm_edge + s * DIRECT_TAB
         d.box("met3", cx + q - 0.4, cy + s * (dev.h / 2 - 0.1), cx + q + 0.4, tab_end, dev.bottom)
 
-        # two via2 on the tab
+        # drop two via2 on the tab
         vy = capm_edge + s * (VIA2_FROM_CAPM + VIA2 / 2)
         d.cut_array("via2", cx + q, vy, 2, 1, VIA2, kit.rule("via2.2"), dev.bottom)
 
-        # via4 on the strap for the top plate's met5 route
+        # land the top plate's met5 route on the strap
         d.cut("via4", cx, cy, VIA4, dev.top)
 
-        # a met4 stub like a routed unit's, over the plate to its edge, so that
-        # the met4-over-met3 coupling per unit matches the feedback units'
+        # Draw a met4 stub like a routed unit's to the plate's edge, so that
+        # the met4-over-met3 coupling per unit matches the routed units'.
         strap_edge = self.strap[dev.name][3 if up else 1]
         plate_edge = capm_edge + s * PLATE_MARGIN
         d.box("met4", cx - TAB / 2, strap_edge, cx + TAB / 2, plate_edge, dev.top)
@@ -259,13 +259,13 @@ class MimArrayDrawer:
         tx = cx - self.q
         d.box("met3", tx - 0.5, cy + dev.h / 2 - 0.1, tx + 0.5, capm_top + DUMMY_TAB, net)
 
-        # via3 on the tab (top plate to bottom plate), with its met4 from the strap
+        # tie the top plate to the bottom plate through a via3 on the tab
         v3x = tx - 0.2
         v3y = capm_top + kit.rule("capm.5") + VIA3 / 2
         d.cut("via3", v3x, v3y, VIA3, net)
         d.box("met4", v3x - 0.2, capm_top - 0.1, v3x + 0.2, v3y + VIA3 / 2 + kit.rule("m4.3"), net)
 
-        # via2 and via1 stacked, to met1
+        # stack via2 and via1 down to met1
         v2x = tx + 0.25
         v2y = capm_top + VIA2_FROM_CAPM + VIA2 / 2
         d.cut("via2", v2x, v2y, VIA2, net)
@@ -301,8 +301,8 @@ class MimArrayDrawer:
                     d.box("met3", core_left, b3[0], m3x2, b3[1], member.bottom)
                     d.box("met4", core_left, b4[0], m4x2, b4[1], member.top)
 
-            # join bars, at least as tall as their pins: a member with one
-            # channel has a bar only a bus wide
+            # Draw the join bars at least as tall as their pins: a member
+            # with one channel has a bar only a bus wide.
             for layer, net, (x1, x2), bus in (("met3", member.bottom, (m3x1, m3x2), self.m3_bus),
                                               ("met4", member.top, (m4x1, m4x2), self.m4_bus)):
                 lo = min(bus(j)[0] for j in channels)
@@ -318,7 +318,7 @@ class MimArrayDrawer:
     def outline(self):
         a, m = self.p.a, PLATE_MARGIN
         if self.join_extent is None:
-            # no routed member, no join bars: the dummy ring's plates are the edge
+            # take the dummy ring's plates as the edge: no join bars
             x1, x2 = self.x_of(-1) - a / 2 - m, self.x_of(self.p.cols) + a / 2 + m
         else:
             x1, x2 = self.join_extent
@@ -385,9 +385,9 @@ class MimArrayDrawer:
         if arr.guard_ring:
             draw_guard_ring(d, rx1, ry1, rx2, ry2, net)
         else:
-            # no tap ring: the met1 ring alone still joins the dummy ties
+            # keep the met1 ring alone to join the dummy ties
             draw_metal_ring(d, rx1, ry1, rx2, ry2, net)
-        # dummy ties on met1, to the guard ring's met1
+        # run the dummy ties on met1 to the ring
         inner = (rx1 + TAP_W / 2, ry1 + TAP_W / 2, rx2 - TAP_W / 2, ry2 - TAP_W / 2)
         for dev, x, y in self._dummy_m1:
             if dev.row == self.p.rows:
@@ -398,7 +398,7 @@ class MimArrayDrawer:
                 d.box("met1", inner[0], y - 0.15, x, y + 0.15, dev.top)
             else:
                 d.box("met1", x, y - 0.15, inner[2], y + 0.15, dev.top)
-        # guard net pin on the ring's met1 (bottom edge, middle)
+        # pin the guard net on the ring's bottom edge
         cx = (rx1 + rx2) / 2
         d.pin(net, "met1", cx - 1.0, ry1 + (TAP_W - M1_W) / 2, cx + 1.0, ry1 + (TAP_W + M1_W) / 2)
 
@@ -426,7 +426,7 @@ def draw_guard_ring(d: Drawing, x1, y1, x2, y2, net):
     draw_metal_ring(d, x1, y1, x2, y2, net)
     lc = kit.rule("licon.3")
     mc = kit.rule("ct.1_a")
-    # contacts: horizontal sides end to end, vertical sides between them
+    # place contacts end to end on horizontal sides, between them on vertical ones
     for size, pitch, layer in ((lc, LICON_PITCH, "licon"), (mc, MCON_PITCH, "mcon")):
         n = math.floor((x2 - x1 - w) / pitch + 1e-9)
         for yc in (y1 + w / 2, y2 - w / 2):
