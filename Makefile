@@ -7,17 +7,24 @@ export PDK_ROOT ?= /opt/pdk
 export OMP_NUM_THREADS := 1
 
 COMPILER := $(wildcard src/fumarole/*.py src/fumarole/templates/*)
+ENGINE := src/fumarole/ota.py src/fumarole/loop.py src/fumarole/devices.py src/fumarole/spec.py \
+	src/fumarole/simulate.py src/fumarole/kit.py
 
 # the integrator's arrays
 ARRAYS := cfb_array
 VIEWS := $(foreach c,$(ARRAYS),build/spice/$(c).spice build/gds/$(c).gds build/lef/$(c).lef)
+
+# the OTAs, sized from the device tables into build/sizing and committed to designs/
+OTAS := ota ota2
+SIZING := $(foreach c,$(OTAS),build/sizing/$(c).json)
+OTA_VIEWS := $(foreach c,$(OTAS),build/spice/$(c).spice)
 
 # the compiler's fixed test list, signed off by signoff/arrays.toml
 CASES := mim_050 mim_100 mim_150 mim_200 mim_smallest mim_pair
 CASE_VIEWS := $(foreach c,$(CASES),build/cases/spice/$(c).spice build/cases/gds/$(c).gds build/cases/lef/$(c).lef)
 
 .PHONY: all views case-views update-views test pytest signoff signoff-arrays \
-	check-guard check-pending lock clean
+	check-guard check-pending lock clean tables sizing update-sizing agree
 
 all: views case-views
 
@@ -26,7 +33,7 @@ $(PYTHON):
 	python3 -m venv $(VENV)
 	$(PYTHON) -m pip install -q -e ".[test]"
 
-views: $(VIEWS)
+views: $(VIEWS) $(OTA_VIEWS)
 
 $(VIEWS) &: $(COMPILER) designs/integrator.py specs/integrator.toml | $(PYTHON)
 	$(PYTHON) -m fumarole build $(ARRAYS)
@@ -36,22 +43,52 @@ case-views: $(CASE_VIEWS)
 $(CASE_VIEWS) &: $(COMPILER) tests/cases/mim_arrays.py | $(PYTHON)
 	$(PYTHON) -m fumarole build --design tests/cases/mim_arrays.py --out build/cases $(CASES)
 
+# netlist each OTA from its committed description
+build/spice/%.spice: designs/%.json src/fumarole/ota.py src/fumarole/devices.py | $(PYTHON)
+	$(PYTHON) -m fumarole netlist $< --out $@
+
+# lookup tables of the OTA's devices at every corner, in build/devices
+tables: build/devices/stamp
+
+build/devices/stamp: src/fumarole/devices.py src/fumarole/simulate.py \
+		signoff/integrator.limits.toml | $(PYTHON)
+	$(PYTHON) -m fumarole.devices --out build/devices
+	touch $@
+
+# size both OTAs; signoff's rebuilt check compares them with designs/
+sizing: $(SIZING)
+
+build/sizing/ota.json: build/devices/stamp $(ENGINE) specs/integrator.toml \
+		signoff/integrator.limits.toml | $(PYTHON)
+	$(PYTHON) -m fumarole size integrator
+
+build/sizing/ota2.json: build/devices/stamp $(ENGINE) specs/ota2.toml | $(PYTHON)
+	$(PYTHON) -m fumarole size ota2
+
+# copy the sized descriptions to designs/ after a change to the engine
+update-sizing: sizing
+	cp $(SIZING) designs/
+
+# the sizing engine's predictions against ngspice at each corner
+agree: sizing | $(PYTHON)
+	$(PYTHON) -m fumarole.checks.agree
+
 # copy the built small views to views/, which signoff's rebuilt check compares
 update-views: views
 	mkdir -p views/lef views/spice
 	cp $(foreach c,$(ARRAYS),build/lef/$(c).lef) views/lef/
-	cp $(foreach c,$(ARRAYS),build/spice/$(c).spice) views/spice/
+	cp $(foreach c,$(ARRAYS) $(OTAS),build/spice/$(c).spice) views/spice/
 
-pytest: | $(PYTHON)
+pytest: sizing views | $(PYTHON)
 	$(PYTHON) -m pytest -q
 
-signoff: views
+signoff: views sizing
 	signoff run signoff/integrator.toml
 
 signoff-arrays: case-views
 	signoff run signoff/arrays.toml
 
-test: pytest check-pending check-guard signoff-arrays signoff
+test: pytest check-pending check-guard agree signoff-arrays signoff
 
 # own checks
 check-guard: views case-views

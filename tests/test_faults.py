@@ -13,10 +13,12 @@ CONFIGS = {name: tomllib.loads((ROOT / f"signoff/{name}.toml").read_text())
            for name in ("integrator", "arrays")}
 CONFIG = CONFIGS["integrator"]
 
-# the configurations that plant each fault: the compiler's on both
-PLANTED = {"mim_spacing_cut": ("integrator", "arrays"),
-           "guard_ring_removed": ("integrator",),
-           "case_guard_ring_removed": ("arrays",)}
+# the entries that plant each patch, by configuration: the compiler's on both,
+# the input pair's once for each row it must fail
+PLANTED = {"mim_spacing_cut": {"integrator": ["mim_spacing_cut"], "arrays": ["mim_spacing_cut"]},
+           "guard_ring_removed": {"integrator": ["guard_ring_removed"]},
+           "case_guard_ring_removed": {"arrays": ["case_guard_ring_removed"]},
+           "input_pair_eighth": {"integrator": ["input_pair_eighth_gain", "input_pair_eighth_noise"]}}
 
 
 def test_there_are_faults():
@@ -45,11 +47,10 @@ def test_patch_is_an_entry_of_its_configurations(patch):
     assert patch.stem in PLANTED, f"{patch.name} is planted by no configuration"
     for name, config in CONFIGS.items():
         entries = [f for f in config.get("fault", []) if f.get("patch") == f"tests/faults/{patch.name}"]
-        expected = 1 if name in PLANTED[patch.stem] else 0
+        expected = PLANTED[patch.stem].get(name, [])
         print(f"{patch.stem}: {len(entries)} entries in signoff/{name}.toml")
-        assert len(entries) == expected, f"{patch.name}: {len(entries)} [[fault]] in signoff/{name}.toml"
-        if entries:
-            assert entries[0].get("name") == patch.stem
+        assert sorted(e.get("name") for e in entries) == expected, \
+            f"{patch.name}: {len(entries)} [[fault]] in signoff/{name}.toml"
 
 
 @pytest.mark.parametrize("name", sorted(CONFIGS))

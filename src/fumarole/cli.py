@@ -53,6 +53,24 @@ def build_array(root: Path, out: Path, design: str, cell: str, module=None) -> N
           f"unit {placement.a:.2f} um, {x2 - x1:.2f} x {y2 - y1:.2f} um = {(x2 - x1) * (y2 - y1):.0f} um2")
 
 
+def size(design: str, tables: Path, out: Path) -> int:
+    """Size one OTA; write its description and report."""
+    from . import devices, ota, simulate
+    try:
+        sizing = ota.size(design, tables)
+        corners = simulate.corners()
+        text = ota.report(sizing, corners)
+    except (ota.SizingError, devices.DeviceError, simulate.SimulationError) as error:
+        raise SystemExit(f"fumarole: {error}") from None
+    out.mkdir(parents=True, exist_ok=True)
+    cell = sizing.description.cell
+    (out / f"{cell}.json").write_text(ota.to_json(sizing.description))
+    (out / f"{cell}.txt").write_text(text)
+    print(text, end="")
+    print(f"wrote {out / (cell + '.json')} and {out / (cell + '.txt')}")
+    return 0
+
+
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="fumarole")
     sub = parser.add_subparsers(dest="command", required=True)
@@ -62,7 +80,47 @@ def main(argv=None) -> int:
     b.add_argument("--design", default="integrator",
                    help="a design of designs/, or a description file (*.py)")
     b.add_argument("cells", nargs="*", help="cells to build (default: all of the design)")
+    s = sub.add_parser("size", help="size an OTA and print its report")
+    s.add_argument("design", choices=["integrator", "ota2"])
+    s.add_argument("--tables", default="build/devices")
+    s.add_argument("--out", default="build/sizing")
+    a = sub.add_parser("agree", help="the engine's predictions against ngspice, as one table")
+    a.add_argument("options", nargs=argparse.REMAINDER)
+    p = sub.add_parser("predict", help="predict an OTA's figures at every corner from its description")
+    p.add_argument("description")
+    p.add_argument("--pair-fingers", type=int, help="predict with the input pair at this finger count")
+    n = sub.add_parser("netlist", help="write an OTA's subcircuit from its description")
+    n.add_argument("description")
+    n.add_argument("--out", required=True)
     args = parser.parse_args(argv)
+    if args.command == "agree":
+        from .checks import agree
+        return agree.main(args.options)
+    if args.command == "size":
+        return size(args.design, Path(args.tables), Path(args.out))
+    if args.command == "predict":
+        from . import devices, ota, simulate
+        try:
+            description = ota.from_json(args.description)
+            if args.pair_fingers is not None:
+                description = ota.with_pair_fingers(description, args.pair_fingers)
+                ota.validate(description)
+            print(f"{description.cell}: input pair at {description.transistor('pair_p').fingers} fingers")
+            print(ota.prediction_table(description, simulate.corners()), end="")
+        except (ota.SizingError, devices.DeviceError, simulate.SimulationError) as error:
+            raise SystemExit(f"fumarole: {error}") from None
+        return 0
+    if args.command == "netlist":
+        from . import ota
+        try:
+            description = ota.from_json(args.description)
+        except ota.SizingError as error:
+            raise SystemExit(f"fumarole: {error}") from None
+        Path(args.out).parent.mkdir(parents=True, exist_ok=True)
+        Path(args.out).write_text(ota.spice(description))
+        print(f"{description.cell}: {len(description.transistors)} transistors, "
+              f"{len(description.capacitors)} MiM, {len(description.resistors)} resistors -> {args.out}")
+        return 0
     root = Path(args.root).resolve()
     if args.command == "build":
         module = load_design(root, args.design)

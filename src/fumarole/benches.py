@@ -1,0 +1,222 @@
+"""Own ngspice runs of the OTA."""
+
+from __future__ import annotations
+
+import math
+import re
+from pathlib import Path
+
+from . import devices, ota, simulate
+
+ROOT = Path(__file__).resolve().parents[2]
+OTA_BENCH = ROOT / "benches/ota.sp"
+OTA_FIGURES = ("dc_gain_db", "ugf_mhz", "pm_deg", "vn_10k_nv", "psrr_1k_db", "cmrr_1k_db")
+
+
+def bench_deck(bench: Path, corner: simulate.Corner, cells: list[str], options: str = "") -> str:
+    """A signoff bench made runnable here: the corner's models and the
+    cells' netlists after its title, and any options in place of its own."""
+    text = bench.read_text(encoding="utf-8")
+    title, rest = text.split("\n", 1)
+    if options:
+        rest, count = re.subn(r"^\.options .*$", f".options {options}", rest, flags=re.M)
+        if count != 1:
+            raise simulate.SimulationError(f"{bench}: no single .options line to replace")
+    includes = "".join(f".include {Path(c).resolve()}\n" for c in cells)
+    return f"{title}\n{simulate.header(corner)}{includes}{rest}"
+
+
+def run_ota_bench(netlist: Path, corner: simulate.Corner, folder: Path,
+                  options: str = "") -> dict[str, float]:
+    deck = bench_deck(OTA_BENCH, corner, [netlist], options)
+    return simulate.figures(simulate.run(deck, folder, "ota"), OTA_FIGURES)
+
+
+# ---- settling measure ------------------------------------------------------
+
+def settling_time(times: list[float], values: list[float], start: float, accuracy: float) -> float:
+    """Time from start until the waveform stays within accuracy times its
+    step of its last value; the step is taken from the value at start."""
+    if len(times) != len(values) or len(times) < 3:
+        raise simulate.SimulationError("settling: waveform too short or ragged")
+    if not (times[0] <= start < times[-1]):
+        raise simulate.SimulationError(f"settling: start {start} outside the waveform")
+    first = next(i for i, t in enumerate(times) if t >= start)
+    final = values[-1]
+    step = final - values[first]
+    if step == 0 or not math.isfinite(step):
+        raise simulate.SimulationError("settling: the waveform makes no step")
+    band = accuracy * abs(step)
+    last = None
+    for i in range(len(times) - 1, first - 1, -1):
+        if abs(values[i] - final) > band:
+            last = i
+            break
+    if last is None:
+        return 0.0
+    if last == len(times) - 1:
+        raise simulate.SimulationError("settling: not settled by the end of the phase")
+    # ask for a settled stretch of at least a twentieth of the window, so
+    # that the last sample alone never counts as settled
+    if times[-1] - times[last + 1] < 0.05 * (times[-1] - start):
+        raise simulate.SimulationError("settling: not settled by the end of the phase")
+
+    # interpolate the crossing between the last point outside and the next
+    t0, t1 = times[last], times[last + 1]
+    e0, e1 = abs(values[last] - final) - band, abs(values[last + 1] - final) - band
+    crossing = t0 + (t1 - t0) * e0 / (e0 - e1) if e0 != e1 else t1
+    return crossing - start
+
+
+def read_wrdata(path: Path) -> tuple[list[float], list[float]]:
+    """Time and one value from an ngspice wrdata file of one vector."""
+    if not path.is_file():
+        raise simulate.SimulationError(f"{path}: waveform not written")
+    times, values = [], []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        parts = line.split()
+        if not parts:
+            continue
+        try:
+            t, v = float(parts[0]), float(parts[1])
+        except (ValueError, IndexError):
+            raise simulate.SimulationError(f"{path}:{number}: unparsed line {line!r}") from None
+        times.append(t)
+        values.append(v)
+    return times, values
+
+
+# ---- agreement runs --------------------------------------------------------
+
+PHASE1_S = 2e-6
+GAP_S = 20e-9
+EDGE_S = 1e-9
+
+
+def _clock(name: str, high_from: float, high_to: float, end: float) -> str:
+    points = [(0.0, 0.0), (high_from, 0.0), (high_from + EDGE_S, 1.0),
+              (high_to, 1.0), (high_to + EDGE_S, 0.0), (end, 0.0)]
+    if high_from == 0.0:
+        points = [(0.0, 1.0), (high_to, 1.0), (high_to + EDGE_S, 0.0), (end, 0.0)]
+    return f"v{name} {name} 0 pwl(" + " ".join(f"{t:.6g} {v:g}" for t, v in points) + ")"
+
+
+def _network(n: ota.Need, phase2_start: float, end: float) -> list[str]:
+    """The OTA xcl in its switched-capacitor network with ideal switches;
+    half a feeds back from outp to inn, half b from outn to inp."""
+    lines = [
+        ".model ideal sw vt=0.5 vh=0.2 ron=100 roff=1e12",
+        _clock("ph1", 0.0, PHASE1_S, end),
+        _clock("ph2", phase2_start, end, end + 1e-6),
+        "vcl_ref cref 0 dc {vicm}",
+        "xcl cin_p cin_n coutp coutn cvcmfb cibias vdda 0 DUT",
+        "icl_bias vdda cibias dc {ibias}",
+        # a stiff ideal loop finds the operating point; the transient runs a
+        # soft one from there, since the stiff one rings in the time domain
+        ".param cmzero=0.5 cmgain=100",
+        "bcl_cm cvcmfb 0 v = {cmzero} + {cmgain} * ((v(coutp) + v(coutn)) / 2 - {vcm})",
+        f"ccl_loadp coutp 0 {n.cl_f + n.extra_load_f:g}",
+        f"ccl_loadn coutn 0 {n.cl_f + n.extra_load_f:g}",
+    ]
+    halves = (("a", "coutp", "cin_n", 1), ("b", "coutn", "cin_p", -1))
+    if n.network == "cds":
+        # phase 1: CFB on the input, CH to vicm, X held; phase 2: CFB and CH on X
+        step = 1.1
+        for h, out, inp, sign in halves:
+            drive = f"v{h}_drive {h}_drv 0 pwl(0 0 {phase2_start:.6g} 0 {phase2_start + EDGE_S:.6g} {sign * step:g})"
+            lines += [
+                f"c{h}_fb {out} {h}_fb {n.cfb_f:g}",
+                f"c{h}_hold {inp} {h}_h {n.ch_f:g}",
+                f"c{h}_beam {h}_x 0 {n.cp_f:g}",
+                f"c{h}_sense {h}_x {h}_drv {n.cs_f:g}",
+                drive,
+                f"s{h}1 {h}_fb {inp} ph1 0 ideal",
+                f"s{h}2 {h}_h cref ph1 0 ideal",
+                f"s{h}3 {h}_x cref ph1 0 ideal",
+                f"s{h}4 {h}_fb {h}_x ph2 0 ideal",
+                f"s{h}5 {h}_h {h}_x ph2 0 ideal",
+                # keep the floating input defined at DC only
+                f"r{h}_dc {inp} cref 1e13",
+            ]
+    else:
+        # phase 1: Cs samples vin against vicm; phase 2: Cs moves to the input
+        for h, out, inp, sign in halves:
+            vin = n.step_v / 2 * n.cfb_f / n.cs_f
+            lines += [
+                f"c{h}_int {out} {inp} {n.cfb_f:g}",
+                f"c{h}_par {inp} 0 {n.cp_f:g}",
+                f"c{h}_samp {h}_s1 {h}_s2 {n.cs_f:g}",
+                f"v{h}_in {h}_vin cref dc {sign * vin:g}",
+                f"s{h}1 {h}_s1 {h}_vin ph1 0 ideal",
+                f"s{h}2 {h}_s2 cref ph1 0 ideal",
+                f"s{h}3 {h}_s1 cref ph2 0 ideal",
+                f"s{h}4 {h}_s2 {inp} ph2 0 ideal",
+                f"r{h}_dc {inp} cref 1e13",
+            ]
+    return lines
+
+
+def agreement_deck(d: ota.Description, n: ota.Need, corner: simulate.Corner, netlist: Path) -> str:
+    """One run: operating point, open-loop AC and noise of one instance, and
+    the transient of a second instance in its network."""
+    pair = d.transistor("pair_p")
+    device = devices.DEVICES[pair.kind]
+    phase2 = PHASE1_S + GAP_S
+    end = phase2 + 3 * n.settle_s
+    lines = [
+        f"* agreement: {d.cell} at {corner.name}",
+        simulate.header(corner).rstrip(),
+        f".include {netlist.resolve()}",
+        f".param vcm={d.vcm:g} vicm={d.vicm:g} ibias={d.ibias_a:g} cload={d.cload_f:g}",
+        "vsup vdda 0 dc {vdd}",
+        "ibias vdda ibias dc {ibias}",
+        "vid vd 0 dc 0 ac 1",
+        "vic vic 0 dc {vicm}",
+        "einp inp vic vd 0 0.5",
+        "einn inn vic vd 0 -0.5",
+        f"xol inp inn outp outn vcmfb ibias vdda 0 {d.cell}",
+        "cloadp outp 0 {cload}",
+        "cloadn outn 0 {cload}",
+        "bcm vcmfb 0 v = 0.5 + 100 * ((v(outp) + v(outn)) / 2 - {vcm})",
+    ]
+    lines += [line.replace("DUT", d.cell) for line in _network(n, phase2, end)]
+    lines += [
+        ".options reltol=1e-5 abstol=1e-15 vntol=1e-9",
+        ".control",
+        "op",
+        "let zero = v(cvcmfb)",
+        "set zero = $&zero",
+        f"let gm = @m.xol.x{pair.name}.m{device}[gm]",
+        'echo "input_pair_gm = $&gm"',
+        "ac dec 40 1 100meg",
+        "let ad_db = db(v(outp) - v(outn))",
+        "meas ac ugf when ad_db=0",
+        'echo "unity_gain_frequency = $&ugf"',
+        "noise v(outp, outn) vid lin 2 10k 11k",
+        "setplot previous",
+        "let vn = inoise_spectrum[0]",
+        'echo "input_noise_10k = $&vn"',
+        "alterparam cmzero = $zero",
+        "alterparam cmgain = 0.3",
+        "reset",
+        f"tran 2n {end:.6g}",
+        "let vdiff = v(coutp) - v(coutn)",
+        "wrdata settle.txt vdiff",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def agreement(d: ota.Description, n: ota.Need, corner: simulate.Corner, folder: Path) -> dict[str, float]:
+    """The four agreement quantities from ngspice."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    netlist = folder / f"{d.cell}.spice"
+    netlist.write_text(ota.spice(d))
+    output = simulate.run(agreement_deck(d, n, corner, netlist), folder, "agree")
+    found = simulate.figures(output, ("input_pair_gm", "unity_gain_frequency", "input_noise_10k"))
+    times, values = read_wrdata(folder / "settle.txt")
+    phase2 = PHASE1_S + GAP_S
+    found["settling_time_0p1pct"] = settling_time(times, values, phase2, n.accuracy)
+    return {q: found[q] for q in ota.QUANTITIES}

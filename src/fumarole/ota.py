@@ -1,0 +1,853 @@
+"""Two-stage Miller OTA sizing."""
+
+from __future__ import annotations
+
+import json
+import math
+import tomllib
+from dataclasses import asdict, dataclass, field, replace
+from pathlib import Path
+
+from . import devices, kit, loop, simulate, spec
+
+ROOT = Path(__file__).resolve().parents[2]
+QUANTITIES = ("input_pair_gm", "unity_gain_frequency", "settling_time_0p1pct", "input_noise_10k")
+PORTS = ("inp", "inn", "outp", "outn", "vcmfb", "ibias", "vdda", "vssa")
+GENERATOR = "fumarole size (src/fumarole/ota.py)"
+
+THERMAL_VOLTAGE_PER_K = 8.617333e-5
+KT_300 = loop.BOLTZMANN * 300.0
+
+# Size for settling in 60 % of the limit at the slowest corner; the switches'
+# on-resistance and the common-mode loop's kick take the rest.
+SETTLE_SHARE = 0.6
+# Keep the second pole 2.5 times above the loop's crossover (about 68 degrees).
+P2_RATIO = 2.5
+# Let a slewing OTA spend up to half its settling time slewing: slew rate
+# costs current in both stages, crossover only in the first.
+SLEW_SHARE = 0.5
+NOISE_MARGIN = 0.8           # predicted noise at most this share of the limit
+THERMAL_SHARE = 0.35         # of the noise power left to the pair's white noise
+GAIN_MARGIN_DB = 6.0
+# Keep a device's drain-source voltage at least 5 kT/q above the rails of its
+# region; weak-inversion saturation needs about 4 kT/q.
+SATURATION_UT = 5.0
+# Bias the pair and the second stage where gm/ID is about two thirds of its
+# weak-inversion peak at the typical corner: deeper in weak inversion the
+# width grows without bound for little more gm, and at -40 C the peak is
+# near 37 /V against 27 /V at 27 C.
+PAIR_INVERSION = 0.65
+STAGE2_INVERSION = 0.8
+PAIR_FINGER_STEP = 16        # the pair's finger count is a multiple of this
+MAX_PAIR_FINGERS = 256
+MAX_STAGE2_FINGERS = 64
+MAX_ITERATIONS = 20
+VICM_MARGIN = 0.05           # vicm at least this far inside the pair's window
+
+
+class SizingError(RuntimeError):
+    pass
+
+
+# ---- what the loop asks ----------------------------------------------------
+
+@dataclass(frozen=True)
+class Need:
+    design: str
+    cell: str
+    network: str                 # "cds" (the integrator) or "sc" (plain SC integrator)
+    fclk_hz: float
+    step_v: float                # differential output step of one phase
+    settle_s: float
+    accuracy: float
+    gain_db_min: float
+    noise_max: float             # V/sqrt(Hz) at 10 kHz, differential, input-referred
+    current_max_a: float         # the OTA's share, ibias counted
+    swing_vpp: float             # differential
+    cfb_f: float                 # feedback (integrating) capacitor
+    cs_f: float                  # sense pair sum, or sampling capacitor
+    cp_f: float                  # beam, or summing-node parasitic
+    ch_f: float | None           # CDS hold capacitor
+    cl_f: float                  # load on each output
+    extra_load_f: float          # common-mode sense capacitors on each output
+    vcm: float                   # output common mode
+    vicm: float                  # input common mode
+    ibias_a: float
+    pair_l: float
+    sources: dict = field(default_factory=dict)
+
+
+def _limit_rows(path: Path) -> dict:
+    data = tomllib.loads(path.read_text(encoding="utf-8"))
+    return {row["name"]: row for row in data.get("spec", [])}
+
+
+def _row(rows: dict, name: str, bound: str, path: Path) -> float:
+    if name not in rows or bound not in rows[name]:
+        raise SizingError(f"{path}: row {name} has no {bound}")
+    return float(rows[name][bound])
+
+
+def need(design: str, root: Path = ROOT) -> Need:
+    """The integrator's OTA from specs/integrator.toml and the binding rows,
+    or the second OTA from specs/ota2.toml."""
+    if design == "integrator":
+        limits = root / "signoff/integrator.limits.toml"
+        s = spec.read_integrator(root / "specs/integrator.toml")
+        rows = _limit_rows(limits)
+        cfb = loop.feedback_cap(s.fclk_hz, s.cs_sum_f, s.attenuation, s.f3db_hz)
+        # the largest packet, Vs (Cs1 + Cs2) a half, on both outputs
+        step = 2.0 * s.drive_v * s.cs_sum_f / cfb
+        return Need(
+            design="integrator", cell="ota", network="cds", fclk_hz=s.fclk_hz,
+            step_v=step, settle_s=_row(rows, "settling", "max", limits) * 1e-6, accuracy=1e-3,
+            gain_db_min=_row(rows, "ota_dc_gain", "min", limits),
+            noise_max=_row(rows, "ota_noise", "max", limits) * 1e-9,
+            # the common-mode loop, switches and replica take the rest of the row
+            current_max_a=0.7 * _row(rows, "supply_current", "max", limits) * 1e-6,
+            swing_vpp=_row(rows, "full_scale", "min", limits),
+            cfb_f=cfb, cs_f=s.cs_sum_f, cp_f=s.beam_parasitic_f, ch_f=2e-12,
+            cl_f=s.output_cap_f, extra_load_f=0.2e-12, vcm=0.65, vicm=0.40,
+            ibias_a=0.25e-6, pair_l=2.0,
+            sources={"spec": "specs/integrator.toml", "limits": "signoff/integrator.limits.toml"})
+    if design == "ota2":
+        path = root / "specs/ota2.toml"
+        data = tomllib.loads(path.read_text(encoding="utf-8"))
+        try:
+            network, limits = data["network"], data["limits"]
+            return Need(
+                design="ota2", cell="ota2", network="sc", fclk_hz=float(data["clock"]["fclk_hz"]),
+                step_v=float(network["largest_output_step_v"]),
+                settle_s=float(limits["settle_time_s_max"]),
+                accuracy=float(limits["settle_pct"]) / 100.0,
+                gain_db_min=float(limits["dc_gain_db_min"]),
+                noise_max=float(limits["noise_10k_v_per_rthz_max"]),
+                current_max_a=0.9 * float(limits["supply_current_a_max"]),
+                swing_vpp=float(limits["output_swing_vpp_min"]),
+                cfb_f=float(network["integrating_cap_f"]), cs_f=float(network["sampling_cap_f"]),
+                cp_f=float(network["input_node_parasitic_f"]), ch_f=None,
+                cl_f=float(network["output_cap_f"]), extra_load_f=0.1e-12, vcm=0.65, vicm=0.40,
+                ibias_a=0.125e-6, pair_l=1.0, sources={"spec": "specs/ota2.toml"})
+        except (KeyError, TypeError, ValueError) as error:
+            raise SizingError(f"{path}: missing or garbled key: {error}") from None
+    raise SizingError(f"unknown design {design!r} (integrator or ota2)")
+
+
+def feedback(n: Need, cin_f: float) -> float:
+    if n.network == "cds":
+        return loop.feedback_factor(n.cfb_f, n.cp_f, n.cs_f, n.ch_f, cin_f)
+    return n.cfb_f / (n.cfb_f + n.cs_f + n.cp_f + cin_f)
+
+
+def load(n: Need, cin_f: float) -> float:
+    if n.network == "cds":
+        return loop.load_capacitance(n.cl_f, n.cfb_f, n.cp_f, n.cs_f, n.ch_f, cin_f, n.extra_load_f)
+    rest = n.cs_f + n.cp_f + cin_f
+    return n.cl_f + n.extra_load_f + n.cfb_f * rest / (n.cfb_f + rest)
+
+
+# ---- the description -------------------------------------------------------
+
+@dataclass(frozen=True)
+class Transistor:
+    name: str
+    kind: str                    # nfet or pfet
+    drain: str
+    gate: str
+    source: str
+    body: str
+    fingers: int
+    l: float
+    w: float = devices.FINGER_W
+
+
+@dataclass(frozen=True)
+class Capacitor:
+    name: str
+    top: str
+    bottom: str
+    side: float                  # square MiM, um
+
+
+@dataclass(frozen=True)
+class Resistor:
+    name: str
+    a: str
+    b: str
+    body: str
+    l: float
+    w: float = 0.35
+
+
+@dataclass(frozen=True)
+class Description:
+    cell: str
+    design: str
+    ibias_a: float
+    transistors: tuple[Transistor, ...]
+    capacitors: tuple[Capacitor, ...]
+    resistors: tuple[Resistor, ...]
+    vcm: float
+    vicm: float
+    cload_f: float
+    generator: str = GENERATOR
+
+    def transistor(self, name: str) -> Transistor:
+        for t in self.transistors:
+            if t.name == name:
+                return t
+        raise SizingError(f"{self.cell}: no transistor {name}")
+
+    def capacitor(self, name: str) -> Capacitor:
+        for c in self.capacitors:
+            if c.name == name:
+                return c
+        raise SizingError(f"{self.cell}: no capacitor {name}")
+
+
+RESISTOR = "sky130_fd_pr__res_xhigh_po_0p35"
+
+
+def validate(d: Description) -> None:
+    """Refuse a description that the kit or the topology can't take."""
+    names = set()
+    for t in d.transistors:
+        if t.name in names:
+            raise SizingError(f"{d.cell}: device {t.name} named twice")
+        names.add(t.name)
+        if t.kind not in devices.DEVICES:
+            raise SizingError(f"{d.cell}: {t.name}: kind {t.kind!r} is not nfet or pfet")
+        if isinstance(t.fingers, bool) or not isinstance(t.fingers, int) or t.fingers < 1:
+            raise SizingError(f"{d.cell}: {t.name}: fingers = {t.fingers!r} is not a whole number >= 1")
+        if t.kind == "nfet" and t.w < 0.42:
+            raise SizingError(f"{d.cell}: {t.name}: W = {t.w} um is under 0.42 um (nfet_01v8_lvt)")
+        if t.kind == "pfet" and t.l < 0.35:
+            raise SizingError(f"{d.cell}: {t.name}: L = {t.l} um is under 0.35 um (pfet_01v8_lvt)")
+        for net in (t.drain, t.gate, t.source, t.body):
+            if not net or not net.replace("_", "").isalnum():
+                raise SizingError(f"{d.cell}: {t.name}: garbled net {net!r}")
+    for c in d.capacitors:
+        if not c.side > 0:
+            raise SizingError(f"{d.cell}: {c.name}: side {c.side} is not positive")
+    for r in d.resistors:
+        if not r.l > 0:
+            raise SizingError(f"{d.cell}: {r.name}: length {r.l} is not positive")
+
+
+def to_json(d: Description) -> str:
+    data = {"note": f"Generated by {d.generator}; do not edit, rebuild with make update-sizing.",
+            "ports": list(PORTS), **asdict(d)}
+    return json.dumps(data, indent=1) + "\n"
+
+
+def from_json(path: str | Path) -> Description:
+    path = Path(path)
+    if not path.is_file():
+        raise SizingError(f"{path}: description not found (make sizing)")
+    try:
+        data = json.loads(path.read_text(encoding="utf-8"))
+        if data.get("ports") != list(PORTS):
+            raise SizingError(f"{path}: ports {data.get('ports')} are not {' '.join(PORTS)}")
+        d = Description(
+            cell=str(data["cell"]), design=str(data["design"]), ibias_a=float(data["ibias_a"]),
+            transistors=tuple(Transistor(**t) for t in data["transistors"]),
+            capacitors=tuple(Capacitor(**c) for c in data["capacitors"]),
+            resistors=tuple(Resistor(**r) for r in data["resistors"]),
+            vcm=float(data["vcm"]), vicm=float(data["vicm"]), cload_f=float(data["cload_f"]),
+            generator=str(data["generator"]))
+    except (json.JSONDecodeError, UnicodeDecodeError, KeyError, TypeError, ValueError) as error:
+        raise SizingError(f"{path}: garbled description: {error}") from None
+    validate(d)
+    return d
+
+
+def mim_side(c_f: float) -> float:
+    """Side of a square MiM of c_f at the typical corner, on 10 nm."""
+    m = kit.mim_model("nom")
+    side = math.sqrt(c_f * 1e15 / m.ca_f_per_um2 / 1e15) - m.dw_um
+    return round(side, 2)
+
+
+def mim_value(side: float, corner: str = "nom") -> float:
+    return kit.mim_model(corner).capacitance(side, side)
+
+
+def resistor_value(l: float, corner: str = "nom", temp: float = 27.0) -> float:
+    """res_xhigh_po_0p35 from the kit's body and head terms and their
+    temperature coefficients (models_resistors.spice)."""
+    sheet = {"nom": 2000.0, "low": 1700.0, "high": 2300.0}[corner]
+    w = 0.35
+    width = w - 0.056 - 0.0672 * max(0.69 - w, 0.0)
+    dt = temp - 25.0
+    body = sheet * (l - 0.0592) / width * (1 + (-1.47e-3 - 5e-7 * sheet) * dt + 2.7e-6 * dt * dt)
+    head = 188.2 / (width + 1.41) * (1 - 4.3e-4 * dt - 1.3e-5 * dt * dt)
+    return body + 2.0 * head
+
+
+def spice(d: Description) -> str:
+    """The cell's subcircuit; `m` only for multiplicity."""
+    validate(d)
+    lines = [
+        f"* {d.cell}: two-stage Miller fully differential OTA ({d.design})",
+        f"* Generated by {d.generator}; do not edit, rebuild with make.",
+        f".subckt {d.cell} {' '.join(PORTS)}",
+    ]
+    for t in d.transistors:
+        lines.append(f"x{t.name} {t.drain} {t.gate} {t.source} {t.body} {devices.DEVICES[t.kind]} "
+                     f"w={t.w:g} l={t.l:g} m={t.fingers}")
+    for r in d.resistors:
+        lines.append(f"x{r.name} {r.a} {r.b} {r.body} {RESISTOR} l={r.l:g}")
+    for c in d.capacitors:
+        # top plate (capm) first
+        lines.append(f"x{c.name} {c.top} {c.bottom} {kit.MIM} w={c.side:g} l={c.side:g}")
+    lines.append(f".ends {d.cell}")
+    return "\n".join(lines) + "\n"
+
+
+# ---- operating point from the tables ---------------------------------------
+
+@dataclass(frozen=True)
+class Operating:
+    corner: str
+    vdd: float
+    currents: dict               # branch currents, A
+    voltages: dict               # node voltages, V
+    points: dict                 # name -> devices.Point
+    gm1: float
+    gds1: float
+    gm3: float
+    gds3: float
+    gm6: float
+    gds6: float
+    gds7: float
+    cin_f: float
+    c1_f: float
+    noise: float                 # differential input-referred, V/sqrt(Hz) at 10 kHz
+    gain_db: float
+    window: tuple[float, float]  # input common-mode window
+    swing_vpp: float
+
+
+class Tables:
+    """The device tables of one corner, loaded once."""
+
+    def __init__(self, corner: str, folder: str | Path):
+        self.n = devices.load("nfet", corner, folder)
+        self.p = devices.load("pfet", corner, folder)
+
+    def of(self, kind: str):
+        return self.n if kind == "nfet" else self.p
+
+
+def _density(t: Transistor, current: float) -> float:
+    return current / (t.fingers * t.w)
+
+
+def _diode(table, t: Transistor, current: float, vsb: float = 0.0):
+    """Gate-source voltage of a diode at a current."""
+    vgs = 0.5
+    for _ in range(40):
+        point = table.at_current_density(t.l, _density(t, current), vgs, vsb)
+        if abs(point.vgs - vgs) < 1e-6:
+            break
+        vgs = point.vgs
+    return point
+
+
+def _mirror(table, t: Transistor, vgs: float, vds: float, vsb: float = 0.0):
+    return table.at(t.l, vgs, vds, vsb)
+
+
+def operating(d: Description, c: simulate.Corner, tables: Tables) -> Operating:
+    """Bias, small-signal values and noise at one corner, from the tables."""
+    p, n = tables.p, tables.n
+    vdd, ibias = c.vdd, d.ibias_a
+    ut = THERMAL_VOLTAGE_PER_K * (c.temp + 273.15)
+    T = d.transistor
+
+    # reference branches
+    ref_n = _diode(n, T("bias_n"), ibias)
+    mirror_n = _mirror(n, T("bias_mirror"), ref_n.vgs, 0.6)
+    i_ref = mirror_n.id * T("bias_mirror").fingers * T("bias_mirror").w
+    ref_p = _diode(p, T("bias_p"), i_ref)
+    vsg_ref = ref_p.vgs
+    unit = i_ref / (T("bias_p").fingers * T("bias_p").w)
+
+    def source_current(t: Transistor, vsd: float) -> float:
+        point = _mirror(p, t, vsg_ref, max(vsd, 0.05))
+        return point.id * t.fingers * t.w
+
+    # second stage first: its gate voltage is the first stage's output
+    v_out = d.vcm
+    i7 = source_current(T("source_p"), vdd - v_out)
+    m6 = n.at_current_density(T("stage2_p").l, _density(T("stage2_p"), i7), v_out)
+    v_d1 = m6.vgs
+
+    # tail and pair, solved together through the tail node
+    def pair_at(v_tail: float):
+        i_tail = source_current(T("tail"), vdd - v_tail)
+        return i_tail, p.at_current_density(T("pair_p").l, _density(T("pair_p"), i_tail / 2),
+                                            max(v_tail - v_d1, 0.05), min(max(vdd - v_tail, 0.0), 0.6))
+
+    v_tail = d.vicm + 0.6
+    for _ in range(30):
+        i_tail, m1 = pair_at(v_tail)
+        new = d.vicm + m1.vgs
+        if abs(new - v_tail) < 1e-7:
+            break
+        v_tail = new
+    m3 = n.at_current_density(T("load_p").l, _density(T("load_p"), i_tail / 2), v_d1)
+    m7 = _mirror(p, T("source_p"), vsg_ref, vdd - v_out)
+    i_cm = source_current(T("cm_source"), vdd - 0.5)
+
+    # scale per-um points to each device
+    def total(point, t):
+        return point.for_width(t.w * t.fingers)
+
+    s1, s3, s6, s7 = (total(m1, T("pair_p")), total(m3, T("load_p")),
+                      total(m6, T("stage2_p")), total(m7, T("source_p")))
+    gain = (s1["gm"] / (s1["gds"] + s3["gds"])) * (s6["gm"] / (s6["gds"] + s7["gds"]))
+
+    # differential input noise: both halves of pair and loads
+    noise = math.sqrt(2.0 * (s1["noise_psd"] + s3["noise_psd"] * (s3["gm"] / s1["gm"]) ** 2))
+
+    # input window: the tail and the pair each keep SATURATION_UT kT/q
+    margin = SATURATION_UT * ut
+    window = (v_d1 + margin - m1.vgs, vdd - margin - m1.vgs)
+    vdsat6 = margin
+    swing = 2.0 * 2.0 * min(v_out - vdsat6, vdd - margin - v_out)
+
+    currents = {"ibias": ibias, "reference": i_ref, "tail": i_tail, "stage2": 2 * i7,
+                "cm_branch": i_cm}
+    currents["total"] = sum(currents.values())
+    return Operating(
+        corner=c.name, vdd=vdd, currents=currents,
+        voltages={"tail": v_tail, "d1": v_d1, "out": v_out, "vsg_ref": vsg_ref, "unit_density": unit},
+        points={"pair": m1, "load": m3, "stage2": m6, "source": m7},
+        gm1=s1["gm"], gds1=s1["gds"], gm3=s3["gm"], gds3=s3["gds"], gm6=s6["gm"],
+        gds6=s6["gds"], gds7=s7["gds"], cin_f=s1["cgg"] + s1["cgd"],
+        c1_f=s6["cgg"] + s1["cgd"] + s3["cgd"], noise=noise, gain_db=20 * math.log10(gain),
+        window=window, swing_vpp=swing)
+
+
+# ---- predictions -----------------------------------------------------------
+
+@dataclass(frozen=True)
+class Prediction:
+    corner: str
+    op: Operating
+    beta: float
+    cload_f: float
+    cc_f: float
+    ugf_hz: float
+    crossover_hz: float
+    p2_hz: float
+    slew_rate: float
+    linear_range_v: float
+    settling: loop.Settling
+    current_a: float
+
+    def quantities(self) -> dict[str, float]:
+        return {"input_pair_gm": self.op.gm1, "unity_gain_frequency": self.ugf_hz,
+                "settling_time_0p1pct": self.settling.total_s,
+                "input_noise_10k": self.op.noise}
+
+
+def unity_gain(gm1: float, cc_f: float, p2_hz: float) -> float:
+    """Frequency where gm1 / (w Cc) / |1 + j f / p2| falls to 1."""
+    f0 = gm1 / (2 * math.pi * cc_f)
+    low, high = f0 / 10, f0
+    for _ in range(80):
+        middle = 0.5 * (low + high)
+        if f0 / middle / math.hypot(1.0, middle / p2_hz) > 1:
+            low = middle
+        else:
+            high = middle
+    return 0.5 * (low + high)
+
+
+def kick(n: Need, cin_f: float, cout_f: float) -> tuple[float, float]:
+    """Output error at the start of the phase, as a multiple of the step, and
+    the differential step at the OTA input.
+
+    The packet lands on the summing node before the OTA can answer, so it
+    shares itself among every capacitor there, the output's load through
+    CFB among them, and kicks the output the wrong way.
+    """
+    q = n.step_v / 2 * n.cfb_f
+    if n.network == "cds":
+        series_in = n.ch_f * cin_f / (n.ch_f + cin_f)
+        node = n.cs_f + n.cp_f + series_in + n.cfb_f * cout_f / (n.cfb_f + cout_f)
+        jump = q / node
+        at_input = jump * n.ch_f / (n.ch_f + cin_f)
+    else:
+        node = n.cs_f + n.cp_f + cin_f + n.cfb_f * cout_f / (n.cfb_f + cout_f)
+        jump = q / node
+        at_input = jump
+    wrong_way = jump * n.cfb_f / (n.cfb_f + cout_f)
+    return 1.0 + wrong_way / (n.step_v / 2), 2.0 * at_input
+
+
+def zero_hz(d: Description, op: Operating, cc_f: float, c: simulate.Corner) -> float:
+    """Zero of the Miller branch, 1 / (2 pi Cc (1/gm6 - Rz)): positive in the
+    right half plane."""
+    rz = resistor_value(d.resistors[0].l, _res_corner(c), c.temp)
+    difference = 1.0 / op.gm6 - rz
+    if abs(difference) < 1e-9:
+        return math.inf
+    return 1.0 / (2 * math.pi * cc_f * difference)
+
+
+def predict(d: Description, n: Need, c: simulate.Corner, tables: Tables) -> Prediction:
+    op = operating(d, c, tables)
+    cc = mim_value(d.capacitor("miller_p").side, _cap_corner(c))
+    beta = feedback(n, op.cin_f)
+    c2 = load(n, op.cin_f)
+
+    # second pole of the Miller pair; the zero's phase folded into it
+    p2 = op.gm6 * cc / (2 * math.pi * (op.c1_f * c2 + cc * (op.c1_f + c2)))
+    zero = zero_hz(d, op, cc, c)
+    p2 = 1.0 / max(1.0 / p2 + 1.0 / zero, 0.1 / p2)
+    ugf = unity_gain(op.gm1, cc, p2)
+    crossover = beta * op.gm1 / (2 * math.pi * cc)
+    slew = min(op.currents["tail"] / cc, (op.currents["stage2"] / 2) / c2)
+    linear = op.currents["tail"] / op.gm1
+    start, at_input = kick(n, op.cin_f, n.cl_f + n.extra_load_f + op.c1_f)
+    settling = loop.settling_time(n.step_v, beta, crossover, p2, slew, linear, n.accuracy,
+                                  start, at_input)
+    return Prediction(c.name, op, beta, c2, cc, ugf, crossover, p2, slew, linear, settling,
+                      op.currents["total"])
+
+
+# ---- sizing ----------------------------------------------------------------
+
+def _draft(n: Need, tail_units: int, pair_fingers: int, stage2_units: int, stage2_fingers: int,
+           cc_side: float, rz_l: float) -> Description:
+    """The topology with its sizes.
+
+    A rising vcmfb lowers the output common mode: vcmfb steals current from
+    the diode that biases the first-stage loads (an inverting mirror), so the
+    loads sink less, the first stage rises and the second stage pulls the
+    outputs down.
+    """
+    half = tail_units // 2
+    t = Transistor
+    transistors = (
+        # bias: ibias into an nfet diode, mirrored once into a pfet diode
+        t("bias_n", "nfet", "ibias", "ibias", "vssa", "vssa", 1, 4.0),
+        t("bias_mirror", "nfet", "vbp", "ibias", "vssa", "vssa", 1, 4.0),
+        t("bias_p", "pfet", "vbp", "vbp", "vdda", "vdda", 1, 2.0),
+        # first stage
+        t("tail", "pfet", "tail", "vbp", "vdda", "vdda", tail_units, 2.0),
+        t("pair_p", "pfet", "d1p", "inp", "tail", "vdda", pair_fingers, n.pair_l),
+        t("pair_n", "pfet", "d1n", "inn", "tail", "vdda", pair_fingers, n.pair_l),
+        t("load_p", "nfet", "d1p", "vbn", "vssa", "vssa", half, 4.0),
+        t("load_n", "nfet", "d1n", "vbn", "vssa", "vssa", half, 4.0),
+        # common-mode input: vcmfb steals from the load diode
+        t("cm_source", "pfet", "vbn", "vbp", "vdda", "vdda", 2, 2.0),
+        t("cm_diode", "nfet", "vbn", "vbn", "vssa", "vssa", 1, 4.0),
+        t("cm_control", "nfet", "vbn", "vcmfb", "vssa", "vssa", 1, 4.0),
+        # second stage: inp reaches outp through two inversions
+        t("stage2_p", "nfet", "outp", "d1p", "vssa", "vssa", stage2_fingers, 1.0),
+        t("stage2_n", "nfet", "outn", "d1n", "vssa", "vssa", stage2_fingers, 1.0),
+        t("source_p", "pfet", "outp", "vbp", "vdda", "vdda", stage2_units, 2.0),
+        t("source_n", "pfet", "outn", "vbp", "vdda", "vdda", stage2_units, 2.0),
+    )
+    resistors = (Resistor("null_p", "d1p", "zp", "vssa", rz_l), Resistor("null_n", "d1n", "zn", "vssa", rz_l))
+    # the MiM's top plate on the first stage's side, away from the substrate
+    capacitors = (Capacitor("miller_p", "zp", "outp", cc_side), Capacitor("miller_n", "zn", "outn", cc_side))
+    return Description(n.cell, n.design, n.ibias_a, transistors, capacitors, resistors,
+                       n.vcm, n.vicm, 0.0)
+
+
+@dataclass
+class Sizing:
+    need: Need
+    description: Description
+    folder: Path
+    requirements: list = field(default_factory=list)
+    _tables: dict = field(default_factory=dict)
+
+    def tables(self, corner: str) -> Tables:
+        if corner not in self._tables:
+            self._tables[corner] = Tables(corner, self.folder)
+        return self._tables[corner]
+
+    def predict(self, corner: simulate.Corner) -> dict[str, float]:
+        return self.prediction(corner).quantities()
+
+    def prediction(self, corner: simulate.Corner) -> Prediction:
+        return predict(self.description, self.need, corner, self.tables(corner.name))
+
+    def simulate(self, corner: simulate.Corner, folder: Path) -> dict[str, float]:
+        from . import benches
+        return benches.agreement(self.description, self.need, corner, folder)
+
+
+def _gm_per_current(table, l: float, vds: float, vsb: float = 0.0, share: float = 0.85):
+    """Point above the weak-inversion peak where gm/ID falls to `share` of it.
+
+    Below the peak gm/ID falls again as leakage takes over, so the solution
+    is searched on the strong side only.
+    """
+    grid = [0.02 * i for i in range(5, 60)]
+    points = [table.at(l, v, vds, vsb) for v in grid]
+    top = max(range(len(points)), key=lambda i: points[i].gm_id)
+    target = share * points[top].gm_id
+    for low, high in zip(points[top:], points[top + 1:]):
+        if high.gm_id <= target <= low.gm_id:
+            a, b = low.vgs, high.vgs
+            for _ in range(40):
+                middle = 0.5 * (a + b)
+                if table.at(l, middle, vds, vsb).gm_id > target:
+                    a = middle
+                else:
+                    b = middle
+            return table.at(l, 0.5 * (a + b), vds, vsb)
+    raise SizingError(f"{table.device} at {table.corner}: gm/ID never falls to {target:.1f} above its peak")
+
+
+def size(design: str, folder: str | Path = "build/devices", root: Path = ROOT) -> Sizing:
+    """Size one OTA for its loop at every corner."""
+    n = need(design, root)
+    folder = Path(folder)
+    if not folder.is_absolute():
+        folder = root / folder
+    corners = simulate.corners(root / "signoff/integrator.limits.toml")
+    sizing = Sizing(n, _draft(n, 2, PAIR_FINGER_STEP, 1, 1, 10.0, 1.0), folder)
+    typical = next(c for c in corners if c.process == "tt")
+    t_typ = sizing.tables(typical.name)
+    unit = n.ibias_a
+
+    cin = 0.0
+    pair_fingers = PAIR_FINGER_STEP
+    speed = 1.0
+    least_stage2 = 1
+    log: list = []
+    for iteration in range(MAX_ITERATIONS):
+        log = []
+        beta = feedback(n, cin)
+        c2 = load(n, cin)
+        vlin = 0.1
+
+        # crossover and slew rate that settle in SETTLE_SHARE of the limit
+        start, at_input = kick(n, cin, n.cl_f + n.extra_load_f)
+        fc, sr = loop.settling_requirements(SETTLE_SHARE * n.settle_s, n.step_v, beta, vlin,
+                                            P2_RATIO, n.accuracy, SLEW_SHARE, start_error=start,
+                                            input_step_v=at_input)
+        fc *= speed
+        ugf = fc / beta
+        log.append(("beta", "feedback factor of the phase-2 network (loop.feedback_factor)", beta))
+        log.append(("kick", "output error at the phase's start over the step, the packet shared on the summing node", start))
+        log.append(("crossover_hz", "slew plus two-pole settling in "
+                    f"{SETTLE_SHARE:g} x {n.settle_s * 1e6:g} us (loop.settling_requirements), "
+                    f"times {speed:.3f} for the corners' spread", fc))
+        log.append(("ugf_hz", "crossover / beta", ugf))
+        log.append(("slew_v_per_s", "slew rate of the same split", sr))
+
+        # pair current from its white noise share: 2 (2 n kT / gm1) (1 + gm3/gm1)
+        pair_point = _gm_per_current(t_typ.p, n.pair_l, 0.3, 0.4, PAIR_INVERSION)
+        gm_id = pair_point.gm_id
+        en_white = math.sqrt(THERMAL_SHARE) * NOISE_MARGIN * n.noise_max
+        gm1_noise = 2 * 2 * 1.3 * KT_300 * 1.5 / en_white ** 2
+        log.append(("gm1_noise_s", "2 (2 n kT / gm1)(1 + gm3/gm1) within "
+                    f"{THERMAL_SHARE:g} of ({NOISE_MARGIN:g} x noise limit)^2", gm1_noise))
+        # slew rate I_tail / Cc = 4 pi UGF / (gm/ID) at the chosen density
+        if 4 * math.pi * ugf / gm_id < sr:
+            gm_id = 4 * math.pi * ugf / sr
+        tail = max(2 * gm1_noise / gm_id, 2 * unit)
+        tail_units = 2 * math.ceil(tail / (2 * unit) - 1e-9)
+        log.append(("tail_a", f"2 gm1 / (gm/ID = {gm_id:.1f}), in whole units of ibias", tail_units * unit))
+
+        # pair fingers from the chosen density, a multiple of PAIR_FINGER_STEP
+        fingers = tail_units * unit / 2 / (pair_point.id * devices.FINGER_W)
+        pair_fingers = max(pair_fingers, PAIR_FINGER_STEP * math.ceil(fingers / PAIR_FINGER_STEP - 1e-9))
+
+        # Miller capacitor for the UGF at the slowest corner
+        draft = _draft(n, tail_units, pair_fingers, 1, 1, 10.0, 1.0)
+        gm1_slow = min(operating_gm1(draft, c, sizing) for c in corners)
+        cc = gm1_slow / (2 * math.pi * ugf)
+        cc_side = mim_side(cc)
+        log.append(("cc_f", "least gm1 over the corners / (2 pi UGF), on a square MiM", mim_value(cc_side)))
+
+        # second stage from the second pole, and the output slew
+        stage2_point = _gm_per_current(t_typ.n, 1.0, n.vcm, 0.0, STAGE2_INVERSION)
+        gm6 = 2 * math.pi * P2_RATIO * fc * c2
+        i6 = max(gm6 / stage2_point.gm_id, sr * c2, unit)
+        stage2_units = math.ceil(i6 / unit - 1e-9)
+        stage2_fingers = max(least_stage2, round(stage2_units * unit / (stage2_point.id * devices.FINGER_W)))
+        log.append(("gm6_s", f"2 pi {P2_RATIO:g} fc C_load", gm6))
+        log.append(("stage2_a", "gm6 / (gm/ID), the output slew, in whole units", stage2_units * unit))
+
+        # widen the second stage until vicm sits inside the pair's window:
+        # its gate-source voltage is the pair's drain
+        while True:
+            draft = _draft(n, tail_units, pair_fingers, stage2_units, stage2_fingers, cc_side, 1.0)
+            low = max(operating(draft, c, sizing.tables(c.name)).window[0] for c in corners)
+            if low <= n.vicm - VICM_MARGIN:
+                break
+            if stage2_fingers >= MAX_STAGE2_FINGERS:
+                raise SizingError(f"vicm {n.vicm} V is not {VICM_MARGIN} V above the window's "
+                                  f"lower edge ({low:.3f} V) with {stage2_fingers} second-stage fingers")
+            stage2_fingers += 1
+        log.append(("stage2_fingers", f"least count that puts vicm {VICM_MARGIN:g} V above the window", stage2_fingers))
+        least_stage2 = stage2_fingers
+
+        # centre gm6 Rz on 1 over the corners, in the geometric sense, so that
+        # the Miller zero sits as far out in the right half plane at one end
+        # as in the left at the other; a left-half-plane zero near the UGF
+        # leaves a slow doublet in the settling
+        spread = [operating(draft, c, sizing.tables(c.name)).gm6
+                  * resistor_value(10.0, _res_corner(c), c.temp) / resistor_value(10.0) for c in corners]
+        rz = 1.0 / math.sqrt(max(spread) * min(spread))
+        rz_l = round(_resistor_length(rz), 2)
+        log.append(("rz_ohm", "1 / gm6 centred over the corners' gm6 and res_xhigh_po spread", resistor_value(rz_l)))
+
+        draft = _draft(n, tail_units, pair_fingers, stage2_units, stage2_fingers, cc_side, rz_l)
+        sizing.description = replace(draft, cload_f=round(c2, 14))
+
+        # check every corner: widen the pair for noise, speed up for settling
+        predictions = [predict(sizing.description, n, c, sizing.tables(c.name)) for c in corners]
+        new_cin = max(pr.op.cin_f for pr in predictions)
+        noisy = max(pr.op.noise for pr in predictions) > NOISE_MARGIN * n.noise_max
+        slowest = max(pr.settling.total_s for pr in predictions) / (SETTLE_SHARE * n.settle_s)
+        if noisy and pair_fingers + PAIR_FINGER_STEP <= MAX_PAIR_FINGERS:
+            pair_fingers += PAIR_FINGER_STEP
+        elif slowest > 1.0:
+            speed *= min(slowest, 1.5) * 1.02
+        elif abs(new_cin - cin) < 0.02 * max(cin, 1e-15):
+            break
+        cin = new_cin
+    else:
+        raise SizingError(f"{n.cell}: no sizing settles after {MAX_ITERATIONS} iterations")
+    sizing.requirements = log
+
+    # refuse a sizing over its current share or outside the window at any corner
+    for c in corners:
+        op = operating(sizing.description, c, sizing.tables(c.name))
+        if op.currents["total"] > n.current_max_a:
+            raise SizingError(f"{c.name}: OTA current {op.currents['total'] * 1e6:.2f} uA is over "
+                              f"its share {n.current_max_a * 1e6:.2f} uA")
+        if op.window[1] < n.vicm + VICM_MARGIN:
+            raise SizingError(f"{c.name}: vicm {n.vicm} V is not {VICM_MARGIN} V under the window's "
+                              f"upper edge {op.window[1]:.3f} V")
+    return sizing
+
+
+def sized(design: str, folder: str | Path = "build/sizing", tables: str | Path = "build/devices",
+          root: Path = ROOT) -> Sizing:
+    """The sizing that `fumarole size` wrote, read back with its need."""
+    n = need(design, root)
+    folder = Path(folder)
+    if not folder.is_absolute():
+        folder = root / folder
+    tables = Path(tables)
+    if not tables.is_absolute():
+        tables = root / tables
+    d = from_json(folder / f"{n.cell}.json")
+    if d.design != design:
+        raise SizingError(f"{folder / (n.cell + '.json')}: sized for {d.design}, not {design}")
+    return Sizing(n, d, tables)
+
+
+def operating_gm1(d: Description, c: simulate.Corner, sizing: Sizing) -> float:
+    return operating(d, c, sizing.tables(c.name)).gm1
+
+
+def _cap_corner(c: simulate.Corner) -> str:
+    return {None: "nom", "low": "low", "high": "high"}[c.cap]
+
+
+def _res_corner(c: simulate.Corner) -> str:
+    return {None: "nom", "low": "low", "high": "high"}[c.res]
+
+
+def _resistor_length(r: float) -> float:
+    low, high = 0.5, 500.0
+    for _ in range(60):
+        middle = 0.5 * (low + high)
+        if resistor_value(middle) < r:
+            low = middle
+        else:
+            high = middle
+    return high
+
+
+# ---- report ----------------------------------------------------------------
+
+def report(sizing: Sizing, corners: list[simulate.Corner]) -> str:
+    d, n = sizing.description, sizing.need
+    lines = [f"Sizing of {d.cell} ({n.design}) from {', '.join(n.sources.values())}", ""]
+
+    # requirements with their equations
+    lines.append("Requirement                 Value          Source")
+    units = {"beta": ("", 1), "crossover_hz": ("kHz", 1e-3), "ugf_hz": ("kHz", 1e-3),
+             "slew_v_per_s": ("V/us", 1e-6), "gm1_noise_s": ("uS", 1e6), "tail_a": ("uA", 1e6),
+             "cc_f": ("pF", 1e12), "gm6_s": ("uS", 1e6), "stage2_a": ("uA", 1e6), "rz_ohm": ("kohm", 1e-3)}
+    for name, source, value in sizing.requirements:
+        unit, scale = units.get(name, ("", 1))
+        lines.append(f"{name:<27} {value * scale:9.4g} {unit:<4} {source}")
+    lines.append("")
+
+    # devices
+    lines.append("Device        kind  fingers  W um  L um  nets (d g s b)")
+    for t in d.transistors:
+        lines.append(f"{t.name:<13} {t.kind:<5} {t.fingers:7d} {t.w:5.2f} {t.l:5.2f}  "
+                     f"{t.drain} {t.gate} {t.source} {t.body}")
+    for c in d.capacitors:
+        lines.append(f"{c.name:<13} MiM   side {c.side:.2f} um, {mim_value(c.side) * 1e12:.3f} pF typical")
+    for r in d.resistors:
+        lines.append(f"{r.name:<13} res_xhigh_po_0p35  L {r.l:.2f} um, {resistor_value(r.l) / 1e3:.1f} kohm typical")
+    lines.append("")
+
+    # predictions at each corner
+    header = ("corner   gm1 uS  UGF MHz  PM deg  gain dB  settle us  slew us  noise nV  "
+              "I uA   vicm window V   swing Vpp  beta")
+    lines.append(header)
+    for c in corners:
+        pr = sizing.prediction(c)
+        op = pr.op
+        lines.append(
+            f"{c.name:<8} {op.gm1 * 1e6:6.2f} {pr.ugf_hz / 1e6:8.3f} {phase_margin_of(d, pr):7.1f} "
+            f"{op.gain_db:8.1f} {pr.settling.total_s * 1e6:10.3f} {pr.settling.slew_s * 1e6:8.3f} "
+            f"{op.noise * 1e9:9.1f} {pr.current_a * 1e6:6.2f}   {op.window[0]:.3f} to {op.window[1]:.3f} "
+            f"{op.swing_vpp:9.2f}  {pr.beta:.3f}")
+    lines.append("")
+    lines.append(f"Limits: gain >= {n.gain_db_min:g} dB, settling <= {n.settle_s * 1e6:g} us to "
+                 f"{n.accuracy * 100:g} %, noise <= {n.noise_max * 1e9:g} nV/sqrt(Hz), "
+                 f"OTA current <= {n.current_max_a * 1e6:.2f} uA, swing >= {n.swing_vpp:g} Vpp; "
+                 f"vicm {d.vicm:g} V, vcm {d.vcm:g} V")
+    return "\n".join(lines) + "\n"
+
+
+def phase_margin_of(d: Description, pr: Prediction) -> float:
+    """90 degrees less the second pole's and the nulling R-C pole's lag at the UGF."""
+    rz = resistor_value(d.resistors[0].l)
+    p3 = 1.0 / (2 * math.pi * rz * pr.op.c1_f)
+    return 90.0 - math.degrees(math.atan(pr.ugf_hz / pr.p2_hz)) - math.degrees(math.atan(pr.ugf_hz / p3))
+
+
+def predictions(d: Description, corners: list[simulate.Corner], folder: str | Path = "build/devices",
+                root: Path = ROOT) -> list[Prediction]:
+    """Predict a given description at each corner, without sizing it again."""
+    n = need(d.design, root)
+    folder = Path(folder)
+    if not folder.is_absolute():
+        folder = root / folder
+    return [predict(d, n, c, Tables(c.name, folder)) for c in corners]
+
+
+def with_pair_fingers(d: Description, fingers: int) -> Description:
+    """The description with both input devices at another finger count."""
+    pair = {"pair_p", "pair_n"}
+    return replace(d, transistors=tuple(replace(t, fingers=fingers) if t.name in pair else t
+                                        for t in d.transistors))
+
+
+def prediction_table(d: Description, corners: list[simulate.Corner]) -> str:
+    lines = ["| corner | gain dB | noise nV/sqrt(Hz) | UGF MHz | settling us | current uA |",
+             "|---|---|---|---|---|---|"]
+    for pr in predictions(d, corners):
+        lines.append(f"| {pr.corner} | {pr.op.gain_db:.1f} | {pr.op.noise * 1e9:.1f} | "
+                     f"{pr.ugf_hz / 1e6:.3f} | {pr.settling.total_s * 1e6:.2f} | {pr.current_a * 1e6:.2f} |")
+    return "\n".join(lines) + "\n"

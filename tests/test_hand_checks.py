@@ -1,0 +1,113 @@
+"""Hand checks of the OTA bench and the engine's figures."""
+
+from __future__ import annotations
+
+import math
+from pathlib import Path
+
+import pytest
+
+from fumarole import benches, devices, kit, ota, simulate
+
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = {"dc_gain_db": ("min", 60.0), "vn_10k_nv": ("max", 80.0)}
+
+
+@pytest.fixture(scope="module")
+def netlist(tmp_path_factory):
+    path = tmp_path_factory.mktemp("ota") / "ota.spice"
+    path.write_text(ota.spice(ota.from_json(ROOT / "designs/ota.json")))
+    return path
+
+
+@pytest.fixture(scope="module")
+def typical():
+    return simulate.corner("tt")
+
+
+@pytest.fixture(scope="module")
+def bench_tt(netlist, typical, tmp_path_factory):
+    print("running benches/ota.sp at tt")
+    return benches.run_ota_bench(netlist, typical, tmp_path_factory.mktemp("bench"))
+
+
+def _operating_point(netlist: Path, corner, folder: Path) -> dict[str, float]:
+    """gm and gds of the gain path's devices from the bench's operating point."""
+    d = ota.from_json(ROOT / "designs/ota.json")
+    deck = benches.bench_deck(benches.OTA_BENCH, corner, [netlist])
+    probes = []
+    for name in ("pair_p", "load_p", "stage2_p", "source_p"):
+        model = devices.DEVICES[d.transistor(name).kind]
+        for quantity in ("gm", "gds"):
+            probes.append(f"let {name}_{quantity} = @m.xdut.x{name}.m{model}[{quantity}]\n"
+                          f'echo "{name}_{quantity} = $&{name}_{quantity}"')
+    deck = deck.replace("\nop\n", "\nop\n" + "\n".join(probes) + "\n", 1)
+    output = simulate.run(deck, folder, "op")
+    names = [f"{n}_{q}" for n in ("pair_p", "load_p", "stage2_p", "source_p") for q in ("gm", "gds")]
+    return simulate.figures(output, names)
+
+
+def test_dc_gain_from_the_operating_point(netlist, typical, bench_tt, tmp_path):
+    op = _operating_point(netlist, typical, tmp_path)
+    gain = (op["pair_p_gm"] / (op["pair_p_gds"] + op["load_p_gds"])
+            * op["stage2_p_gm"] / (op["stage2_p_gds"] + op["source_p_gds"]))
+    by_hand = 20 * math.log10(gain)
+    print(f"dc gain: {by_hand:.2f} dB by hand, {bench_tt['dc_gain_db']:.2f} dB in the bench")
+    # a factor of 2 is 6 dB
+    assert by_hand == pytest.approx(bench_tt["dc_gain_db"], abs=1.0)
+
+
+def test_ugf_from_gm_over_cc(netlist, typical, bench_tt, tmp_path):
+    op = _operating_point(netlist, typical, tmp_path)
+    cc = kit.mim_model("nom").capacitance(*[ota.from_json(ROOT / "designs/ota.json")
+                                             .capacitor("miller_p").side] * 2)
+    by_hand = op["pair_p_gm"] / (2 * math.pi * cc) / 1e6
+    print(f"UGF: {by_hand:.3f} MHz by hand, {bench_tt['ugf_mhz']:.3f} MHz in the bench")
+    # the second pole takes some off; a factor of 2 would be 50 %
+    assert bench_tt["ugf_mhz"] == pytest.approx(by_hand, rel=0.2)
+    assert bench_tt["ugf_mhz"] < by_hand
+
+
+def test_halving_the_tolerances_moves_each_figure_little(netlist, typical, bench_tt, tmp_path):
+    tight = benches.run_ota_bench(netlist, typical, tmp_path,
+                                  options="reltol=5e-6 abstol=5e-16 vntol=5e-10")
+    for name, (bound, limit) in LIMITS.items():
+        margin = abs(bench_tt[name] - limit)
+        moved = abs(tight[name] - bench_tt[name])
+        print(f"{name}: {bench_tt[name]:.4f} -> {tight[name]:.4f}, margin {margin:.3f}")
+        assert moved < 0.1 * margin
+    for name in ("ugf_mhz", "pm_deg"):
+        assert tight[name] == pytest.approx(bench_tt[name], rel=1e-3)
+
+
+def test_settling_measure_on_a_single_pole_stand_in(tmp_path):
+    # an RC of 1 us behind an ideal step: ln(1000) tau
+    deck = "\n".join([
+        "* single pole stand-in",
+        "vin in 0 pwl(0 0 1u 0 1.001u 1)",
+        "r1 in out 1meg",
+        "c1 out 0 1p",
+        ".control",
+        "tran 2n 12u",
+        "wrdata step.txt v(out)",
+        ".endc",
+        ".end",
+    ]) + "\n"
+    simulate.run(deck, tmp_path, "pole")
+    times, values = benches.read_wrdata(tmp_path / "step.txt")
+    t = benches.settling_time(times, values, 1.0005e-6, 1e-3)
+    print(f"settling of the stand-in: {t * 1e6:.4f} us against {math.log(1000):.4f} us")
+    assert t == pytest.approx(math.log(1000) * 1e-6, rel=0.02)
+
+
+def test_resistor_estimate_against_ngspice(tmp_path):
+    # the engine's res_xhigh_po_0p35 against the kit's model at three corners
+    lines = ["* resistor", "vr a 0 dc 0.1", "xr a 0 0 sky130_fd_pr__res_xhigh_po_0p35 l=5",
+             ".control", "op", "let r = 0.1 / -i(vr)", 'echo "r = $&r"', ".endc", ".end"]
+    for name, res in (("tt", "nom"), ("ss_cold", "high"), ("ff_hot", "low")):
+        c = simulate.corner(name)
+        deck = lines[0] + "\n" + simulate.header(c) + "\n".join(lines[1:]) + "\n"
+        measured = simulate.figures(simulate.run(deck, tmp_path / name, "r"), ["r"])["r"]
+        estimate = ota.resistor_value(5.0, res, c.temp)
+        print(f"{name}: {estimate / 1e3:.2f} kohm estimated, {measured / 1e3:.2f} kohm in ngspice")
+        assert estimate == pytest.approx(measured, rel=0.05)
