@@ -101,13 +101,15 @@ def test_settling_measure_on_a_single_pole_stand_in(tmp_path):
 
 
 def test_resistor_estimate_against_ngspice(tmp_path):
-    # the engine's res_xhigh_po_0p35 against the kit's model at three corners
+    # the engine's res_xhigh_po_0p35 against the kit's model at three corners;
+    # the cold and hot corners also show that the simulated resistor keeps no
+    # temperature coefficient
     lines = ["* resistor", "vr a 0 dc 0.1", "xr a 0 0 sky130_fd_pr__res_xhigh_po_0p35 l=5",
              ".control", "op", "let r = 0.1 / -i(vr)", 'echo "r = $&r"', ".endc", ".end"]
     for name, res in (("tt", "nom"), ("ss_cold", "high"), ("ff_hot", "low")):
         c = simulate.corner(name)
         deck = lines[0] + "\n" + simulate.header(c) + "\n".join(lines[1:]) + "\n"
         measured = simulate.figures(simulate.run(deck, tmp_path / name, "r"), ["r"])["r"]
-        estimate = ota.resistor_value(5.0, res, c.temp)
+        estimate = ota.resistor_value(5.0, res)
         print(f"{name}: {estimate / 1e3:.2f} kohm estimated, {measured / 1e3:.2f} kohm in ngspice")
-        assert estimate == pytest.approx(measured, rel=0.05)
+        assert estimate == pytest.approx(measured, rel=0.02)

@@ -135,8 +135,5 @@ def test_a_missing_device_fails_the_prediction(sized, corners):
         ota.predict(broken, sized.need, corners[0], sized.tables(corners[0].name))
 
 
-def test_resistor_rises_at_cold_and_at_high():
-    # res_xhigh_po has a negative temperature coefficient
-    assert ota.resistor_value(5.0, "nom", -40) > ota.resistor_value(5.0, "nom", 27) > \
-        ota.resistor_value(5.0, "nom", 85)
+def test_resistor_follows_its_corner():
     assert ota.resistor_value(5.0, "high") > ota.resistor_value(5.0, "nom") > ota.resistor_value(5.0, "low")

@@ -272,16 +272,18 @@ def mim_value(side: float, corner: str = "nom") -> float:
     return kit.mim_model(corner).capacitance(side, side)
 
 
-def resistor_value(l: float, corner: str = "nom", temp: float = 27.0) -> float:
-    """res_xhigh_po_0p35 from the kit's body and head terms and their
-    temperature coefficients (models_resistors.spice)."""
+def resistor_value(l: float, corner: str = "nom") -> float:
+    """res_xhigh_po_0p35 from the kit's body and head terms
+    (models_resistors.spice).
+
+    The model card carries tc1 and tc2, but ngspice applies neither to a
+    resistor whose value the instance gives, so the simulated resistor has no
+    temperature coefficient; the estimate follows the simulator.
+    """
     sheet = {"nom": 2000.0, "low": 1700.0, "high": 2300.0}[corner]
     w = 0.35
     width = w - 0.056 - 0.0672 * max(0.69 - w, 0.0)
-    dt = temp - 25.0
-    body = sheet * (l - 0.0592) / width * (1 + (-1.47e-3 - 5e-7 * sheet) * dt + 2.7e-6 * dt * dt)
-    head = 188.2 / (width + 1.41) * (1 - 4.3e-4 * dt - 1.3e-5 * dt * dt)
-    return body + 2.0 * head
+    return sheet * (l - 0.0592) / width + 2.0 * 188.2 / (width + 1.41)
 
 
 def spice(d: Description) -> str:
@@ -491,7 +493,7 @@ def kick(n: Need, cin_f: float, cout_f: float) -> tuple[float, float]:
 def zero_hz(d: Description, op: Operating, cc_f: float, c: simulate.Corner) -> float:
     """Zero of the Miller branch, 1 / (2 pi Cc (1/gm6 - Rz)): positive in the
     right half plane."""
-    rz = resistor_value(d.resistors[0].l, _res_corner(c), c.temp)
+    rz = resistor_value(d.resistors[0].l, _res_corner(c))
     difference = 1.0 / op.gm6 - rz
     if abs(difference) < 1e-9:
         return math.inf
@@ -698,7 +700,7 @@ def size(design: str, folder: str | Path = "build/devices", root: Path = ROOT) -
         # as in the left at the other; a left-half-plane zero near the UGF
         # leaves a slow doublet in the settling
         spread = [operating(draft, c, sizing.tables(c.name)).gm6
-                  * resistor_value(10.0, _res_corner(c), c.temp) / resistor_value(10.0) for c in corners]
+                  * resistor_value(10.0, _res_corner(c)) / resistor_value(10.0) for c in corners]
         rz = 1.0 / math.sqrt(max(spread) * min(spread))
         rz_l = round(_resistor_length(rz), 2)
         log.append(("rz_ohm", "1 / gm6 centred over the corners' gm6 and res_xhigh_po spread", resistor_value(rz_l)))
