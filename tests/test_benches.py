@@ -78,3 +78,14 @@ def test_bench_deck_refuses_a_deck_without_options(tmp_path):
     bench.write_text("* title\nr1 a 0 1\n.end\n")
     with pytest.raises(simulate.SimulationError, match="options"):
         benches.bench_deck(bench, simulate.corner("tt"), [], options="reltol=1e-6")
+
+
+@pytest.mark.parametrize("line", ["Error: no such vector x", "save: too many args.",
+                                  "doAnalyses: TRAN:  Timestep too small; time = 1e-6"])
+def test_simulator_complaints_are_errors(line):
+    assert simulate._first_error(f"Circuit: x\n{line}\n") == line.strip()
+
+
+def test_a_deck_that_does_not_parse_fails(tmp_path):
+    with pytest.raises(simulate.SimulationError):
+        simulate.run("* broken\nr1 a 0\n.control\nop\nprint v(nowhere)\n.endc\n.end\n", tmp_path)

@@ -28,7 +28,10 @@ P2_RATIO = 2.5
 SLEW_SHARE = 0.5
 NOISE_MARGIN = 0.8           # predicted noise at most this share of the limit
 THERMAL_SHARE = 0.35         # of the noise power left to the pair's white noise
-GAIN_MARGIN_DB = 6.0
+# Estimate the pair's white noise with a slope factor of 1.3 and the loads
+# adding half the pair's noise power; the tables check the result per corner.
+SLOPE_FACTOR = 1.3
+LOAD_NOISE_SHARE = 1.5
 # Keep a device's drain-source voltage at least 5 kT/q above the rails of its
 # region; weak-inversion saturation needs about 4 kT/q.
 SATURATION_UT = 5.0
@@ -43,6 +46,15 @@ MAX_PAIR_FINGERS = 256
 MAX_STAGE2_FINGERS = 64
 MAX_ITERATIONS = 20
 VICM_MARGIN = 0.05           # vicm at least this far inside the pair's window
+# Take the pair's linear range as 0.1 V differential until it is sized: the
+# tail current over gm1, 2 / (gm/ID), near gm/ID = 20.
+LINEAR_RANGE_V = 0.1
+
+# Choices of the integrator's network and bias that no specification sets.
+HOLD_CAP_F = 2e-12           # CH, several times the pair's input capacitance
+CMFB_SENSE_F = 0.2e-12       # the common-mode sense capacitors on each output
+OUTPUT_CM_V = 0.65           # vcm, mid-supply at 1.3 V
+INPUT_CM_V = 0.40            # vicm, inside the pair's window at every corner
 
 
 class SizingError(RuntimeError):
@@ -106,8 +118,9 @@ def need(design: str, root: Path = ROOT) -> Need:
             # the common-mode loop, switches and replica take the rest of the row
             current_max_a=0.7 * _row(rows, "supply_current", "max", limits) * 1e-6,
             swing_vpp=_row(rows, "full_scale", "min", limits),
-            cfb_f=cfb, cs_f=s.cs_sum_f, cp_f=s.beam_parasitic_f, ch_f=2e-12,
-            cl_f=s.output_cap_f, extra_load_f=0.2e-12, vcm=0.65, vicm=0.40,
+            cfb_f=cfb, cs_f=s.cs_sum_f, cp_f=s.beam_parasitic_f, ch_f=HOLD_CAP_F,
+            cl_f=s.output_cap_f, extra_load_f=CMFB_SENSE_F, vcm=OUTPUT_CM_V, vicm=INPUT_CM_V,
+            # a long pair for its 1/f noise, the unit current that the mirrors share
             ibias_a=0.25e-6, pair_l=2.0,
             sources={"spec": "specs/integrator.toml", "limits": "signoff/integrator.limits.toml"})
     if design == "ota2":
@@ -122,11 +135,14 @@ def need(design: str, root: Path = ROOT) -> Need:
                 accuracy=float(limits["settle_pct"]) / 100.0,
                 gain_db_min=float(limits["dc_gain_db_min"]),
                 noise_max=float(limits["noise_10k_v_per_rthz_max"]),
+                # the whole limit is the OTA's: keep a tenth of it as margin
                 current_max_a=0.9 * float(limits["supply_current_a_max"]),
                 swing_vpp=float(limits["output_swing_vpp_min"]),
                 cfb_f=float(network["integrating_cap_f"]), cs_f=float(network["sampling_cap_f"]),
                 cp_f=float(network["input_node_parasitic_f"]), ch_f=None,
-                cl_f=float(network["output_cap_f"]), extra_load_f=0.1e-12, vcm=0.65, vicm=0.40,
+                cl_f=float(network["output_cap_f"]), extra_load_f=CMFB_SENSE_F / 2,
+                vcm=OUTPUT_CM_V, vicm=INPUT_CM_V,
+                # a shorter pair: its noise limit is 2.5 times looser
                 ibias_a=0.125e-6, pair_l=1.0, sources={"spec": "specs/ota2.toml"})
         except (KeyError, TypeError, ValueError) as error:
             raise SizingError(f"{path}: missing or garbled key: {error}") from None
@@ -630,7 +646,7 @@ def size(design: str, folder: str | Path = "build/devices", root: Path = ROOT) -
         log = []
         beta = feedback(n, cin)
         c2 = load(n, cin)
-        vlin = 0.1
+        vlin = LINEAR_RANGE_V
 
         # crossover and slew rate that settle in SETTLE_SHARE of the limit
         start, at_input = kick(n, cin, n.cl_f + n.extra_load_f)
@@ -651,7 +667,7 @@ def size(design: str, folder: str | Path = "build/devices", root: Path = ROOT) -
         pair_point = _gm_per_current(t_typ.p, n.pair_l, 0.3, 0.4, PAIR_INVERSION)
         gm_id = pair_point.gm_id
         en_white = math.sqrt(THERMAL_SHARE) * NOISE_MARGIN * n.noise_max
-        gm1_noise = 2 * 2 * 1.3 * KT_300 * 1.5 / en_white ** 2
+        gm1_noise = 2 * 2 * SLOPE_FACTOR * KT_300 * LOAD_NOISE_SHARE / en_white ** 2
         log.append(("gm1_noise_s", "2 (2 n kT / gm1)(1 + gm3/gm1) within "
                     f"{THERMAL_SHARE:g} of ({NOISE_MARGIN:g} x noise limit)^2", gm1_noise))
         # slew rate I_tail / Cc = 4 pi UGF / (gm/ID) at the chosen density

@@ -134,8 +134,11 @@ def run(deck: str, folder: str | Path, name: str = "run") -> str:
 def _first_error(output: str) -> str:
     for line in output.splitlines():
         low = line.lower()
+        # ngspice only warns when it drops a line, the vectors of an overlong
+        # save, or a vector it can't find; each of those voids the run
         if low.startswith("error") or "fatal" in low or "could not find a valid modelname" in low \
-                or "singular matrix" in low or "timestep too small" in low:
+                or "singular matrix" in low or "timestep too small" in low or "too many args" in low \
+                or "not a valid" in low or "ignored" in low or "not available or has zero length" in low:
             return line.strip()
     return ""
 

@@ -13,8 +13,10 @@ The whole set-up on a fresh machine, from the project's root:
     make test
 
 `make` makes the virtual environment `.venv` from PyPI (pyproject.toml) and
-builds every view from source into build/.  `make test` runs the tests and the
-own checks, builds, and runs both sign-off configurations whole.  CI runs
+builds every view from source into build/.  `make test` builds the device
+tables, sizes both OTAs, runs the tests and the own checks, compares the
+sizing engine with ngspice (`make agree`), and runs both sign-off
+configurations whole.  CI runs
 `bash .ci/run`, which first installs the Debian packages it uses and checks
 that every tool below answers.
 
@@ -37,7 +39,19 @@ list.  Only a run whose last line is `SIGNOFF PASS` is signed off.
 | signoff/arrays.toml | the array compiler's test list through sign-off |
 | signoff/pending | what is not met or not built yet |
 | src/fumarole/ | the sizing engine, array compiler, netlister, views and own checks |
-| designs/ | the one description of each block |
+| designs/ | the one description of each block; ota.json and ota2.json are the sizing engine's, copied by `make update-sizing` |
 | benches/ | ngspice benches that signoff runs |
 | tests/ | tests; tests/cases own inputs (the compiler's test list among them), tests/faults planted faults |
-| docs/ | design notes: the compiler (mim_arrays.md), cfb_array, the design-review answers |
+| docs/ | design notes: the compiler (mim_arrays.md), cfb_array, the OTA and its sizing (ota.md), the design-review answers |
+
+## Sizing
+
+| command | what |
+|---|---|
+| `make tables` | characterise the kit's lvt devices at every corner into build/devices |
+| `make sizing` | size both OTAs into build/sizing, each with its report |
+| `make update-sizing` | copy the sizing to designs/ after a change to the engine |
+| `make agree` | compare the engine's predictions with ngspice and print one table |
+| `fumarole predict designs/ota.json` | predict a description's figures at every corner |
+
+docs/ota.md describes the OTA, the steps of its sizing and its figures.
