@@ -2,7 +2,7 @@
 
 * Hold the bias values of the sized description (designs/ota.json); a test
 * keeps them equal.  cload is the load of one output in the integrating phase.
-.param vcm=0.65 vicm=0.4 ibias=2.5e-07 cload=2.97e-12
+.param vcm=0.65 vicm=0.4 ibias=2.5e-07 cload=2.96e-12
 
 * Supply and bias
 vsup vdda 0 dc {vdd} ac 0

@@ -119,7 +119,7 @@ def test_random_off_grid_points(tables, device, tmp_path):
     points = []
     while len(points) < SAMPLES:
         p = dict(l=float(random.choice(table.lengths)), vgs=random.uniform(0.3, 1.2),
-                 vds=random.uniform(0.15, 1.4), vsb=random.uniform(0.0, 0.6))
+                 vds=random.uniform(0.15, 1.4), vsb=random.uniform(0.0, 1.0))
         if 8 <= table.at(**p).gm_id <= 28:
             points.append(p)
 
@@ -137,7 +137,7 @@ def test_random_off_grid_points(tables, device, tmp_path):
 
 # Both points have transit frequencies far above 10 kHz. Near 10 kHz the
 # gate's capacitive current reaches the drain, and the noise there bends too
-# sharply in VSB for the 0.2 V grid.
+# sharply in VSB for the 0.25 V grid.
 @pytest.mark.parametrize("device", list(devices.DEVICES))
 @pytest.mark.parametrize("where, bias", [("grid", GRID_POINT), ("off-grid", OFF_GRID_POINT)])
 def test_noise_is_the_noise_analysis(tables, device, where, bias, tmp_path):

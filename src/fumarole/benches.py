@@ -121,7 +121,7 @@ def _network(n: ota.Need, phase2_start: float, end: float) -> list[str]:
     halves = (("a", "coutp", "cin_n", 1), ("b", "coutn", "cin_p", -1))
     if n.network == "cds":
         # phase 1: CFB on the input, CH to vicm, X held; phase 2: CFB and CH on X
-        step = 1.1
+        step = n.step_v / 2 * n.cfb_f / n.cs_f
         for h, out, inp, sign in halves:
             drive = f"v{h}_drive {h}_drv 0 pwl(0 0 {phase2_start:.6g} 0 {phase2_start + EDGE_S:.6g} {sign * step:g})"
             lines += [

@@ -29,11 +29,11 @@ MIN_W = {"nfet": 0.42}
 # bias grid, magnitudes in volts
 VGS = tuple(round(0.01 * n, 2) for n in range(151))
 VDS = (0.05, 0.1, 0.15, 0.2, 0.25, 0.3, 0.375, 0.45, 0.525, 0.6, 0.8, 1.0, 1.25, 1.5)
-VSB = (0.0, 0.2, 0.4, 0.6)
+VSB = (0.0, 0.25, 0.5, 0.75, 1.0)
 
 # Where a finger's transit frequency falls to about 100 kHz, the gate's
 # capacitive current into the drain becomes a fair part of the transfer, and
-# the noise at this frequency bends too sharply in VSB for the 0.2 V grid
+# the noise at this frequency bends too sharply in VSB for the 0.25 V grid
 # (7 % off at 40 kHz). Above 1 MHz it interpolates within 1 %.
 NOISE_HZ = 1e4
 

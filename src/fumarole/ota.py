@@ -18,7 +18,7 @@ GENERATOR = "fumarole size (src/fumarole/ota.py)"
 THERMAL_VOLTAGE_PER_K = 8.617333e-5
 KT_300 = loop.BOLTZMANN * 300.0
 
-# Size for settling in 60 % of the limit at the slowest corner; the switches'
+# Size for settling in 60 % of the limit at every corner; the switches'
 # on-resistance and the common-mode loop's kick take the rest.
 SETTLE_SHARE = 0.6
 # Keep the second pole 2.5 times above the loop's crossover (about 68 degrees).
@@ -89,9 +89,20 @@ class Need:
     sources: dict = field(default_factory=dict)
 
 
+def _toml(path: Path) -> dict:
+    if not path.is_file():
+        raise SizingError(f"{path}: not found")
+    try:
+        return tomllib.loads(path.read_text(encoding="utf-8"))
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise SizingError(f"{path}: not readable as TOML: {error}") from None
+
+
 def _limit_rows(path: Path) -> dict:
-    data = tomllib.loads(path.read_text(encoding="utf-8"))
-    return {row["name"]: row for row in data.get("spec", [])}
+    rows = _toml(path).get("spec", [])
+    if not isinstance(rows, list) or not all(isinstance(r, dict) and "name" in r for r in rows):
+        raise SizingError(f"{path}: garbled [[spec]] rows")
+    return {row["name"]: row for row in rows}
 
 
 def _row(rows: dict, name: str, bound: str, path: Path) -> float:
@@ -125,7 +136,7 @@ def need(design: str, root: Path = ROOT) -> Need:
             sources={"spec": "specs/integrator.toml", "limits": "signoff/integrator.limits.toml"})
     if design == "ota2":
         path = root / "specs/ota2.toml"
-        data = tomllib.loads(path.read_text(encoding="utf-8"))
+        data = _toml(path)
         try:
             network, limits = data["network"], data["limits"]
             return Need(
@@ -353,9 +364,6 @@ class Tables:
         self.n = devices.load("nfet", corner, folder)
         self.p = devices.load("pfet", corner, folder)
 
-    def of(self, kind: str):
-        return self.n if kind == "nfet" else self.p
-
 
 def _density(t: Transistor, current: float) -> float:
     return current / (t.fingers * t.w)
@@ -405,7 +413,7 @@ def operating(d: Description, c: simulate.Corner, tables: Tables) -> Operating:
     def pair_at(v_tail: float):
         i_tail = source_current(T("tail"), vdd - v_tail)
         return i_tail, p.at_current_density(T("pair_p").l, _density(T("pair_p"), i_tail / 2),
-                                            max(v_tail - v_d1, 0.05), min(max(vdd - v_tail, 0.0), 0.6))
+                                            max(v_tail - v_d1, 0.05), max(vdd - v_tail, 0.0))
 
     v_tail = d.vicm + 0.6
     for _ in range(30):
