@@ -51,21 +51,21 @@ def test_dc_gain_from_the_operating_point(netlist, typical, bench_tt, tmp_path):
     op = _operating_point(netlist, typical, tmp_path)
     gain = (op["pair_p_gm"] / (op["pair_p_gds"] + op["load_p_gds"])
             * op["stage2_p_gm"] / (op["stage2_p_gds"] + op["source_p_gds"]))
-    by_hand = 20 * math.log10(gain)
-    print(f"dc gain: {by_hand:.2f} dB by hand, {bench_tt['dc_gain_db']:.2f} dB in the bench")
+    estimate = 20 * math.log10(gain)
+    print(f"dc gain: {estimate:.2f} dB from gm and gds, {bench_tt['dc_gain_db']:.2f} dB in the bench")
     # a factor of 2 is 6 dB
-    assert by_hand == pytest.approx(bench_tt["dc_gain_db"], abs=1.0)
+    assert estimate == pytest.approx(bench_tt["dc_gain_db"], abs=1.0)
 
 
 def test_ugf_from_gm_over_cc(netlist, typical, bench_tt, tmp_path):
     op = _operating_point(netlist, typical, tmp_path)
     cc = kit.mim_model("nom").capacitance(*[ota.from_json(ROOT / "designs/ota.json")
                                              .capacitor("miller_p").side] * 2)
-    by_hand = op["pair_p_gm"] / (2 * math.pi * cc) / 1e6
-    print(f"UGF: {by_hand:.3f} MHz by hand, {bench_tt['ugf_mhz']:.3f} MHz in the bench")
+    estimate = op["pair_p_gm"] / (2 * math.pi * cc) / 1e6
+    print(f"UGF: {estimate:.3f} MHz from gm1 / Cc, {bench_tt['ugf_mhz']:.3f} MHz in the bench")
     # the second pole takes some off; a factor of 2 would be 50 %
-    assert bench_tt["ugf_mhz"] == pytest.approx(by_hand, rel=0.2)
-    assert bench_tt["ugf_mhz"] < by_hand
+    assert bench_tt["ugf_mhz"] == pytest.approx(estimate, rel=0.2)
+    assert bench_tt["ugf_mhz"] < estimate
 
 
 def test_halving_the_tolerances_moves_each_figure_little(netlist, typical, bench_tt, tmp_path):

@@ -4,7 +4,6 @@ from __future__ import annotations
 
 import json
 import math
-import tomllib
 from dataclasses import asdict, dataclass, field, replace
 from pathlib import Path
 
@@ -90,12 +89,10 @@ class Need:
 
 
 def _toml(path: Path) -> dict:
-    if not path.is_file():
-        raise SizingError(f"{path}: not found")
     try:
-        return tomllib.loads(path.read_text(encoding="utf-8"))
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-        raise SizingError(f"{path}: not readable as TOML: {error}") from None
+        return spec.load_toml(path)
+    except spec.SpecError as error:
+        raise SizingError(str(error)) from None
 
 
 def _limit_rows(path: Path) -> dict:

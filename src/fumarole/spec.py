@@ -43,7 +43,7 @@ _KEYS = {
 _LISTS = {"vdd_v": ("supply", "vdd_v"), "temp_c": ("supply", "temp_c")}
 
 
-def _load(path: Path) -> dict:
+def load_toml(path: Path) -> dict:
     if not path.is_file():
         raise SpecError(f"{path}: specification file not found")
     try:
@@ -74,7 +74,7 @@ def _get(path, data, table, key):
 
 def read_integrator(path: str | Path = "specs/integrator.toml") -> IntegratorSpec:
     path = Path(path)
-    data = _load(path)
+    data = load_toml(path)
     values = {}
     for field, (table, key) in _KEYS.items():
         values[field] = _number(path, table, key, _get(path, data, table, key))

@@ -15,6 +15,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from fumarole import simulate
+from fumarole.checks import pending
 
 OWNER_KIND = "fumarole:agree"
 
@@ -138,12 +139,9 @@ def listed_rows(pending_path: str | Path) -> dict[str, Listed]:
     """The agree rows of the pending list by key, garbled ones included."""
     pending_path = Path(pending_path)
     try:
-        text = pending_path.read_text(encoding="utf-8")
-    except OSError as error:
-        raise InputError(f"{pending_path}: cannot read the pending list: "
-                         f"{error.strerror or error}") from None
-    except UnicodeDecodeError as error:
-        raise InputError(f"{pending_path}: the pending list is not UTF-8 text: {error}") from None
+        text = pending.read_list(pending_path)
+    except pending.InputError as error:
+        raise InputError(str(error)) from None
 
     listed: dict[str, Listed] = {}
     for number, raw in enumerate(text.splitlines(), start=1):

@@ -226,6 +226,17 @@ def _judge_row(key: str, configs: list[Configuration], root: Path) -> tuple[str,
     return LISTED, "", True
 
 
+def read_list(pending_path: Path) -> str:
+    """The pending list's text; an unreadable list raises InputError."""
+    try:
+        return Path(pending_path).read_text(encoding="utf-8")
+    except OSError as error:
+        raise InputError(f"{pending_path}: cannot read the pending list: "
+                         f"{error.strerror or error}") from None
+    except UnicodeDecodeError as error:
+        raise InputError(f"{pending_path}: the pending list is not UTF-8 text: {error}") from None
+
+
 def check(pending_path, config_paths=None, root=".") -> list[Finding]:
     """One finding for each row of the pending list; raises InputError for unreadable input."""
     pending_path, root = Path(pending_path), Path(root)
@@ -233,13 +244,7 @@ def check(pending_path, config_paths=None, root=".") -> list[Finding]:
     # read the configurations and the list
     paths = [Path(p) for p in config_paths] if config_paths else default_configurations(root)
     configs = [load_configuration(p) for p in paths]
-    try:
-        text = pending_path.read_text(encoding="utf-8")
-    except OSError as error:
-        raise InputError(f"{pending_path}: cannot read the pending list: "
-                         f"{error.strerror or error}") from None
-    except UnicodeDecodeError as error:
-        raise InputError(f"{pending_path}: the pending list is not UTF-8 text: {error}") from None
+    text = read_list(pending_path)
 
     findings: list[Finding] = []
     first_line: dict[str, int] = {}

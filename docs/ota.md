@@ -45,7 +45,7 @@ Every finger is 2 um wide.
 
 | device | model | size | value at the typical corner |
 |---|---|---|---|
-| miller_p, miller_n | cap_mim_m3_1, top plate on the resistor | 35.37 um square | 2.523 pF |
+| miller_p, miller_n | cap_mim_m3_1, top plate on the resistor | 35.11 um square | 2.487 pF |
 | null_p, null_n | res_xhigh_po_0p35 | L 2.79 um | 20.4 kohm |
 
 The pair's finger count is a multiple of 16, so that the input-pair fault
@@ -71,7 +71,7 @@ are these.
 
 1. The feedback factor of the integrating phase comes from CFB, the beam's
    1.5 pF, Cs1 + Cs2, a 2 pF CH and the pair's input capacitance
-   (`loop.feedback_factor`).  It is 0.625.
+   (`loop.feedback_factor`).  It is 0.627.
 2. The packet lands on the beam node before the OTA answers.  It shares
    itself among every capacitor there and kicks the output the wrong way, so
    the output starts 3.6 steps from its final value, not one
@@ -110,17 +110,17 @@ ones come from benches/ota.sp on the schematic, in the `make test` run of
 this commit (signoff's spec table, `build/signoff/integrator/spec/`).  The
 bench holds the output common mode at 0.65 V with an ideal loop of the
 block's sign, sets the inputs at 0.4 V, and loads each output with the
-2.97 pF that it drives in the integrating phase.
+2.96 pF that it drives in the integrating phase.
 
 | corner | gain dB, predicted | gain dB, bench | noise nV/sqrt(Hz), predicted | noise nV/sqrt(Hz), bench | UGF MHz, bench | phase margin, bench | current uA, predicted |
 |---|---|---|---|---|---|---|---|
-| tt | 68.7 | 68.8 | 56.0 | 55.1 | 1.383 | 61.1 | 7.75 |
-| ss_hot | 68.8 | 68.9 | 63.7 | 63.1 | 1.140 | 61.5 | 7.69 |
-| ss_cold | 68.0 | 68.0 | 48.0 | 48.1 | 1.266 | 71.1 | 7.37 |
-| ff_hot | 67.7 | 68.4 | 62.3 | 60.5 | 1.507 | 51.1 | 8.08 |
-| ff_cold | 68.2 | 68.3 | 45.9 | 44.9 | 1.758 | 59.9 | 7.79 |
-| sf_cold | 68.0 | 67.9 | 48.4 | 48.7 | 1.354 | 65.4 | 7.34 |
-| fs_hot | 63.3 | 64.1 | 62.8 | 61.5 | 1.317 | 57.4 | 8.04 |
+| tt | 68.7 | 68.8 | 56.0 | 55.1 | 1.400 | 60.9 | 7.75 |
+| ss_hot | 68.8 | 68.9 | 63.7 | 63.1 | 1.155 | 61.2 | 7.69 |
+| ss_cold | 68.0 | 68.0 | 48.1 | 48.1 | 1.282 | 70.9 | 7.37 |
+| ff_hot | 68.3 | 68.4 | 62.0 | 60.5 | 1.526 | 50.8 | 8.07 |
+| ff_cold | 68.2 | 68.3 | 45.9 | 44.9 | 1.779 | 59.6 | 7.79 |
+| sf_cold | 67.9 | 67.9 | 48.5 | 48.7 | 1.371 | 65.1 | 7.34 |
+| fs_hot | 64.1 | 64.1 | 62.6 | 61.5 | 1.333 | 57.1 | 8.04 |
 
 The rows ota_dc_gain (at least 60 dB) and ota_noise (at most 80 nV/sqrt(Hz))
 are met on the schematic at every corner.  They stay open in signoff/pending
@@ -157,9 +157,11 @@ in its switched-capacitor network with ideal switches.  The tolerance is the
 25 % of specs/agreement.toml.  A miss must stand in signoff/pending as
 `fumarole:agree:DESIGN/CORNER/QUANTITY`, and a listed row that agrees fails
 the check.  CI prints the whole table.  In the `make test` run of this
-commit all 56 quantities agree.  The worst are ota2's settling times at
-ff_hot (+18 %) and ss_hot (+17 %) and this OTA's at fs_hot (+13 %), where the
-predicted phase margin is lowest.
+commit all 56 quantities agree.  The worst are settling times: ota2's at
+fs_hot (+19 %) and tt (+15 %), and this OTA's at ss_hot (-14 %).  The
+settling model holds two poles and the Miller zero, and the first
+microseconds ring with the kick, so its time lands within 20 % where the
+other three quantities land within 10 %.
 
 ## The input-pair fault
 
@@ -170,12 +172,12 @@ figures come from signoff's fault runs in the same `make test` run.
 
 | corner | gain dB, predicted | gain dB, measured | noise nV/sqrt(Hz), predicted | noise nV/sqrt(Hz), measured |
 |---|---|---|---|---|
-| tt | 69.5 | 69.5 | 73.2 | 72.5 |
+| tt | 69.5 | 69.5 | 73.3 | 72.5 |
 | ss_hot | 69.3 | 69.4 | 84.2 | 83.6 |
-| ss_cold | 69.2 | 69.2 | 60.9 | 61.0 |
-| ff_hot | 68.8 | 69.1 | 82.8 | 81.0 |
+| ss_cold | 69.3 | 69.2 | 60.8 | 61.0 |
+| ff_hot | 69.0 | 69.1 | 82.5 | 81.0 |
 | ff_cold | 69.5 | 69.6 | 58.4 | 57.6 |
-| sf_cold | 69.1 | 69.1 | 61.5 | 61.7 |
+| sf_cold | 69.1 | 69.1 | 61.3 | 61.7 |
 | fs_hot | 66.3 | 66.4 | 84.5 | 83.5 |
 
 The noise row fails at ss_hot, ff_hot and fs_hot, so the entry
