@@ -71,7 +71,7 @@ update-sizing: sizing
 
 # the sizing engine's predictions against ngspice at each corner
 agree: sizing | $(PYTHON)
-	$(PYTHON) -m fumarole.checks.agree
+	$(PYTHON) -m fumarole agree
 
 # copy the built small views to views/, which signoff's rebuilt check compares
 update-views: views

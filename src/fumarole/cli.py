@@ -72,6 +72,12 @@ def size(design: str, tables: Path, out: Path) -> int:
 
 
 def main(argv=None) -> int:
+    # hand agree its own options
+    argv = sys.argv[1:] if argv is None else list(argv)
+    if argv[:1] == ["agree"]:
+        from .checks import agree
+        return agree.main(argv[1:])
+
     parser = argparse.ArgumentParser(prog="fumarole")
     sub = parser.add_subparsers(dest="command", required=True)
     b = sub.add_parser("build", help="write every view into build/")
@@ -84,8 +90,8 @@ def main(argv=None) -> int:
     s.add_argument("design", choices=["integrator", "ota2"])
     s.add_argument("--tables", default="build/devices")
     s.add_argument("--out", default="build/sizing")
-    a = sub.add_parser("agree", help="the engine's predictions against ngspice, as one table")
-    a.add_argument("options", nargs=argparse.REMAINDER)
+    sub.add_parser("agree", help="the engine's predictions against ngspice, as one table "
+                   "(its options: fumarole agree --help)", add_help=False)
     p = sub.add_parser("predict", help="predict an OTA's figures at every corner from its description")
     p.add_argument("description")
     p.add_argument("--pair-fingers", type=int, help="predict with the input pair at this finger count")
@@ -93,9 +99,6 @@ def main(argv=None) -> int:
     n.add_argument("description")
     n.add_argument("--out", required=True)
     args = parser.parse_args(argv)
-    if args.command == "agree":
-        from .checks import agree
-        return agree.main(args.options)
     if args.command == "size":
         return size(args.design, Path(args.tables), Path(args.out))
     if args.command == "predict":

@@ -10,6 +10,7 @@ from pathlib import Path
 from . import devices, kit, loop, simulate, spec
 
 ROOT = Path(__file__).resolve().parents[2]
+DESIGNS = ("integrator", "ota2")
 QUANTITIES = ("input_pair_gm", "unity_gain_frequency", "settling_time_0p1pct", "input_noise_10k")
 PORTS = ("inp", "inn", "outp", "outn", "vcmfb", "ibias", "vdda", "vssa")
 GENERATOR = "fumarole size (src/fumarole/ota.py)"

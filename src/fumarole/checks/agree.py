@@ -14,21 +14,21 @@ from concurrent.futures import ProcessPoolExecutor, as_completed
 from dataclasses import dataclass
 from pathlib import Path
 
-from fumarole import simulate
+from fumarole import ota, simulate
 from fumarole.checks import pending
 
 OWNER_KIND = "fumarole:agree"
 
-DESIGNS = ("integrator", "ota2")
+DESIGNS = ota.DESIGNS
+QUANTITIES = ota.QUANTITIES
 
-# Readable unit and its scale for each quantity of fumarole.ota.QUANTITIES
+# Readable unit and its scale for each quantity
 UNITS = {
     "input_pair_gm": ("uS", 1e-6),
     "unity_gain_frequency": ("MHz", 1e6),
     "settling_time_0p1pct": ("us", 1e-6),
     "input_noise_10k": ("nV/sqrt(Hz)", 1e-9),
 }
-QUANTITIES = tuple(UNITS)
 
 SPEC_KEYS = ("tolerance_pct", "quantities", "designs", "corners")
 
@@ -389,7 +389,7 @@ def measure(spec: Spec, size, out: Path, jobs: int) -> tuple[dict, dict]:
 
 def main(argv=None, size=None) -> int:
     parser = argparse.ArgumentParser(
-        prog="python -m fumarole.checks.agree",
+        prog="fumarole agree",
         description="Compare the sizing engine's predictions with ngspice on the sized netlists.",
         epilog="Exit 0 when every quantity agrees or its miss is listed, 1 when one fails, "
                "2 when the spec, the corners or the pending list can't be read.")
@@ -412,13 +412,7 @@ def main(argv=None, size=None) -> int:
         print(f"agree: ERROR: {error}", file=sys.stderr)
         return 2
     if size is None:
-        try:
-            from fumarole import ota
-        except ImportError as error:
-            print(f"agree: ERROR: the sizing engine can't be imported: {error}", file=sys.stderr)
-            return 2
-        folder = args.sized
-        size = functools.partial(ota.sized, folder=folder)
+        size = functools.partial(ota.sized, folder=args.sized)
 
     # measure, compare and judge
     out = Path(args.out)
