@@ -137,3 +137,31 @@ def test_a_missing_device_fails_the_prediction(sized, corners):
 
 def test_resistor_follows_its_corner():
     assert ota.resistor_value(5.0, "high") > ota.resistor_value(5.0, "nom") > ota.resistor_value(5.0, "low")
+
+
+@pytest.mark.parametrize("factor, refused", [(0.99, True), (1.01, False)])
+def test_current_share_just_past_and_inside(sized, corners, monkeypatch, factor, refused):
+    # the same sizing against a share just under and just over its current
+    worst = max(sized.prediction(c).current_a for c in corners)
+    original = ota.need
+
+    def tight(design, root=ota.ROOT):
+        return dataclasses.replace(original(design, root), current_max_a=factor * worst)
+
+    monkeypatch.setattr(ota, "need", tight)
+    if refused:
+        with pytest.raises(ota.SizingError, match="over its share"):
+            ota.size("integrator")
+    else:
+        assert ota.size("integrator").description == sized.description
+
+
+def test_a_gain_limit_out_of_reach_is_refused(monkeypatch):
+    original = ota.need
+
+    def greedy(design, root=ota.ROOT):
+        return dataclasses.replace(original(design, root), gain_db_min=90.0)
+
+    monkeypatch.setattr(ota, "need", greedy)
+    with pytest.raises(ota.SizingError, match="predicted gain .* misses its limit"):
+        ota.size("integrator")

@@ -648,15 +648,14 @@ def size(design: str, folder: str | Path = "build/devices", root: Path = ROOT) -
     speed = 1.0
     least_stage2 = 1
     log: list = []
-    for iteration in range(MAX_ITERATIONS):
+    for _ in range(MAX_ITERATIONS):
         log = []
         beta = feedback(n, cin)
         c2 = load(n, cin)
-        vlin = LINEAR_RANGE_V
 
         # crossover and slew rate that settle in SETTLE_SHARE of the limit
         start, at_input = kick(n, cin, n.cl_f + n.extra_load_f)
-        fc, sr = loop.settling_requirements(SETTLE_SHARE * n.settle_s, n.step_v, beta, vlin,
+        fc, sr = loop.settling_requirements(SETTLE_SHARE * n.settle_s, n.step_v, beta, LINEAR_RANGE_V,
                                             P2_RATIO, n.accuracy, SLEW_SHARE, start_error=start,
                                             input_step_v=at_input)
         fc *= speed
@@ -746,9 +745,17 @@ def size(design: str, folder: str | Path = "build/devices", root: Path = ROOT) -
         raise SizingError(f"{n.cell}: no sizing settles after {MAX_ITERATIONS} iterations")
     sizing.requirements = log
 
-    # refuse a sizing over its current share or outside the window at any corner
+    # refuse a sizing that misses a limit, its current share or the window anywhere
     for c in corners:
-        op = operating(sizing.description, c, sizing.tables(c.name))
+        pr = sizing.prediction(c)
+        op = pr.op
+        for name, value, bad in (
+                ("gain", f"{op.gain_db:.1f} dB", op.gain_db < n.gain_db_min),
+                ("noise", f"{op.noise * 1e9:.1f} nV/sqrt(Hz)", op.noise > n.noise_max),
+                ("settling", f"{pr.settling.total_s * 1e6:.2f} us", pr.settling.total_s > n.settle_s),
+                ("swing", f"{op.swing_vpp:.2f} Vpp", op.swing_vpp < n.swing_vpp)):
+            if bad:
+                raise SizingError(f"{c.name}: predicted {name} {value} misses its limit")
         if op.currents["total"] > n.current_max_a:
             raise SizingError(f"{c.name}: OTA current {op.currents['total'] * 1e6:.2f} uA is over "
                               f"its share {n.current_max_a * 1e6:.2f} uA")
