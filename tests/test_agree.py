@@ -222,7 +222,7 @@ def spec_copy(tmp_path, old="", new="") -> Path:
     ('"fs_hot"', '"tt"', "corners names 'tt' twice"),
     ('designs = ["integrator", "ota2"]', "designs = []", "non-empty list"),
     ("tolerance_pct = 25.0", "tolerance_pct = 25.0\ntolerance = 20", "unknown key tolerance"),
-    ("tolerance_pct = 25.0", "tolerance_pct = ", "garbled spec"),
+    ("tolerance_pct = 25.0", "tolerance_pct = ", "not readable as TOML"),
 ])
 def test_bad_spec_fails(tmp_path, old, new, phrase):
     with pytest.raises(agree.InputError, match=phrase):

@@ -6,11 +6,10 @@ import math
 import os
 import re
 import subprocess
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import kit
+from . import kit, spec
 
 LIMITS = Path(__file__).resolve().parents[2] / "signoff/integrator.limits.toml"
 
@@ -45,13 +44,10 @@ class Corner:
 
 def corners(path: str | Path = LIMITS) -> list[Corner]:
     """The [[corner]] tables of a limits file, in their order."""
-    path = Path(path)
-    if not path.is_file():
-        raise SimulationError(f"{path}: limits file not found")
     try:
-        data = tomllib.loads(path.read_text(encoding="utf-8"))
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-        raise SimulationError(f"{path}: not readable as TOML: {error}") from None
+        data = spec.load_toml(Path(path), "limits file")
+    except spec.SpecError as error:
+        raise SimulationError(str(error)) from None
     found = []
     for table in data.get("corner", []):
         try:

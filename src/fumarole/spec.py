@@ -43,9 +43,11 @@ _KEYS = {
 _LISTS = {"vdd_v": ("supply", "vdd_v"), "temp_c": ("supply", "temp_c")}
 
 
-def load_toml(path: Path) -> dict:
+def load_toml(path: Path, what: str = "specification file") -> dict:
+    """A TOML file's tables; a missing or garbled file raises SpecError."""
+    path = Path(path)
     if not path.is_file():
-        raise SpecError(f"{path}: specification file not found")
+        raise SpecError(f"{path}: {what} not found")
     try:
         return tomllib.loads(path.read_text(encoding="utf-8"))
     except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:

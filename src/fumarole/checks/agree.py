@@ -9,12 +9,12 @@ import os
 import re
 import shutil
 import sys
-import tomllib
 from concurrent.futures import ProcessPoolExecutor, as_completed
 from dataclasses import dataclass
 from pathlib import Path
 
 from fumarole import ota, simulate
+from fumarole.spec import SpecError, load_toml
 from fumarole.checks import pending
 
 OWNER_KIND = "fumarole:agree"
@@ -99,12 +99,10 @@ def read_spec(path: str | Path, limits: str | Path = simulate.LIMITS) -> Spec:
     path = Path(path)
 
     # read the file
-    if not path.is_file():
-        raise InputError(f"{path}: spec not found")
     try:
-        data = tomllib.loads(path.read_text(encoding="utf-8"))
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-        raise InputError(f"{path}: garbled spec: {error}") from None
+        data = load_toml(path, "spec")
+    except SpecError as error:
+        raise InputError(str(error)) from None
 
     # check the keys
     missing = [k for k in SPEC_KEYS if k not in data]
