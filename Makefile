@@ -11,13 +11,18 @@ ENGINE := src/fumarole/ota.py src/fumarole/loop.py src/fumarole/devices.py src/f
 	src/fumarole/simulate.py src/fumarole/kit.py
 
 # the integrator's arrays
-ARRAYS := cfb_array
+ARRAYS := cfb_array cmfb_caps
 VIEWS := $(foreach c,$(ARRAYS),build/spice/$(c).spice build/gds/$(c).gds build/lef/$(c).lef)
 
 # the OTAs, sized from the device tables into build/sizing and committed to designs/
 OTAS := ota ota2
 SIZING := $(foreach c,$(OTAS),build/sizing/$(c).json)
 OTA_VIEWS := $(foreach c,$(OTAS),build/spice/$(c).spice)
+
+# the SC CMFB's switches, sized from the device tables and committed to designs/
+CMFB_ENGINE := src/fumarole/cmfb.py src/fumarole/ota.py src/fumarole/devices.py \
+	src/fumarole/spec.py src/fumarole/simulate.py src/fumarole/kit.py src/fumarole/arrays.py
+SIZING += build/sizing/cmfb.json
 
 # the compiler's fixed test list, signed off by signoff/arrays.toml
 CASES := mim_050 mim_100 mim_150 mim_200 mim_smallest mim_pair
@@ -33,7 +38,7 @@ $(PYTHON):
 	python3 -m venv $(VENV)
 	$(PYTHON) -m pip install -q -e ".[test]"
 
-views: $(VIEWS) $(OTA_VIEWS)
+views: $(VIEWS) $(OTA_VIEWS) build/spice/cmfb.spice
 
 $(VIEWS) &: $(COMPILER) designs/integrator.py specs/integrator.toml | $(PYTHON)
 	$(PYTHON) -m fumarole build $(ARRAYS)
@@ -47,6 +52,10 @@ $(CASE_VIEWS) &: $(COMPILER) tests/cases/mim_arrays.py | $(PYTHON)
 build/spice/%.spice: designs/%.json src/fumarole/ota.py src/fumarole/devices.py | $(PYTHON)
 	$(PYTHON) -m fumarole netlist $< --out $@
 
+# netlist the CMFB from its description, its capacitor array from designs/integrator.py
+build/spice/cmfb.spice: designs/cmfb.json designs/integrator.py $(COMPILER) | $(PYTHON)
+	$(PYTHON) -m fumarole netlist $< --out $@
+
 # lookup tables of the OTA's devices at every corner, in build/devices
 tables: build/devices/stamp
 
@@ -55,7 +64,7 @@ build/devices/stamp: src/fumarole/devices.py src/fumarole/simulate.py \
 	$(PYTHON) -m fumarole.devices --out build/devices
 	touch $@
 
-# size both OTAs; signoff's rebuilt check compares them with designs/
+# size both OTAs and the CMFB; signoff's rebuilt check compares them with designs/
 sizing: $(SIZING)
 
 build/sizing/ota.json: build/devices/stamp $(ENGINE) specs/integrator.toml \
@@ -64,6 +73,10 @@ build/sizing/ota.json: build/devices/stamp $(ENGINE) specs/integrator.toml \
 
 build/sizing/ota2.json: build/devices/stamp $(ENGINE) specs/ota2.toml | $(PYTHON)
 	$(PYTHON) -m fumarole size ota2
+
+build/sizing/cmfb.json: build/devices/stamp $(CMFB_ENGINE) specs/integrator.toml \
+		signoff/integrator.limits.toml | $(PYTHON)
+	$(PYTHON) -m fumarole size cmfb
 
 # copy the sized descriptions to designs/ after a change to the engine
 update-sizing: sizing
@@ -77,7 +90,7 @@ agree: sizing | $(PYTHON)
 update-views: views
 	mkdir -p views/lef views/spice
 	cp $(foreach c,$(ARRAYS),build/lef/$(c).lef) views/lef/
-	cp $(foreach c,$(ARRAYS) $(OTAS),build/spice/$(c).spice) views/spice/
+	cp $(foreach c,$(ARRAYS) $(OTAS) cmfb,build/spice/$(c).spice) views/spice/
 
 pytest: sizing views | $(PYTHON)
 	$(PYTHON) -m pytest -q

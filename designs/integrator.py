@@ -4,7 +4,7 @@ from __future__ import annotations
 
 from pathlib import Path
 
-from fumarole import arrays, loop, spec
+from fumarole import arrays, loop, ota, spec
 
 ROOT = Path(__file__).resolve().parent.parent
 SPEC = ROOT / "specs/integrator.toml"
@@ -48,4 +48,27 @@ def cfb_array(integrator: spec.IntegratorSpec | None = None) -> arrays.MimArray:
                f"(CFB = {cfb * 1e12:.4f} pF = {cfb_units} units)")
 
 
-ARRAYS = {"cfb_array": cfb_array}
+def cmfb_caps() -> arrays.MimArray:
+    """The SC CMFB's sense and switched capacitors, one large unit each."""
+    if ota.CMFB_SWITCHED_F != ota.CMFB_SENSE_F:
+        raise arrays.DescriptionError(
+            f"cmfb_caps: ota.CMFB_SWITCHED_F = {ota.CMFB_SWITCHED_F:g} F differs from "
+            f"ota.CMFB_SENSE_F = {ota.CMFB_SENSE_F:g} F; one unit serves both")
+
+    # Each pair shares its top plate: vcmfb for the sense capacitors, and one
+    # node for the switched ones, whose tops are always switched together.
+    members = (
+        arrays.Member("sense_p", 1, top="vcmfb", bottom="outp", kind="direct", group="sense"),
+        arrays.Member("sense_n", 1, top="vcmfb", bottom="outn", kind="direct", group="sense"),
+        arrays.Member("switched_p", 1, top="switched_top", bottom="switched_p", kind="direct",
+                      group="switched"),
+        arrays.Member("switched_n", 1, top="switched_top", bottom="switched_n", kind="direct",
+                      group="switched"),
+    )
+    return arrays.MimArray(
+        cell="cmfb_caps", unit_f=ota.CMFB_SENSE_F, members=members, columns=4,
+        dummy_net="vssa", guard_net="vssa",
+        source="fumarole.ota.CMFB_SENSE_F and CMFB_SWITCHED_F (one unit each)")
+
+
+ARRAYS = {"cfb_array": cfb_array, "cmfb_caps": cmfb_caps}

@@ -1,37 +1,137 @@
-Second review of the plan: cases
-================================
+Design review: cases and their answers
+======================================
 
-Cases found by reading the plan and the specification (nothing simulated),
-each entered here where it held for the plan.  The findings of the first
-review, DR-1 to DR-11, and the test or run that answers each are in
-docs/design-review.md.
+The table gives you each failing case that the reviews of the plan found, its
+severity, the fix or the reason for none, and the test or run that covers it.
+You find DR-1 to DR-11 in the shared design-review notes, *Design review of the
+release-1 plan*, and CM-1 to CM-3 in its section "Review of the common-mode
+loop (second round on the changed plan)".  R2-1 and R2-2 come from the second
+review of the plan, a reading of the plan and the specification with nothing
+simulated, and a cell that says "open:" names the row of signoff/pending that
+keeps the part not built yet.
 
-R2-1 The passive CMFB gives positive feedback when vcmfb gates the first stage
-------------------------------------------------------------------------------
+.. list-table::
+   :header-rows: 1
+   :widths: 22 10 36 32
 
-Held for the plan.  Rising outputs raise vcmfb through the sense capacitors.
-Gating the first stage's nfet loads (or its pfet tail) with vcmfb then raises
-the outputs further, and the common mode latches at a rail; gating the second
-stage's pfet sources has the right sign but leaves a current-loaded first
-stage's common mode undefined.  The plan named neither the controlled device
-nor an inversion, and the ota bench closes the loop with an ideal element
-whose sign suits the OTA, so every ota row would pass.
-
-Rule, in the integrator's description (designs/integrator.py): a rising vcmfb
-lowers the output common mode; the ota bench's ideal loop uses that sign; ota
-is simulated with cmfb before layout.  Status: not built yet (no ota, no cmfb);
-listed as fumarole:case:cmfb_polarity in signoff/pending.
-
-R2-2 No block generates vcmfb_ref
----------------------------------
-
-Held for the plan.  The SC CMFB settles at vcm + (vcmfb needed - vcmfb_ref),
-and the needed vcmfb is a gate voltage that moves with process and
-temperature.  A fixed or per-corner ideal vcmfb_ref hides that error: at
-1.3 V a 150 mV shift takes one end of full scale to 0.10 V or 1.20 V, and the
-generator's current stays out of idd_ua.
-
-Rule, in the integrator's description: vcmfb_ref is made on chip from ibias
-through a replica of the device that vcmfb controls, is no pin of
-cds_integrator, and its current counts in idd_ua.  Status: not built yet;
-listed as fumarole:case:vcmfb_ref_on_chip in signoff/pending.
+   * - Case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - DR-1 Emulator mismatch too large for the gain row
+     - Rejected as stated
+     - The kit's term gives 0.066 % a unit, not the claimed 0.41 %.
+       The engine predicts the spread from that term (``loop.gain_spread``).
+     - ``tests/test_loop.py::test_gain_spread_of_the_design_review`` and
+       ``test_worse_half_variance_against_a_draw``.
+       The comparison with the Monte Carlo row is open: ``fumarole:bench:mc_gain``.
+   * - DR-2 The staircase can't span full scale and settling can't start at the edge
+     - Serious
+     - Packets of Vs (Cs1 + Cs2) make a staircase of 40 steps or more across
+       full scale, and settling is measured on the step near the edge.
+     - open: ``fumarole:bench:integ``.
+   * - DR-3 A single emulator unit can't have its centroid central
+     - Serious
+     - Each half's pair Cs1 + Cs2 is the ratio-setting group, placed
+       point-symmetric, and CFB's remainder is two point-symmetric rectangles
+       matched in P/A.
+     - ``tests/test_arrays.py::test_group_centroid_is_central``,
+       ``test_single_emulator_unit_is_not_central``,
+       ``test_rectangles_hold_k_units_of_area`` and
+       ``test_every_capm_has_the_units_perimeter_over_area``.
+   * - DR-4 The 1/8-width input-pair fault may not fail the gain row
+     - Serious
+     - The pair has 80 fingers, and the engine predicted the faulted figures
+       before the patch was planted (docs/ota.md, section "The input-pair fault").
+     - Fault ``input_pair_eighth_noise`` is caught.
+       The gain entry stands as ``integrator:faults:input_pair_eighth_gain``.
+   * - DR-5 The offset bench measured the emulator's own mismatch
+     - Serious
+     - The offset bench runs the clocks with the plates held still, and a test
+       with unequal emulator units checks it.
+     - open: ``fumarole:bench:offset``.
+   * - DR-6 Sign-off simulations overran the CI time
+     - Serious
+     - Benches are merged, and gain_spread and the stretch rows run at fewer
+       corners.
+       ``.ci/run`` prints the wall time and CPU minutes of every run.
+     - The run tally is open with the benches: ``fumarole:bench:integ``,
+       ``fumarole:bench:mc_gain``, ``fumarole:bench:offset`` and
+       ``fumarole:bench:noise``.
+   * - DR-7 Magic extraction of about 500 MiM units overran the budget
+     - Serious
+     - CH and the CMFB capacitors use a few large units, and each Miller
+       capacitor of ota is one large unit.
+     - cfb_array's 262 units extract in 0.8 s (docs/cfb_array.md, section
+       "Figures").
+       open: ``fumarole:cell:cmfb`` and ``fumarole:cell:ota``.
+   * - DR-8 Sizing to tau <= T/10 misses the settling row
+     - Serious
+     - The engine sizes the OTA from the 2.5 us row with the real feedback
+       factor and the packet's kick.
+       T/10 stays a tested necessary check.
+     - ``tests/test_loop.py::test_sizing_to_t_over_10_misses_the_row_and_sizing_to_the_row_meets_it``
+       and ``test_tau_rule_edges``.
+       The bench that measures the row is open: ``fumarole:bench:integ``.
+   * - DR-9 Benches measured below the simulator's accuracy
+     - Serious
+     - The decks run at tight tolerances (reltol 1e-5 in benches/ota.sp).
+     - ``tests/test_hand_checks.py::test_halving_the_tolerances_moves_each_figure_little``
+       and ``test_settling_measure_on_a_single_pole_stand_in``.
+       open: ``fumarole:bench:integ`` and ``fumarole:bench:noise``.
+   * - DR-10 The guard-ring fault's phrase also printed on a clean run
+     - Serious
+     - The fault says "guard ring missing", printed only on a miss, and
+       signoff's faults check runs the command on a clean copy first.
+     - ``tests/test_guard.py::test_intact_ring_passes`` and
+       ``test_missing_ring``.
+   * - DR-11 Own pending rows never went stale
+     - Serious
+     - Own rows sit under the name ``fumarole``, and the own checks fail a
+       listed row whose item now exists or agrees.
+     - ``tests/test_pending.py::test_cell_row_is_stale_when_its_layout_exists``
+       (with its bench and fault forms),
+       ``test_own_row_under_a_configuration_name_fails``,
+       ``test_garbled_row_fails_naming_file_and_line``,
+       ``test_repository_pending_list_passes`` and
+       ``tests/test_agree.py::test_listed_row_that_agrees_fails``.
+   * - R2-1 The passive CMFB gives positive feedback when vcmfb gates the
+       first stage
+     - Serious
+     - vcmfb steals current from the diode that biases the first-stage loads
+       (an inverting mirror inside ota), so a rising vcmfb lowers the output
+       common mode.
+       The ota bench breaks the common-mode loop at vcmfb with the cmfb
+       capacitors in place.
+     - Bench ota's ``cm_pm_deg`` and ``cm_recover_mv`` at every corner (own
+       rows ``cm_loop_pm`` and ``cm_recover`` in signoff/integrator.toml),
+       fault ``cm_sign_reversed`` (tests/faults/cm_sign_reversed.patch) and
+       ``tests/test_ota.py::test_sign_check_on_both_signs``.
+   * - R2-2 No block generates vcmfb_ref
+     - Serious
+     - A replica (``replica_tail``, ``replica_pair``, ``replica_load``,
+       ``replica_mirror``, ``replica_source`` and ``replica_control`` in
+       designs/ota.json) makes vcmfb_ref from ibias.
+       It is an output of ota and no pin of cds_integrator, and its current
+       counts in the OTA's.
+     - ``tests/test_ota.py::test_replica_current_is_counted`` and the output
+       common mode in bench ota (``cm_recover_mv``).
+   * - CM-1 The CMFB refresh in the integrating phase kicks the differential
+       output
+     - Serious
+     - The switched capacitors meet the outputs in phase 1 (cell cmfb).
+     - ``tests/test_cmfb.py`` checks that the phase-1 switches connect the
+       switched capacitors to the outputs.
+       Integ settling at both edges is open: ``fumarole:bench:integ``.
+   * - CM-2 A reset across CFB puts the OTA inputs where the pfet pair starves
+     - Serious at ss_cold
+     - vicm is made on chip from ibias (``vicm_source`` into ``vicm_resistor``
+       in designs/ota.json), and the engine places it inside the pair's input
+       window at every corner.
+       The differential reset gated with phase 1 is open with the integrator.
+     - ``tests/test_ota.py::test_vicm_inside_the_window_at_every_corner``.
+       The reset case at ss_cold is open: ``fumarole:bench:integ``.
+   * - CM-3 No bench sees the common-mode loop
+     - Serious
+     - The fix of R2-1, whose ota bench breaks the common-mode loop at vcmfb.
+     - As for R2-1.

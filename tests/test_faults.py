@@ -18,7 +18,8 @@ CONFIG = CONFIGS["integrator"]
 PLANTED = {"mim_spacing_cut": {"integrator": ["mim_spacing_cut"], "arrays": ["mim_spacing_cut"]},
            "guard_ring_removed": {"integrator": ["guard_ring_removed"]},
            "case_guard_ring_removed": {"arrays": ["case_guard_ring_removed"]},
-           "input_pair_eighth": {"integrator": ["input_pair_eighth_gain", "input_pair_eighth_noise"]}}
+           "input_pair_eighth": {"integrator": ["input_pair_eighth_gain", "input_pair_eighth_noise"]},
+           "cm_sign_reversed": {"integrator": ["cm_sign_reversed"]}}
 
 
 def test_there_are_faults():

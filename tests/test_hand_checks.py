@@ -2,6 +2,7 @@
 
 from __future__ import annotations
 
+import dataclasses
 import math
 from pathlib import Path
 
@@ -10,7 +11,8 @@ import pytest
 from fumarole import benches, devices, kit, ota, simulate
 
 ROOT = Path(__file__).resolve().parent.parent
-LIMITS = {"dc_gain_db": ("min", 60.0), "vn_10k_nv": ("max", 80.0)}
+LIMITS = {"dc_gain_db": ("min", 60.0), "vn_10k_nv": ("max", 80.0),
+          "cm_pm_deg": ("min", 45.0), "cm_recover_mv": ("max", 10.0)}
 
 
 @pytest.fixture(scope="module")
@@ -21,20 +23,25 @@ def netlist(tmp_path_factory):
 
 
 @pytest.fixture(scope="module")
+def cmfb_netlist(tmp_path_factory):
+    return benches.cmfb_netlist(tmp_path_factory.mktemp("cmfb"))
+
+
+@pytest.fixture(scope="module")
 def typical():
     return simulate.corner("tt")
 
 
 @pytest.fixture(scope="module")
-def bench_tt(netlist, typical, tmp_path_factory):
+def bench_tt(netlist, cmfb_netlist, typical, tmp_path_factory):
     print("running benches/ota.sp at tt")
-    return benches.run_ota_bench(netlist, typical, tmp_path_factory.mktemp("bench"))
+    return benches.run_ota_bench(netlist, typical, tmp_path_factory.mktemp("bench"), cmfb=cmfb_netlist)
 
 
 def _operating_point(netlist: Path, corner, folder: Path) -> dict[str, float]:
     """gm and gds of the gain path's devices from the bench's operating point."""
     d = ota.from_json(ROOT / "designs/ota.json")
-    deck = benches.bench_deck(benches.OTA_BENCH, corner, [netlist])
+    deck = benches.bench_deck(benches.OTA_BENCH, corner, [netlist, benches.cmfb_netlist(folder)])
     probes = []
     for name in ("pair_p", "load_p", "stage2_p", "source_p"):
         model = devices.DEVICES[d.transistor(name).kind]
@@ -68,9 +75,9 @@ def test_ugf_from_gm_over_cc(netlist, typical, bench_tt, tmp_path):
     assert bench_tt["ugf_mhz"] < estimate
 
 
-def test_halving_the_tolerances_moves_each_figure_little(netlist, typical, bench_tt, tmp_path):
+def test_halving_the_tolerances_moves_each_figure_little(netlist, cmfb_netlist, typical, bench_tt, tmp_path):
     tight = benches.run_ota_bench(netlist, typical, tmp_path,
-                                  options="reltol=5e-6 abstol=5e-16 vntol=5e-10")
+                                  options="reltol=5e-6 abstol=5e-16 vntol=5e-10", cmfb=cmfb_netlist)
     for name, (bound, limit) in LIMITS.items():
         margin = abs(bench_tt[name] - limit)
         moved = abs(tight[name] - bench_tt[name])
@@ -78,6 +85,38 @@ def test_halving_the_tolerances_moves_each_figure_little(netlist, typical, bench
         assert moved < 0.1 * margin
     for name in ("ugf_mhz", "pm_deg"):
         assert tight[name] == pytest.approx(bench_tt[name], rel=1e-3)
+
+
+def test_common_mode_loop_gain_against_the_bench(bench_tt, typical):
+    d = ota.from_json(ROOT / "designs/ota.json")
+    pr = ota.predictions(d, [typical])[0]
+    engine_db = 20 * math.log10(abs(pr.cm.dc_gain))
+    print(f"common-mode loop: {engine_db:.2f} dB and {pr.cm.ugf_hz / 1e3:.0f} kHz from the engine, "
+          f"{bench_tt['cm_gain_db']:.2f} dB and {bench_tt['cm_ugf_khz']:.0f} kHz in the bench; "
+          f"margin {pr.cm.pm_deg:.1f} and {bench_tt['cm_pm_deg']:.1f} degrees")
+
+    # negative feedback in both; a factor of 2 is 6 dB in gain and 50 % in UGF
+    assert pr.cm.dc_gain > 0 and bench_tt["cm_sign"] == 1
+    assert engine_db == pytest.approx(bench_tt["cm_gain_db"], abs=2.0)
+    assert pr.cm.ugf_hz / 1e3 == pytest.approx(bench_tt["cm_ugf_khz"], rel=0.25)
+    assert pr.cm.pm_deg == pytest.approx(bench_tt["cm_pm_deg"], abs=6.0)
+
+
+def test_reversed_sign_fails_both_common_mode_rows(tmp_path, typical, cmfb_netlist):
+    # the fault's patch, applied to a copy of the description
+    d = ota.from_json(ROOT / "designs/ota.json")
+    loads = {"load_p", "load_n"}
+    reversed_sign = dataclasses.replace(d, transistors=tuple(
+        dataclasses.replace(t, gate="vcmfb") if t.name in loads else t for t in d.transistors))
+    path = tmp_path / "ota.spice"
+    path.write_text(ota.spice(reversed_sign))
+    found = benches.run_ota_bench(path, typical, tmp_path / "bench", cmfb=cmfb_netlist)
+    print(f"reversed sign: sign {found['cm_sign']:g}, margin {found['cm_pm_deg']:.1f} degrees, "
+          f"{found['cm_recover_mv']:.1f} mV from vcm after ten periods")
+    # the outputs latch, so the loop has no gain left, or feeds back positively
+    assert found["cm_sign"] <= 0
+    assert found["cm_pm_deg"] < 0
+    assert found["cm_recover_mv"] > 100
 
 
 def test_settling_measure_on_a_single_pole_stand_in(tmp_path):

@@ -10,7 +10,8 @@ from . import devices, ota, simulate
 
 ROOT = Path(__file__).resolve().parents[2]
 OTA_BENCH = ROOT / "benches/ota.sp"
-OTA_FIGURES = ("dc_gain_db", "ugf_mhz", "pm_deg", "vn_10k_nv", "psrr_1k_db", "cmrr_1k_db")
+OTA_FIGURES = ("dc_gain_db", "ugf_mhz", "pm_deg", "vn_10k_nv", "psrr_1k_db", "cmrr_1k_db",
+               "cm_gain_db", "cm_sign", "cm_ugf_khz", "cm_pm_deg", "cm_recover_mv")
 
 
 def bench_deck(bench: Path, corner: simulate.Corner, cells: list[str], options: str = "") -> str:
@@ -26,9 +27,20 @@ def bench_deck(bench: Path, corner: simulate.Corner, cells: list[str], options: 
     return f"{title}\n{simulate.header(corner)}{includes}{rest}"
 
 
+def cmfb_netlist(folder: Path, description: Path = ROOT / "designs/cmfb.json") -> Path:
+    """The cmfb cell's netlist from its description, written into folder."""
+    from . import cli
+    path = Path(folder) / "cmfb.spice"
+    cli.netlist_cmfb(ROOT, str(description), path)
+    return path
+
+
 def run_ota_bench(netlist: Path, corner: simulate.Corner, folder: Path,
-                  options: str = "") -> dict[str, float]:
-    deck = bench_deck(OTA_BENCH, corner, [netlist], options)
+                  options: str = "", cmfb: Path | None = None) -> dict[str, float]:
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    cmfb = cmfb or cmfb_netlist(folder)
+    deck = bench_deck(OTA_BENCH, corner, [netlist, cmfb], options)
     return simulate.figures(simulate.run(deck, folder, "ota"), OTA_FIGURES)
 
 
@@ -108,8 +120,11 @@ def _network(n: ota.Need, phase2_start: float, end: float) -> list[str]:
         ".model ideal sw vt=0.5 vh=0.2 ron=100 roff=1e12",
         _clock("ph1", 0.0, PHASE1_S, end),
         _clock("ph2", phase2_start, end, end + 1e-6),
+        # The OTA's own vicm and vcmfb_ref are left open: an ideal vicm at
+        # its typical value holds the switches' reference, and ideal loops
+        # hold the common mode.
         "vcl_ref cref 0 dc {vicm}",
-        "xcl cin_p cin_n coutp coutn cvcmfb cibias vdda 0 DUT",
+        "xcl cin_p cin_n coutp coutn cvcmfb cvcmfb_ref cvicm cibias vdda 0 DUT",
         "icl_bias vdda cibias dc {ibias}",
         # a stiff ideal loop finds the operating point; the transient runs a
         # soft one from there, since the stiff one rings in the time domain
@@ -156,7 +171,21 @@ def _network(n: ota.Need, phase2_start: float, end: float) -> list[str]:
     return lines
 
 
-def agreement_deck(d: ota.Description, n: ota.Need, corner: simulate.Corner, netlist: Path) -> str:
+def nodesets(op: ota.Operating, instance: str, ports: dict[str, str]) -> str:
+    """Start ngspice's operating point at the engine's: the replica and vicm
+    leave it more than one solution to wander to.  ports names the nets on
+    the instance's outp, outn, vicm and vcmfb_ref."""
+    v = op.voltages
+    inner = {"tail": v["tail"], "d1p": v["d1"], "d1n": v["d1"], "vbn": v["vbn"],
+             "replica_drain": v["replica_drain"]}
+    outer = {"outp": v["out"], "outn": v["out"], "vicm": op.vicm, "vcmfb_ref": op.vcmfb_ref}
+    lines = [f"v({instance}.{node})={value:.4f}" for node, value in inner.items()]
+    lines += [f"v({ports[port]})={value:.4f}" for port, value in outer.items()]
+    return ".nodeset " + " ".join(lines)
+
+
+def agreement_deck(d: ota.Description, n: ota.Need, corner: simulate.Corner, netlist: Path,
+                   op: ota.Operating | None = None) -> str:
     """One run: operating point, open-loop AC and noise of one instance, and
     the transient of a second instance in its network."""
     pair = d.transistor("pair_p")
@@ -174,12 +203,17 @@ def agreement_deck(d: ota.Description, n: ota.Need, corner: simulate.Corner, net
         "vic vic 0 dc {vicm}",
         "einp inp vic vd 0 0.5",
         "einn inn vic vd 0 -0.5",
-        f"xol inp inn outp outn vcmfb ibias vdda 0 {d.cell}",
+        f"xol inp inn outp outn vcmfb vcmfb_ref own_vicm ibias vdda 0 {d.cell}",
         "cloadp outp 0 {cload}",
         "cloadn outn 0 {cload}",
         "bcm vcmfb 0 v = 0.5 + 100 * ((v(outp) + v(outn)) / 2 - {vcm})",
     ]
     lines += [line.replace("DUT", d.cell) for line in _network(n, phase2, end)]
+    if op is not None:
+        lines += [nodesets(op, "xol", {"outp": "outp", "outn": "outn", "vicm": "own_vicm",
+                                       "vcmfb_ref": "vcmfb_ref"}),
+                  nodesets(op, "xcl", {"outp": "coutp", "outn": "coutn", "vicm": "cvicm",
+                                       "vcmfb_ref": "cvcmfb_ref"})]
     lines += [
         ".options reltol=1e-5 abstol=1e-15 vntol=1e-9",
         ".control",
@@ -208,13 +242,14 @@ def agreement_deck(d: ota.Description, n: ota.Need, corner: simulate.Corner, net
     return "\n".join(lines) + "\n"
 
 
-def agreement(d: ota.Description, n: ota.Need, corner: simulate.Corner, folder: Path) -> dict[str, float]:
+def agreement(d: ota.Description, n: ota.Need, corner: simulate.Corner, folder: Path,
+              op: ota.Operating | None = None) -> dict[str, float]:
     """The four agreement quantities from ngspice."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     netlist = folder / f"{d.cell}.spice"
     netlist.write_text(ota.spice(d))
-    output = simulate.run(agreement_deck(d, n, corner, netlist), folder, "agree")
+    output = simulate.run(agreement_deck(d, n, corner, netlist, op), folder, "agree")
     found = simulate.figures(output, ("input_pair_gm", "unity_gain_frequency", "input_noise_10k"))
     times, values = read_wrdata(folder / "settle.txt")
     phase2 = PHASE1_S + GAP_S

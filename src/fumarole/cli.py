@@ -4,6 +4,7 @@ from __future__ import annotations
 
 import argparse
 import importlib.util
+import json
 import sys
 from pathlib import Path
 
@@ -29,6 +30,12 @@ def load_design(root: Path, design: str):
     return module
 
 
+def array_generator(root: Path, design: str) -> str:
+    path = design_path(root, design)
+    shown = path.relative_to(root) if path.is_relative_to(root) else path
+    return f"fumarole.arrays from {shown}"
+
+
 def build_array(root: Path, out: Path, design: str, cell: str, module=None) -> None:
     module = module or load_design(root, design)
     if cell not in module.ARRAYS:
@@ -36,9 +43,7 @@ def build_array(root: Path, out: Path, design: str, cell: str, module=None) -> N
     description = module.ARRAYS[cell]()
     placement = arrays.place(description)
     drawing = layout.draw_mim_array(placement)
-    path = design_path(root, design)
-    shown = path.relative_to(root) if path.is_relative_to(root) else path
-    generator = f"fumarole.arrays from {shown}"
+    generator = array_generator(root, design)
 
     # write the three views
     for sub in ("spice", "gds", "lef"):
@@ -71,6 +76,50 @@ def size(design: str, tables: Path, out: Path) -> int:
     return 0
 
 
+def size_cmfb(tables: Path, out: Path) -> int:
+    """Size the SC CMFB's switches; write its description and report."""
+    from . import cmfb, devices, simulate
+    try:
+        sizing = cmfb.size(tables)
+        text = cmfb.report(sizing, simulate.corners())
+    except (cmfb.SizingError, devices.DeviceError, simulate.SimulationError) as error:
+        raise SystemExit(f"fumarole: {error}") from None
+    out.mkdir(parents=True, exist_ok=True)
+    (out / "cmfb.json").write_text(cmfb.to_json(sizing.description))
+    (out / "cmfb.txt").write_text(text)
+    print(text, end="")
+    print(f"wrote {out / 'cmfb.json'} and {out / 'cmfb.txt'}")
+    return 0
+
+
+def described_cell(path: str) -> str | None:
+    """The cell a description file names, or None where it names none."""
+    try:
+        data = json.loads(Path(path).read_text(encoding="utf-8"))
+    except (OSError, UnicodeDecodeError, json.JSONDecodeError):
+        return None
+    return data.get("cell") if isinstance(data, dict) else None
+
+
+def netlist_cmfb(root: Path, description: str, out: Path) -> int:
+    """The SC CMFB's netlist, its capacitor array placed from designs/integrator.py."""
+    from . import cmfb
+    try:
+        d = cmfb.from_json(description)
+        module = load_design(root, "integrator")
+        if d.caps not in module.ARRAYS:
+            raise SystemExit(f"fumarole: designs/integrator.py has no array {d.caps}")
+        placement = arrays.place(module.ARRAYS[d.caps]())
+        text = cmfb.spice(d, placement, array_generator(root, "integrator"))
+    except (cmfb.SizingError, arrays.DescriptionError) as error:
+        raise SystemExit(f"fumarole: {error}") from None
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(text)
+    print(f"{d.cell}: {len(d.transistors)} transistors, {d.caps} with "
+          f"{len(placement.devices)} MiM -> {out}")
+    return 0
+
+
 def main(argv=None) -> int:
     # hand agree its own options
     argv = sys.argv[1:] if argv is None else list(argv)
@@ -86,8 +135,8 @@ def main(argv=None) -> int:
     b.add_argument("--design", default="integrator",
                    help="a design of designs/, or a description file (*.py)")
     b.add_argument("cells", nargs="*", help="cells to build (default: all of the design)")
-    s = sub.add_parser("size", help="size an OTA and print its report")
-    s.add_argument("design", choices=["integrator", "ota2"])
+    s = sub.add_parser("size", help="size an OTA or the CMFB and print its report")
+    s.add_argument("design", choices=["integrator", "ota2", "cmfb"])
     s.add_argument("--tables", default="build/devices")
     s.add_argument("--out", default="build/sizing")
     sub.add_parser("agree", help="the engine's predictions against ngspice, as one table "
@@ -95,10 +144,12 @@ def main(argv=None) -> int:
     p = sub.add_parser("predict", help="predict an OTA's figures at every corner from its description")
     p.add_argument("description")
     p.add_argument("--pair-fingers", type=int, help="predict with the input pair at this finger count")
-    n = sub.add_parser("netlist", help="write an OTA's subcircuit from its description")
+    n = sub.add_parser("netlist", help="write an OTA's or the CMFB's subcircuit from its description")
     n.add_argument("description")
     n.add_argument("--out", required=True)
     args = parser.parse_args(argv)
+    if args.command == "size" and args.design == "cmfb":
+        return size_cmfb(Path(args.tables), Path(args.out))
     if args.command == "size":
         return size(args.design, Path(args.tables), Path(args.out))
     if args.command == "predict":
@@ -113,6 +164,8 @@ def main(argv=None) -> int:
         except (ota.SizingError, devices.DeviceError, simulate.SimulationError) as error:
             raise SystemExit(f"fumarole: {error}") from None
         return 0
+    if args.command == "netlist" and described_cell(args.description) == "cmfb":
+        return netlist_cmfb(Path(".").resolve(), args.description, Path(args.out))
     if args.command == "netlist":
         from . import ota
         try:

@@ -12,7 +12,7 @@ from . import devices, kit, loop, simulate, spec
 ROOT = Path(__file__).resolve().parents[2]
 DESIGNS = ("integrator", "ota2")
 QUANTITIES = ("input_pair_gm", "unity_gain_frequency", "settling_time_0p1pct", "input_noise_10k")
-PORTS = ("inp", "inn", "outp", "outn", "vcmfb", "ibias", "vdda", "vssa")
+PORTS = ("inp", "inn", "outp", "outn", "vcmfb", "vcmfb_ref", "vicm", "ibias", "vdda", "vssa")
 GENERATOR = "fumarole size (src/fumarole/ota.py)"
 
 THERMAL_VOLTAGE_PER_K = 8.617333e-5
@@ -46,6 +46,19 @@ MAX_PAIR_FINGERS = 256
 MAX_STAGE2_FINGERS = 64
 MAX_ITERATIONS = 20
 VICM_MARGIN = 0.05           # vicm at least this far inside the pair's window
+# The common-mode loop's own rows in signoff/integrator.toml; keep the
+# predicted phase margin 10 degrees above its row.
+CM_PM_MIN = 45.0
+CM_RECOVER_MAX_V = 10e-3
+CM_PM_TARGET = CM_PM_MIN + 10.0
+MAX_CM_DIODE = 4
+# Feed vcmfb's device from a pfet twice the bias pfet's length, which passes
+# a fraction of a unit, in one of these widths (um).
+FEED_L = 4.0
+FEED_WIDTHS = (2.0, 1.5, 1.0, 0.5)
+# Start the common-mode recovery 0.3 V off vcm and judge it after ten periods.
+RECOVER_START_V = 0.3
+RECOVER_PERIODS = 10
 # Take the pair's linear range as 0.1 V differential until it is sized: the
 # tail current over gm1, 2 / (gm/ID), near gm/ID = 20.
 LINEAR_RANGE_V = 0.1
@@ -53,8 +66,9 @@ LINEAR_RANGE_V = 0.1
 # Choices of the integrator's network and bias that no specification sets.
 HOLD_CAP_F = 2e-12           # CH, several times the pair's input capacitance
 CMFB_SENSE_F = 0.2e-12       # the common-mode sense capacitors on each output
+CMFB_SWITCHED_F = 0.2e-12    # the switched capacitors of the CMFB, one a side
 OUTPUT_CM_V = 0.65           # vcm, mid-supply at 1.3 V
-INPUT_CM_V = 0.40            # vicm, inside the pair's window at every corner
+INPUT_CM_V = 0.40            # first vicm, until vicm_resistor places it
 
 
 class SizingError(RuntimeError):
@@ -82,8 +96,9 @@ class Need:
     ch_f: float | None           # CDS hold capacitor
     cl_f: float                  # load on each output
     extra_load_f: float          # common-mode sense capacitors on each output
+    cmfb_switched_f: float       # the CMFB's switched capacitor on each output
     vcm: float                   # output common mode
-    vicm: float                  # input common mode
+    vicm: float                  # input common mode while the stages are sized
     ibias_a: float
     pair_l: float
     sources: dict = field(default_factory=dict)
@@ -124,11 +139,13 @@ def need(design: str, root: Path = ROOT) -> Need:
             step_v=step, settle_s=_row(rows, "settling", "max", limits) * 1e-6, accuracy=1e-3,
             gain_db_min=_row(rows, "ota_dc_gain", "min", limits),
             noise_max=_row(rows, "ota_noise", "max", limits) * 1e-9,
-            # the common-mode loop, switches and replica take the rest of the row
-            current_max_a=0.7 * _row(rows, "supply_current", "max", limits) * 1e-6,
+            # The OTA's share counts its replica and vicm; the switched-capacitor
+            # CMFB draws only its switching charge, and the rest is margin.
+            current_max_a=0.8 * _row(rows, "supply_current", "max", limits) * 1e-6,
             swing_vpp=_row(rows, "full_scale", "min", limits),
             cfb_f=cfb, cs_f=s.cs_sum_f, cp_f=s.beam_parasitic_f, ch_f=HOLD_CAP_F,
-            cl_f=s.output_cap_f, extra_load_f=CMFB_SENSE_F, vcm=OUTPUT_CM_V, vicm=INPUT_CM_V,
+            cl_f=s.output_cap_f, extra_load_f=CMFB_SENSE_F, cmfb_switched_f=CMFB_SWITCHED_F,
+            vcm=OUTPUT_CM_V, vicm=INPUT_CM_V,
             # a long pair for its 1/f noise, the unit current that the mirrors share
             ibias_a=0.25e-6, pair_l=2.0,
             sources={"spec": "specs/integrator.toml", "limits": "signoff/integrator.limits.toml"})
@@ -150,6 +167,7 @@ def need(design: str, root: Path = ROOT) -> Need:
                 cfb_f=float(network["integrating_cap_f"]), cs_f=float(network["sampling_cap_f"]),
                 cp_f=float(network["input_node_parasitic_f"]), ch_f=None,
                 cl_f=float(network["output_cap_f"]), extra_load_f=CMFB_SENSE_F / 2,
+                cmfb_switched_f=CMFB_SWITCHED_F / 2,
                 vcm=OUTPUT_CM_V, vicm=INPUT_CM_V,
                 # a shorter pair: its noise limit is 2.5 times looser
                 ibias_a=0.125e-6, pair_l=1.0, sources={"spec": "specs/ota2.toml"})
@@ -213,7 +231,7 @@ class Description:
     capacitors: tuple[Capacitor, ...]
     resistors: tuple[Resistor, ...]
     vcm: float
-    vicm: float
+    vicm: float                  # at the typical corner, from vicm_resistor
     cload_f: float
     generator: str = GENERATOR
 
@@ -228,6 +246,12 @@ class Description:
             if c.name == name:
                 return c
         raise SizingError(f"{self.cell}: no capacitor {name}")
+
+    def resistor(self, name: str) -> Resistor:
+        for r in self.resistors:
+            if r.name == name:
+                return r
+        raise SizingError(f"{self.cell}: no resistor {name}")
 
 
 RESISTOR = "sky130_fd_pr__res_xhigh_po_0p35"
@@ -353,6 +377,13 @@ class Operating:
     gain_db: float
     window: tuple[float, float]  # input common-mode window
     swing_vpp: float
+    vicm: float
+    vcmfb: float                 # what the first stage needs to balance
+    vcmfb_ref: float             # what the replica makes
+    gm_control: float            # vcmfb's device
+    gm_diode: float              # the load diode
+    c_vbn_f: float               # the load diode's node
+    c_vcmfb_f: float             # vcmfb's gate
 
 
 class Tables:
@@ -367,9 +398,9 @@ def _density(t: Transistor, current: float) -> float:
     return current / (t.fingers * t.w)
 
 
-def _diode(table, t: Transistor, current: float, vsb: float = 0.0):
+def _diode(table, t: Transistor, current: float, vsb: float = 0.0, start: float = 0.5):
     """Gate-source voltage of a diode at a current."""
-    vgs = 0.5
+    vgs = start
     for _ in range(40):
         point = table.at_current_density(t.l, _density(t, current), vgs, vsb)
         if abs(point.vgs - vgs) < 1e-6:
@@ -382,6 +413,10 @@ def _mirror(table, t: Transistor, vgs: float, vds: float, vsb: float = 0.0):
     return table.at(t.l, vgs, vds, vsb)
 
 
+def _current(point, t: Transistor) -> float:
+    return point.id * t.fingers * t.w
+
+
 def operating(d: Description, c: simulate.Corner, tables: Tables) -> Operating:
     """Bias, small-signal values and noise at one corner, from the tables."""
     p, n = tables.p, tables.n
@@ -392,14 +427,24 @@ def operating(d: Description, c: simulate.Corner, tables: Tables) -> Operating:
     # reference branches
     ref_n = _diode(n, T("bias_n"), ibias)
     mirror_n = _mirror(n, T("bias_mirror"), ref_n.vgs, 0.6)
-    i_ref = mirror_n.id * T("bias_mirror").fingers * T("bias_mirror").w
+    i_ref = _current(mirror_n, T("bias_mirror"))
     ref_p = _diode(p, T("bias_p"), i_ref)
     vsg_ref = ref_p.vgs
     unit = i_ref / (T("bias_p").fingers * T("bias_p").w)
 
     def source_current(t: Transistor, vsd: float) -> float:
-        point = _mirror(p, t, vsg_ref, max(vsd, 0.05))
-        return point.id * t.fingers * t.w
+        return _current(_mirror(p, t, vsg_ref, max(vsd, 0.05)), t)
+
+    # vicm: one mirrored unit into the resistor
+    r_vicm = resistor_value(d.resistor("vicm_resistor").l, _res_corner(c))
+    vicm = 0.4
+    for _ in range(60):
+        i_vicm = source_current(T("vicm_source"), vdd - vicm)
+        if abs(i_vicm * r_vicm - vicm) < 1e-7:
+            break
+        vicm = i_vicm * r_vicm
+    else:
+        raise SizingError(f"{c.name}: vicm does not settle")
 
     # second stage first: its gate voltage is the first stage's output
     v_out = d.vcm
@@ -408,21 +453,62 @@ def operating(d: Description, c: simulate.Corner, tables: Tables) -> Operating:
     v_d1 = m6.vgs
 
     # tail and pair, solved together through the tail node
-    def pair_at(v_tail: float):
-        i_tail = source_current(T("tail"), vdd - v_tail)
-        return i_tail, p.at_current_density(T("pair_p").l, _density(T("pair_p"), i_tail / 2),
-                                            max(v_tail - v_d1, 0.05), max(vdd - v_tail, 0.0))
+    def pair_at(tail: Transistor, pair: Transistor, v_tail: float, v_drain: float, share: float):
+        i_tail = source_current(tail, vdd - v_tail)
+        return i_tail, p.at_current_density(pair.l, _density(pair, share * i_tail),
+                                            max(v_tail - v_drain, 0.05), max(vdd - v_tail, 0.0))
 
-    v_tail = d.vicm + 0.6
-    for _ in range(30):
-        i_tail, m1 = pair_at(v_tail)
-        new = d.vicm + m1.vgs
-        if abs(new - v_tail) < 1e-7:
-            break
-        v_tail = new
+    def solve_tail(tail: Transistor, pair: Transistor, v_drain: float, share: float, v_tail: float):
+        # secant steps on the tail node's mismatch
+        previous = None
+        for _ in range(30):
+            i_tail, point = pair_at(tail, pair, v_tail, v_drain, share)
+            error = vicm + point.vgs - v_tail
+            if abs(error) < 1e-7:
+                break
+            if previous and previous[1] != error:
+                step = -error * (v_tail - previous[0]) / (error - previous[1])
+            else:
+                step = error
+            previous = (v_tail, error)
+            v_tail += step
+        return v_tail, i_tail, point
+
+    v_tail, i_tail, m1 = solve_tail(T("tail"), T("pair_p"), v_d1, 0.5, vicm + 0.6)
     m3 = n.at_current_density(T("load_p").l, _density(T("load_p"), i_tail / 2), v_d1)
     m7 = _mirror(p, T("source_p"), vsg_ref, vdd - v_out)
-    i_cm = source_current(T("cm_source"), vdd - 0.5)
+
+    # common-mode path at balance: the diode mirrors the loads, vcmfb's
+    # device takes the rest of the source's current
+    vbn = m3.vgs
+    diode = _mirror(n, T("cm_diode"), vbn, vbn)
+    i_cm = source_current(T("cm_source"), vdd - vbn) + source_current(T("cm_feed"), vdd - vbn)
+    i_control = i_cm - _current(diode, T("cm_diode"))
+    if i_control <= 0:
+        raise SizingError(f"{c.name}: the load diode takes all of cm_source's current; "
+                          f"vcmfb has nothing to steal")
+    control = n.at_current_density(T("cm_control").l, _density(T("cm_control"), i_control), vbn)
+
+    # replica: its pair's drain settles on its load diode
+    replica_drain, r_tail = vbn, v_tail
+    for _ in range(30):
+        r_tail, r_i, r_pair = solve_tail(T("replica_tail"), T("replica_pair"), replica_drain, 1.0, r_tail)
+        new = _diode(n, T("replica_load"), r_i, start=replica_drain).vgs
+        if abs(new - replica_drain) < 1e-6:
+            break
+        replica_drain = new
+    vcmfb_ref = control.vgs
+    for _ in range(40):
+        i_mirror = _current(_mirror(n, T("replica_mirror"), replica_drain, vcmfb_ref), T("replica_mirror"))
+        i_replica_source = (source_current(T("replica_source"), vdd - vcmfb_ref)
+                            + source_current(T("replica_feed"), vdd - vcmfb_ref))
+        i_replica_control = i_replica_source - i_mirror
+        if i_replica_control <= 0:
+            raise SizingError(f"{c.name}: the replica's mirror takes all of its source's current")
+        new = _diode(n, T("replica_control"), i_replica_control, start=vcmfb_ref).vgs
+        if abs(new - vcmfb_ref) < 1e-6:
+            break
+        vcmfb_ref = new
 
     # scale per-um points to each device
     def total(point, t):
@@ -431,6 +517,7 @@ def operating(d: Description, c: simulate.Corner, tables: Tables) -> Operating:
     s1, s3, s6, s7 = (total(m1, T("pair_p")), total(m3, T("load_p")),
                       total(m6, T("stage2_p")), total(m7, T("source_p")))
     gain = (s1["gm"] / (s1["gds"] + s3["gds"])) * (s6["gm"] / (s6["gds"] + s7["gds"]))
+    sc, sd = total(control, T("cm_control")), total(diode, T("cm_diode"))
 
     # differential input noise: both halves of pair and loads
     noise = math.sqrt(2.0 * (s1["noise_psd"] + s3["noise_psd"] * (s3["gm"] / s1["gm"]) ** 2))
@@ -442,16 +529,19 @@ def operating(d: Description, c: simulate.Corner, tables: Tables) -> Operating:
     swing = 2.0 * 2.0 * min(v_out - vdsat6, vdd - margin - v_out)
 
     currents = {"ibias": ibias, "reference": i_ref, "tail": i_tail, "stage2": 2 * i7,
-                "cm_branch": i_cm}
+                "cm_branch": i_cm, "replica": r_i + i_replica_source, "vicm": i_vicm}
     currents["total"] = sum(currents.values())
     return Operating(
         corner=c.name, vdd=vdd, currents=currents,
-        voltages={"tail": v_tail, "d1": v_d1, "out": v_out, "vsg_ref": vsg_ref, "unit_density": unit},
-        points={"pair": m1, "load": m3, "stage2": m6, "source": m7},
+        voltages={"tail": v_tail, "d1": v_d1, "out": v_out, "vsg_ref": vsg_ref, "unit_density": unit,
+                  "vbn": vbn, "replica_drain": replica_drain},
+        points={"pair": m1, "load": m3, "stage2": m6, "source": m7, "control": control, "diode": diode},
         gm1=s1["gm"], gds1=s1["gds"], gm3=s3["gm"], gds3=s3["gds"], gm6=s6["gm"],
         gds6=s6["gds"], gds7=s7["gds"], cin_f=s1["cgg"] + s1["cgd"],
         c1_f=s6["cgg"] + s1["cgd"] + s3["cgd"], noise=noise, gain_db=20 * math.log10(gain),
-        window=window, swing_vpp=swing)
+        window=window, swing_vpp=swing, vicm=vicm, vcmfb=control.vgs, vcmfb_ref=vcmfb_ref,
+        gm_control=sc["gm"], gm_diode=sd["gm"],
+        c_vbn_f=2 * s3["cgg"] + sd["cgg"] + sc["cgd"], c_vcmfb_f=sc["cgg"])
 
 
 # ---- predictions -----------------------------------------------------------
@@ -470,6 +560,7 @@ class Prediction:
     linear_range_v: float
     settling: loop.Settling
     current_a: float
+    cm: "CommonModeLoop"
 
     def quantities(self) -> dict[str, float]:
         return {"input_pair_gm": self.op.gm1, "unity_gain_frequency": self.ugf_hz,
@@ -515,7 +606,7 @@ def kick(n: Need, cin_f: float, cout_f: float) -> tuple[float, float]:
 def zero_hz(d: Description, op: Operating, cc_f: float, c: simulate.Corner) -> float:
     """Zero of the Miller branch, 1 / (2 pi Cc (1/gm6 - Rz)): positive in the
     right half plane."""
-    rz = resistor_value(d.resistors[0].l, _res_corner(c))
+    rz = resistor_value(d.resistor("null_p").l, _res_corner(c))
     difference = 1.0 / op.gm6 - rz
     if abs(difference) < 1e-9:
         return math.inf
@@ -539,22 +630,130 @@ def predict(d: Description, n: Need, c: simulate.Corner, tables: Tables) -> Pred
     start, at_input = kick(n, op.cin_f, n.cl_f + n.extra_load_f + op.c1_f)
     settling = loop.settling_time(n.step_v, beta, crossover, p2, slew, linear, n.accuracy,
                                   start, at_input)
+    cm = common_mode_loop(d, n, op, cc, c2, p2)
     return Prediction(c.name, op, beta, c2, cc, ugf, crossover, p2, slew, linear, settling,
-                      op.currents["total"])
+                      op.currents["total"], cm)
+
+
+# ---- common-mode loop ------------------------------------------------------
+
+FIXED_NETS = {"vdda", "vssa", "ibias", "inp", "inn", "vicm", "vcmfb_ref"}
+
+
+def cm_sign(d: Description) -> int:
+    """Sign of the outputs' answer to a rising vcmfb, traced through the
+    description: -1 when they fall, as the loop needs.
+
+    A rising gate pulls its drain down (an nfet sinks more, a pfet sources
+    less); a moving source moves its drain the same way.  A node reached
+    with both signs, or no output reached, is refused.
+    """
+    signs = {"vcmfb": 1}
+
+    def mark(net: str, sign: int, device: str) -> bool:
+        if net in FIXED_NETS:
+            return False
+        if net in signs:
+            if signs[net] != sign:
+                raise SizingError(f"{d.cell}: vcmfb reaches {net} with both signs (at {device})")
+            return False
+        signs[net] = sign
+        return True
+
+    changed = True
+    while changed:
+        changed = False
+        for t in d.transistors:
+            if t.gate in signs and t.drain != t.gate:
+                changed |= mark(t.drain, -signs[t.gate], t.name)
+            if t.source in signs and t.gate not in signs:
+                changed |= mark(t.drain, signs[t.source], t.name)
+    if "outp" not in signs or "outn" not in signs:
+        raise SizingError(f"{d.cell}: vcmfb reaches no output through the devices")
+    if signs["outp"] != signs["outn"]:
+        raise SizingError(f"{d.cell}: vcmfb moves the two outputs apart")
+    return signs["outp"]
+
+
+@dataclass(frozen=True)
+class CommonModeLoop:
+    """The common-mode loop broken at vcmfb, in phase 1 (sense and switched
+    capacitors both on vcmfb, the larger loop gain)."""
+    sign: int                    # -1: a rising vcmfb lowers the outputs
+    sense_share: float           # vcmfb's share of the outputs' swing
+    gm_path: float               # from vcmfb to each first-stage output, S
+    dc_gain: float               # loop gain at DC, negative for positive feedback
+    ugf_hz: float
+    p_vbn_hz: float
+    pm_deg: float                # negative for positive feedback
+    offset_v: float              # output common mode less vcm, from the replica
+    per_period: float            # share of a sense error left after one refresh
+    recover_v: float             # predicted distance from vcm after RECOVER_PERIODS
+
+
+def common_mode_loop(d: Description, n: Need, op: Operating, cc: float, c2: float,
+                     p2: float) -> CommonModeLoop:
+    """Loop gain of vcmfb -> first-stage loads -> outputs -> sense
+    capacitors -> vcmfb from the operating point."""
+    sign = cm_sign(d)
+
+    # the inverting mirror: vcmfb's device steals from the load diode
+    gm_path = op.gm_control * op.gm3 / op.gm_diode
+
+    # In common mode the pair is cascoded by the tail, so the first stage's
+    # output sees the load alone.
+    a2 = op.gm6 / (op.gds6 + op.gds7)
+    dc_gain = -sign * gm_path / op.gds3 * a2
+
+    # phase 1: sense and switched capacitors from each output to vcmfb
+    feedback_cap = 2 * (n.extra_load_f + n.cmfb_switched_f)
+    share = feedback_cap / (feedback_cap + op.c_vcmfb_f)
+
+    # Miller integrator to the crossover, with the second pole, the load
+    # diode's pole and the nulling resistor's pole beyond it
+    p_vbn = op.gm_diode / (2 * math.pi * op.c_vbn_f)
+    p3 = 1.0 / (2 * math.pi * resistor_value(d.resistor("null_p").l) * op.c1_f)
+    f0 = share * gm_path / (2 * math.pi * cc)
+
+    def magnitude(f: float) -> float:
+        return f0 / f / math.hypot(1.0, f / p2) / math.hypot(1.0, f / p_vbn)
+
+    low, high = f0 / 1e3, f0
+    for _ in range(80):
+        middle = math.sqrt(low * high)
+        if magnitude(middle) > 1:
+            low = middle
+        else:
+            high = middle
+    ugf = math.sqrt(low * high)
+    lag = 90.0 + sum(math.degrees(math.atan(ugf / p)) for p in (p2, p_vbn, p3))
+    pm = 180.0 - lag if sign < 0 else -lag
+
+    # each refresh shares the sense capacitors' error with the switched ones
+    held = 2 * n.extra_load_f + op.c_vcmfb_f
+    per_period = held / (held + 2 * n.cmfb_switched_f)
+    offset = op.vcmfb - op.vcmfb_ref
+    recover = abs(offset) + RECOVER_START_V * per_period ** RECOVER_PERIODS if sign < 0 else math.inf
+    return CommonModeLoop(sign, share, gm_path, dc_gain, ugf, p_vbn, pm, offset, per_period, recover)
 
 
 # ---- sizing ----------------------------------------------------------------
 
 def _draft(n: Need, tail_units: int, pair_fingers: int, stage2_units: int, stage2_fingers: int,
-           cc_side: float, rz_l: float) -> Description:
+           cc_side: float, rz_l: float, cm_diode: int = 1, feed_w: float = devices.FINGER_W,
+           vicm_l: float | None = None) -> Description:
     """The topology with its sizes.
 
     A rising vcmfb lowers the output common mode: vcmfb steals current from
     the diode that biases the first-stage loads (an inverting mirror), so the
     loads sink less, the first stage rises and the second stage pulls the
-    outputs down.
+    outputs down.  vcmfb's device takes only what a long pfet feeds in
+    beside the diode's units, a fraction of a unit, which sets the
+    common-mode loop's gain at little current.
     """
     half = tail_units // 2
+    if vicm_l is None:
+        vicm_l = round(_resistor_length(n.vicm / n.ibias_a), 2)
     t = Transistor
     transistors = (
         # bias: ibias into an nfet diode, mirrored once into a pfet diode
@@ -568,16 +767,31 @@ def _draft(n: Need, tail_units: int, pair_fingers: int, stage2_units: int, stage
         t("load_p", "nfet", "d1p", "vbn", "vssa", "vssa", half, 4.0),
         t("load_n", "nfet", "d1n", "vbn", "vssa", "vssa", half, 4.0),
         # common-mode input: vcmfb steals from the load diode
-        t("cm_source", "pfet", "vbn", "vbp", "vdda", "vdda", 2, 2.0),
-        t("cm_diode", "nfet", "vbn", "vbn", "vssa", "vssa", 1, 4.0),
+        t("cm_source", "pfet", "vbn", "vbp", "vdda", "vdda", cm_diode, 2.0),
+        t("cm_feed", "pfet", "vbn", "vbp", "vdda", "vdda", 1, FEED_L, feed_w),
+        t("cm_diode", "nfet", "vbn", "vbn", "vssa", "vssa", cm_diode, 4.0),
         t("cm_control", "nfet", "vbn", "vcmfb", "vssa", "vssa", 1, 4.0),
         # second stage: inp reaches outp through two inversions
         t("stage2_p", "nfet", "outp", "d1p", "vssa", "vssa", stage2_fingers, 1.0),
         t("stage2_n", "nfet", "outn", "d1n", "vssa", "vssa", stage2_fingers, 1.0),
         t("source_p", "pfet", "outp", "vbp", "vdda", "vdda", stage2_units, 2.0),
         t("source_n", "pfet", "outn", "vbp", "vdda", "vdda", stage2_units, 2.0),
+        # Replica of one half's first stage at one tail unit, its load a
+        # diode: vcmfb_ref settles where vcmfb balances the first stage, the
+        # state in which the outputs sit at vcm.
+        t("replica_tail", "pfet", "replica_tail", "vbp", "vdda", "vdda", 1, 2.0),
+        t("replica_pair", "pfet", "replica_drain", "vicm", "replica_tail", "vdda",
+          max(1, round(pair_fingers / half)), n.pair_l),
+        t("replica_load", "nfet", "replica_drain", "replica_drain", "vssa", "vssa", 1, 4.0),
+        t("replica_mirror", "nfet", "vcmfb_ref", "replica_drain", "vssa", "vssa", cm_diode, 4.0),
+        t("replica_source", "pfet", "vcmfb_ref", "vbp", "vdda", "vdda", cm_diode, 2.0),
+        t("replica_feed", "pfet", "vcmfb_ref", "vbp", "vdda", "vdda", 1, FEED_L, feed_w),
+        t("replica_control", "nfet", "vcmfb_ref", "vcmfb_ref", "vssa", "vssa", 1, 4.0),
+        # vicm: one unit into a resistor
+        t("vicm_source", "pfet", "vicm", "vbp", "vdda", "vdda", 1, 2.0),
     )
-    resistors = (Resistor("null_p", "d1p", "zp", "vssa", rz_l), Resistor("null_n", "d1n", "zn", "vssa", rz_l))
+    resistors = (Resistor("null_p", "d1p", "zp", "vssa", rz_l), Resistor("null_n", "d1n", "zn", "vssa", rz_l),
+                 Resistor("vicm_resistor", "vicm", "vssa", "vssa", vicm_l))
     # the MiM's top plate on the first stage's side, away from the substrate
     capacitors = (Capacitor("miller_p", "zp", "outp", cc_side), Capacitor("miller_n", "zn", "outn", cc_side))
     return Description(n.cell, n.design, n.ibias_a, transistors, capacitors, resistors,
@@ -605,7 +819,7 @@ class Sizing:
 
     def simulate(self, corner: simulate.Corner, folder: Path) -> dict[str, float]:
         from . import benches
-        return benches.agreement(self.description, self.need, corner, folder)
+        return benches.agreement(self.description, self.need, corner, folder, self.prediction(corner).op)
 
 
 def _gm_per_current(table, l: float, vds: float, vsb: float = 0.0, share: float = 0.85):
@@ -743,6 +957,42 @@ def size(design: str, folder: str | Path = "build/devices", root: Path = ROOT) -
         cin = new_cin
     else:
         raise SizingError(f"{n.cell}: no sizing settles after {MAX_ITERATIONS} iterations")
+    sizes = dict(tail_units=tail_units, pair_fingers=pair_fingers, stage2_units=stage2_units,
+                 stage2_fingers=stage2_fingers, cc_side=cc_side, rz_l=rz_l)
+
+    load_cap = sizing.description.cload_f
+
+    def draft_with(path: tuple[int, float], vicm_l: float | None = None) -> Description:
+        return replace(_draft(n, **sizes, cm_diode=path[0], feed_w=path[1], vicm_l=vicm_l),
+                       cload_f=load_cap)
+
+    # Common-mode path: the fewest diode units, then the widest feed, that
+    # keep the loop's margin.  A narrower feed lowers the loop's gain.
+    margin = -math.inf
+    for path in [(units, width) for units in range(1, MAX_CM_DIODE + 1) for width in FEED_WIDTHS]:
+        sizing.description = draft_with(path)
+        if cm_sign(sizing.description) != -1:
+            raise SizingError(f"{n.cell}: a rising vcmfb raises the outputs; the common-mode loop would latch")
+        try:
+            margin = min(sizing.prediction(c).cm.pm_deg for c in corners)
+        except SizingError:
+            continue
+        if margin >= CM_PM_TARGET:
+            break
+    else:
+        raise SizingError(f"{n.cell}: no common-mode path keeps {CM_PM_TARGET:g} degrees "
+                          f"(last {margin:.1f})")
+    log.append(("cm_diode_units", "fewest diode units, with the widest feed, that keep the common-mode "
+                f"loop's margin at {CM_PM_TARGET:g} degrees at every corner", path[0]))
+    log.append(("cm_feed_w_um", f"width of the {FEED_L:g} um feed of vcmfb's device", path[1]))
+
+    # vicm: the resistor that centres it in the pair's window over the corners
+    vicm_l = place_vicm(n, sizing, lambda length: draft_with(path, length), corners)
+    sizing.description = draft_with(path, vicm_l)
+    typical_op = operating(sizing.description, typical, t_typ)
+    sizing.description = replace(sizing.description, vicm=round(typical_op.vicm, 4))
+    log.append(("vicm_ohm", "one unit into res_xhigh_po, centred in the pair's window with "
+                f"{VICM_MARGIN:g} V margin over the corners", resistor_value(vicm_l)))
     sizing.requirements = log
 
     # refuse a sizing that misses a limit, its current share or the window anywhere
@@ -753,16 +1003,56 @@ def size(design: str, folder: str | Path = "build/devices", root: Path = ROOT) -
                 ("gain", f"{op.gain_db:.1f} dB", op.gain_db < n.gain_db_min),
                 ("noise", f"{op.noise * 1e9:.1f} nV/sqrt(Hz)", op.noise > n.noise_max),
                 ("settling", f"{pr.settling.total_s * 1e6:.2f} us", pr.settling.total_s > n.settle_s),
-                ("swing", f"{op.swing_vpp:.2f} Vpp", op.swing_vpp < n.swing_vpp)):
+                ("swing", f"{op.swing_vpp:.2f} Vpp", op.swing_vpp < n.swing_vpp),
+                ("common-mode recovery", f"{pr.cm.recover_v * 1e3:.2f} mV", pr.cm.recover_v > CM_RECOVER_MAX_V)):
             if bad:
                 raise SizingError(f"{c.name}: predicted {name} {value} misses its limit")
         if op.currents["total"] > n.current_max_a:
             raise SizingError(f"{c.name}: OTA current {op.currents['total'] * 1e6:.2f} uA is over "
                               f"its share {n.current_max_a * 1e6:.2f} uA")
-        if op.window[1] < n.vicm + VICM_MARGIN:
-            raise SizingError(f"{c.name}: vicm {n.vicm} V is not {VICM_MARGIN} V under the window's "
-                              f"upper edge {op.window[1]:.3f} V")
+        if not vicm_inside(op, VICM_MARGIN):
+            raise SizingError(f"{c.name}: vicm {op.vicm:.3f} V is not {VICM_MARGIN} V inside the "
+                              f"window {op.window[0]:.3f} to {op.window[1]:.3f} V")
     return sizing
+
+
+def vicm_inside(op: Operating, margin: float) -> bool:
+    """vicm at least margin inside the pair's window."""
+    return op.window[0] + margin <= op.vicm <= op.window[1] - margin
+
+
+def place_vicm(n: Need, sizing: Sizing, draft_with, corners: list[simulate.Corner]) -> float:
+    """Length of vicm_resistor that leaves vicm the most room in the pair's
+    window at its worst corner.
+
+    vicm is a unit current times the resistor, so at each corner it scales
+    with the nominal resistance; the windows move little with vicm, and two
+    rounds settle them.
+    """
+    length = round(_resistor_length(n.vicm / n.ibias_a), 2)
+    for _ in range(3):
+        ops = [operating(draft_with(length), c, sizing.tables(c.name)) for c in corners]
+        nominal = resistor_value(length)
+        bounds = [(op.vicm / nominal, op.window[0] + VICM_MARGIN, op.window[1] - VICM_MARGIN)
+                  for op in ops]
+
+        def room(r: float) -> float:
+            return min(min(k * r - low, high - k * r) for k, low, high in bounds)
+
+        # the least room is concave in r: narrow the bracket by thirds
+        low = min(lo / k for k, lo, _ in bounds)
+        high = max(hi / k for k, _, hi in bounds)
+        for _ in range(100):
+            a, b = low + (high - low) / 3, high - (high - low) / 3
+            if room(a) < room(b):
+                low = a
+            else:
+                high = b
+        best = round(_resistor_length(0.5 * (low + high)), 2)
+        if abs(best - length) < 0.01:
+            break
+        length = best
+    return length
 
 
 def sized(design: str, folder: str | Path = "build/sizing", tables: str | Path = "build/devices",
@@ -814,7 +1104,8 @@ def report(sizing: Sizing, corners: list[simulate.Corner]) -> str:
     lines.append("Requirement                 Value          Source")
     units = {"beta": ("", 1), "crossover_hz": ("kHz", 1e-3), "ugf_hz": ("kHz", 1e-3),
              "slew_v_per_s": ("V/us", 1e-6), "gm1_noise_s": ("uS", 1e6), "tail_a": ("uA", 1e6),
-             "cc_f": ("pF", 1e12), "gm6_s": ("uS", 1e6), "stage2_a": ("uA", 1e6), "rz_ohm": ("kohm", 1e-3)}
+             "cc_f": ("pF", 1e12), "gm6_s": ("uS", 1e6), "stage2_a": ("uA", 1e6), "rz_ohm": ("kohm", 1e-3),
+             "vicm_ohm": ("Mohm", 1e-6), "cm_feed_w_um": ("um", 1)}
     for name, source, value in sizing.requirements:
         unit, scale = units.get(name, ("", 1))
         lines.append(f"{name:<27} {value * scale:9.4g} {unit:<4} {source}")
@@ -844,16 +1135,34 @@ def report(sizing: Sizing, corners: list[simulate.Corner]) -> str:
             f"{op.noise * 1e9:9.1f} {pr.current_a * 1e6:6.2f}   {op.window[0]:.3f} to {op.window[1]:.3f} "
             f"{op.swing_vpp:9.2f}  {pr.beta:.3f}")
     lines.append("")
+
+    # references and the common-mode loop at each corner
+    lines.append("corner   vicm V  window V          vcmfb V  vcmfb_ref V  offset mV  "
+                 "loop dB  UGF kHz  PM deg  recover mV  replica uA")
+    for c in corners:
+        pr = sizing.prediction(c)
+        op, cm = pr.op, pr.cm
+        lines.append(
+            f"{c.name:<8} {op.vicm:6.3f}  {op.window[0]:6.3f} to {op.window[1]:5.3f}  {op.vcmfb:7.4f}  "
+            f"{op.vcmfb_ref:11.4f}  {cm.offset_v * 1e3:9.2f}  {20 * math.log10(abs(cm.dc_gain)):7.1f}  "
+            f"{cm.ugf_hz / 1e3:7.0f}  {cm.pm_deg:6.1f}  {cm.recover_v * 1e3:10.2f}  "
+            f"{op.currents['replica'] * 1e6:10.3f}")
+    lines.append("")
+    lines.append(f"The common-mode loop is broken at vcmfb in phase 1; recovery is the distance from vcm "
+                 f"{RECOVER_PERIODS} periods after a start {RECOVER_START_V:g} V off, each refresh "
+                 f"leaving {sizing.prediction(corners[0]).cm.per_period:.3f} of the sense error at "
+                 f"{corners[0].name}.")
     lines.append(f"Limits: gain >= {n.gain_db_min:g} dB, settling <= {n.settle_s * 1e6:g} us to "
                  f"{n.accuracy * 100:g} %, noise <= {n.noise_max * 1e9:g} nV/sqrt(Hz), "
-                 f"OTA current <= {n.current_max_a * 1e6:.2f} uA, swing >= {n.swing_vpp:g} Vpp; "
-                 f"vicm {d.vicm:g} V, vcm {d.vcm:g} V")
+                 f"OTA current <= {n.current_max_a * 1e6:.2f} uA, swing >= {n.swing_vpp:g} Vpp, "
+                 f"common-mode margin >= {CM_PM_MIN:g} degrees, recovery <= {CM_RECOVER_MAX_V * 1e3:g} mV; "
+                 f"vcm {d.vcm:g} V")
     return "\n".join(lines) + "\n"
 
 
 def phase_margin_of(d: Description, pr: Prediction) -> float:
     """90 degrees less the second pole's and the nulling R-C pole's lag at the UGF."""
-    rz = resistor_value(d.resistors[0].l)
+    rz = resistor_value(d.resistor("null_p").l)
     p3 = 1.0 / (2 * math.pi * rz * pr.op.c1_f)
     return 90.0 - math.degrees(math.atan(pr.ugf_hz / pr.p2_hz)) - math.degrees(math.atan(pr.ugf_hz / p3))
 
@@ -876,9 +1185,17 @@ def with_pair_fingers(d: Description, fingers: int) -> Description:
 
 
 def prediction_table(d: Description, corners: list[simulate.Corner]) -> str:
-    lines = ["| corner | gain dB | noise nV/sqrt(Hz) | UGF MHz | settling us | current uA |",
-             "|---|---|---|---|---|---|"]
+    lines = ["| corner | gain dB | noise nV/sqrt(Hz) | UGF MHz | settling us | current uA | "
+             "common-mode loop dB | common-mode margin deg | recovery mV |",
+             "|---|---|---|---|---|---|---|---|---|"]
     for pr in predictions(d, corners):
+        cm = pr.cm
+        loop_db = math.copysign(20 * math.log10(abs(cm.dc_gain)), cm.dc_gain)
+        recover = f"{cm.recover_v * 1e3:.2f}" if math.isfinite(cm.recover_v) else "does not return"
         lines.append(f"| {pr.corner} | {pr.op.gain_db:.1f} | {pr.op.noise * 1e9:.1f} | "
-                     f"{pr.ugf_hz / 1e6:.3f} | {pr.settling.total_s * 1e6:.2f} | {pr.current_a * 1e6:.2f} |")
+                     f"{pr.ugf_hz / 1e6:.3f} | {pr.settling.total_s * 1e6:.2f} | {pr.current_a * 1e6:.2f} | "
+                     f"{loop_db:.1f} | {cm.pm_deg:.1f} | {recover} |")
+    sign = "lowers" if cm_sign(d) < 0 else "raises"
+    lines.append("")
+    lines.append(f"A rising vcmfb {sign} the outputs; a negative loop gain is positive feedback.")
     return "\n".join(lines) + "\n"

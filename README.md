@@ -39,19 +39,21 @@ list.  Only a run whose last line is `SIGNOFF PASS` is signed off.
 | signoff/arrays.toml | the array compiler's test list through sign-off |
 | signoff/pending | what is not met or not built yet |
 | src/fumarole/ | the sizing engine, array compiler, netlister, views and own checks |
-| designs/ | the one description of each block; ota.json and ota2.json are the sizing engine's, copied by `make update-sizing` |
+| designs/ | the one description of each block; ota.json, ota2.json and cmfb.json are the sizing engine's, copied by `make update-sizing` |
 | benches/ | ngspice benches that signoff runs |
 | tests/ | tests; tests/cases own inputs (the compiler's test list among them), tests/faults planted faults |
-| docs/ | design notes: the compiler (mim_arrays.md), cfb_array, the OTA and its sizing (ota.md), the design-review answers |
+| docs/ | design notes: the compiler (mim_arrays.md), cfb_array, the OTA and its sizing (ota.md), the common-mode feedback (cmfb.md) |
+| doc/design_review.rst | the review's failing cases, their fixes and the tests or runs that cover them |
 
 ## Sizing
 
 | command | what |
 |---|---|
 | `make tables` | characterise the kit's lvt devices at every corner into build/devices |
-| `make sizing` | size both OTAs into build/sizing, each with its report |
+| `make sizing` | size both OTAs and the cmfb's switches into build/sizing, each with its report |
 | `make update-sizing` | copy the sizing to designs/ after a change to the engine |
 | `make agree` | compare the engine's predictions with ngspice and print one table |
 | `fumarole predict designs/ota.json` | predict a description's figures at every corner |
 
-docs/ota.md describes the OTA, the steps of its sizing and its figures.
+docs/ota.md describes the OTA, the steps of its sizing and its figures, and
+docs/cmfb.md the common-mode feedback and the loop's bench.

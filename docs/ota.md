@@ -16,37 +16,53 @@ sizes a second OTA, `designs/ota2.json`, for the agreement check.
 | inp, inn | in | differential input; inp drives outp without inversion |
 | outp, outn | out | differential output |
 | vcmfb | in | common-mode control; a rising vcmfb lowers the output common mode |
+| vcmfb_ref | out | the replica's vcmfb, the reference of the cmfb cell |
+| vicm | out | the input common mode, the reference of the integrator's hold capacitor |
 | ibias | in | bias current into an nfet diode, 0.25 uA |
 | vdda, vssa | supply | 1.3 to 1.5 V; the n-wells sit on vdda, the p-substrate on vssa |
+
+vcmfb_ref and vicm are made inside the cell from ibias.  They are outputs
+for the cells beside ota, no bench drives them, and cds_integrator will have
+no pin for them.
 
 ## Circuit
 
 A pfet_01v8_lvt input pair with a pfet tail feeds nfet current-source loads.
 Each first-stage output drives an nfet common-source second stage with a pfet
 current source.  A MiM Miller capacitor with a res_xhigh_po nulling resistor
-joins each first-stage output to its output.  Every current is a whole
-multiple of ibias: ibias enters an nfet diode, one nfet mirror feeds the pfet
-diode `bias_p`, and every pfet source mirrors that diode finger for finger.
-Every finger is 2 um wide.
+joins each first-stage output to its output.  Every current comes from
+ibias: ibias enters an nfet diode, one nfet mirror feeds the pfet diode
+`bias_p`, and the pfet sources mirror that diode finger for finger.  Every
+finger is 2 um wide except the two feeds.
 
-| device | model | fingers | L um | drain gate source body |
-|---|---|---|---|---|
-| bias_n | nfet_01v8_lvt | 1 | 4 | ibias ibias vssa vssa |
-| bias_mirror | nfet_01v8_lvt | 1 | 4 | vbp ibias vssa vssa |
-| bias_p | pfet_01v8_lvt | 1 | 2 | vbp vbp vdda vdda |
-| tail | pfet_01v8_lvt | 10 | 2 | tail vbp vdda vdda |
-| pair_p, pair_n | pfet_01v8_lvt | 80 | 2 | d1p/d1n inp/inn tail vdda |
-| load_p, load_n | nfet_01v8_lvt | 5 | 4 | d1p/d1n vbn vssa vssa |
-| cm_source | pfet_01v8_lvt | 2 | 2 | vbn vbp vdda vdda |
-| cm_diode | nfet_01v8_lvt | 1 | 4 | vbn vbn vssa vssa |
-| cm_control | nfet_01v8_lvt | 1 | 4 | vbn vcmfb vssa vssa |
-| stage2_p, stage2_n | nfet_01v8_lvt | 12 | 1 | outp/outn d1p/d1n vssa vssa |
-| source_p, source_n | pfet_01v8_lvt | 8 | 2 | outp/outn vbp vdda vdda |
+| device | model | fingers | W um | L um | drain gate source body |
+|---|---|---|---|---|---|
+| bias_n | nfet_01v8_lvt | 1 | 2 | 4 | ibias ibias vssa vssa |
+| bias_mirror | nfet_01v8_lvt | 1 | 2 | 4 | vbp ibias vssa vssa |
+| bias_p | pfet_01v8_lvt | 1 | 2 | 2 | vbp vbp vdda vdda |
+| tail | pfet_01v8_lvt | 10 | 2 | 2 | tail vbp vdda vdda |
+| pair_p, pair_n | pfet_01v8_lvt | 96 | 2 | 2 | d1p/d1n inp/inn tail vdda |
+| load_p, load_n | nfet_01v8_lvt | 5 | 2 | 4 | d1p/d1n vbn vssa vssa |
+| cm_source | pfet_01v8_lvt | 1 | 2 | 2 | vbn vbp vdda vdda |
+| cm_feed | pfet_01v8_lvt | 1 | 1 | 4 | vbn vbp vdda vdda |
+| cm_diode | nfet_01v8_lvt | 1 | 2 | 4 | vbn vbn vssa vssa |
+| cm_control | nfet_01v8_lvt | 1 | 2 | 4 | vbn vcmfb vssa vssa |
+| stage2_p, stage2_n | nfet_01v8_lvt | 12 | 2 | 1 | outp/outn d1p/d1n vssa vssa |
+| source_p, source_n | pfet_01v8_lvt | 8 | 2 | 2 | outp/outn vbp vdda vdda |
+| replica_tail | pfet_01v8_lvt | 1 | 2 | 2 | replica_tail vbp vdda vdda |
+| replica_pair | pfet_01v8_lvt | 19 | 2 | 2 | replica_drain vicm replica_tail vdda |
+| replica_load | nfet_01v8_lvt | 1 | 2 | 4 | replica_drain replica_drain vssa vssa |
+| replica_mirror | nfet_01v8_lvt | 1 | 2 | 4 | vcmfb_ref replica_drain vssa vssa |
+| replica_source | pfet_01v8_lvt | 1 | 2 | 2 | vcmfb_ref vbp vdda vdda |
+| replica_feed | pfet_01v8_lvt | 1 | 1 | 4 | vcmfb_ref vbp vdda vdda |
+| replica_control | nfet_01v8_lvt | 1 | 2 | 4 | vcmfb_ref vcmfb_ref vssa vssa |
+| vicm_source | pfet_01v8_lvt | 1 | 2 | 2 | vicm vbp vdda vdda |
 
 | device | model | size | value at the typical corner |
 |---|---|---|---|
-| miller_p, miller_n | cap_mim_m3_1, top plate on the resistor | 35.11 um square | 2.487 pF |
+| miller_p, miller_n | cap_mim_m3_1, top plate on the resistor | 34.20 um square | 2.360 pF |
 | null_p, null_n | res_xhigh_po_0p35 | L 2.79 um | 20.4 kohm |
+| vicm_resistor | res_xhigh_po_0p35 | L 226 um | 1.667 Mohm |
 
 The pair's finger count is a multiple of 16, so that the input-pair fault
 below can take an eighth of it.
@@ -54,12 +70,36 @@ below can take an eighth of it.
 ### Common-mode input
 
 The loads take their gate voltage from `cm_diode`, which `cm_source` feeds
-with two units of current.  `cm_control`, driven by vcmfb, steals part of
-that current.  A rising vcmfb therefore lowers the loads' gate, the loads
-sink less, the first stage rises and the second stage pulls both outputs
-down.  The sign is the one the SC common-mode loop needs.  With the outputs
-at vcm, `cm_control` and `cm_diode` each carry one unit, so vcmfb sits near
-the diode's own voltage.
+with one unit of current.  `cm_feed`, a pfet twice as long and half as wide
+as a unit, feeds a fraction of a unit more, and `cm_control`, driven by
+vcmfb, takes that fraction.  A rising vcmfb therefore lowers the loads'
+gate, the loads sink less, the first stage rises and the second stage pulls
+both outputs down.  That is the sign the SC common-mode loop needs.  Gating
+the loads or the tail with vcmfb directly would raise the outputs and latch
+them at a rail.  The fault cm_sign_reversed below plants that case.
+
+The fraction sets the common-mode loop's gain, whose crossover must stay
+well under the second stage's pole and the pole at vbn.  The engine takes
+the fewest diode units, then the widest feed of 2, 1.5, 1 and 0.5 um, that
+keeps the predicted margin at 55 degrees at every corner.
+tests/test_ota.py prints the margins of the wider feeds, each under 55.
+
+### References on chip
+
+vcmfb_ref comes from a replica of one half's first stage at one tail unit:
+`replica_tail` and `replica_pair` (its gate on vicm) feed the diode
+`replica_load`, which runs at the loads' current density, and
+`replica_mirror`, `replica_source`, `replica_feed` and the diode
+`replica_control` copy the common-mode path.  vcmfb_ref is therefore the
+vcmfb at which the first stage balances, the state in which the outputs sit
+at vcm.  The replica draws three units and a feed.
+
+vicm is one mirrored unit (`vicm_source`) through `vicm_resistor`.  It
+follows the resistor's corner, so it sits highest at the high-resistance
+corners.  The engine chooses the resistor's length so that vicm keeps the
+most room in the pair's input window over the corners.  ngspice applies no
+temperature coefficient to res_xhigh_po (see the device tables below), so
+in silicon vicm would also move with temperature.
 
 ## How the engine sizes it
 
@@ -71,10 +111,10 @@ are these.
 
 1. The feedback factor of the integrating phase comes from CFB, the beam's
    1.5 pF, Cs1 + Cs2, a 2 pF CH and the pair's input capacitance
-   (`loop.feedback_factor`).  It is 0.627.
+   (`loop.feedback_factor`).  It is 0.595.
 2. The packet lands on the beam node before the OTA answers.  It shares
    itself among every capacitor there and kicks the output the wrong way, so
-   the output starts 3.6 steps from its final value, not one
+   the output starts 3.57 steps from its final value, not one
    (`ota.kick`).
 3. Slew plus two-pole settling to 0.1 % in 60 % of the 2.5 us row, with the
    second pole 2.5 times above the crossover, asks the crossover
@@ -86,9 +126,9 @@ are these.
    weak-inversion peak at the typical corner, rounded up to whole units.
 5. The Miller capacitor gives the UGF at the corner with the least gm1.
 6. The second stage's gm puts the second pole where step 3 placed it.  Its
-   finger count is the least that keeps vicm 50 mV above the lower edge of
-   the pair's input window at every corner, since its gate voltage is the
-   pair's drain voltage.
+   finger count is the least that keeps a first vicm of 0.40 V 50 mV above
+   the lower edge of the pair's input window at every corner, since its gate
+   voltage is the pair's drain voltage.
 7. The nulling resistor is centred on 1/gm6 over the corners.  The zero then
    sits as far into the right half plane at one corner as into the left at
    another.  A left-half-plane zero near the UGF leaves a slow doublet in the
@@ -96,8 +136,17 @@ are these.
 8. The pair is widened by 16 fingers while the predicted noise exceeds 80 %
    of the row at any corner, and the whole sizing repeats until the input
    capacitance settles.
-9. The sizing fails if the OTA draws more than 70 % of the 12 uA row at any
-   corner.  The common-mode loop, its replica and the switches take the rest.
+9. The common-mode path takes the fewest diode units and the widest feed
+   whose loop keeps 55 degrees of predicted margin at every corner, 10
+   degrees over the own row cm_loop_pm.  The engine refuses a description
+   whose vcmfb raises the outputs (`ota.cm_sign` traces the sign through the
+   devices).
+10. vicm_resistor takes the length that leaves vicm the most room in the
+   pair's window over the corners, and vicm must stay 50 mV inside it at
+   every corner.
+11. The sizing fails if the OTA, its replica and vicm draw more than 80 % of
+   the 12 uA row at any corner.  The cmfb draws only its switching charge,
+   and the rest is margin.
 
 The second OTA (`fumarole size ota2`) follows the same steps for a plain SC
 integrator with specs/ota2.toml.  Its 0.5 V steps make it slew, so it may
@@ -105,31 +154,65 @@ spend up to half of its settling time slewing.
 
 ## Figures at each corner
 
-The predicted figures come from `fumarole size integrator`.  The simulated
-ones come from benches/ota.sp on the schematic, in the `make test` run of
-this commit (signoff's spec table, `build/signoff/integrator/spec/`).  The
-bench holds the output common mode at 0.65 V with an ideal loop of the
-block's sign, sets the inputs at 0.4 V, and loads each output with the
-2.96 pF that it drives in the integrating phase.
+The predicted figures come from `fumarole size integrator` (build/sizing/ota.txt)
+for this commit.  The simulated ones come from benches/ota.sp on the
+schematic, in the signoff run of this commit (`signoff run
+signoff/integrator.toml`, its runs under `build/signoff/integrator/spec/ota/`).
+The bench sets the inputs about the OTA's own vicm, loads each output with
+the 3.01 pF that it drives in the integrating phase, and holds the output
+common mode at 0.65 V with an ideal loop of the block's sign, referred to the
+OTA's vcmfb_ref.  A servo that acts only at DC nulls the differential offset
+of a mismatch sample.
 
 | corner | gain dB, predicted | gain dB, bench | noise nV/sqrt(Hz), predicted | noise nV/sqrt(Hz), bench | UGF MHz, bench | phase margin, bench | current uA, predicted |
 |---|---|---|---|---|---|---|---|
-| tt | 68.7 | 68.8 | 56.0 | 55.1 | 1.400 | 60.9 | 7.75 |
-| ss_hot | 68.8 | 68.9 | 63.7 | 63.1 | 1.155 | 61.2 | 7.69 |
-| ss_cold | 68.0 | 68.0 | 48.1 | 48.1 | 1.282 | 70.9 | 7.37 |
-| ff_hot | 68.3 | 68.4 | 62.0 | 60.5 | 1.526 | 50.8 | 8.07 |
-| ff_cold | 68.2 | 68.3 | 45.9 | 44.9 | 1.779 | 59.6 | 7.79 |
-| sf_cold | 67.9 | 67.9 | 48.5 | 48.7 | 1.371 | 65.1 | 7.34 |
-| fs_hot | 64.1 | 64.1 | 62.6 | 61.5 | 1.333 | 57.1 | 8.04 |
+| tt | 68.8 | 69.0 | 55.3 | 54.5 | 1.463 | 59.1 | 8.38 |
+| ss_hot | 69.2 | 69.3 | 63.4 | 62.9 | 1.199 | 59.6 | 8.29 |
+| ss_cold | 68.0 | 68.0 | 48.4 | 48.4 | 1.307 | 69.7 | 7.90 |
+| ff_hot | 68.1 | 68.5 | 61.0 | 59.6 | 1.596 | 48.8 | 8.74 |
+| ff_cold | 68.0 | 68.2 | 45.4 | 44.5 | 1.852 | 57.9 | 8.44 |
+| sf_cold | 67.9 | 67.9 | 48.2 | 48.3 | 1.426 | 63.5 | 7.93 |
+| fs_hot | 65.9 | 66.6 | 61.9 | 60.9 | 1.402 | 55.0 | 8.69 |
+
+The predicted current counts ibias, every mirror branch, the replica and
+vicm.  The bench adds nothing, since ibias comes from the same supply.
+
+The common-mode loop, broken at vcmfb with the cmfb in place (docs/cmfb.md):
+
+| corner | vicm V | window V | loop dB, predicted | loop dB, bench | UGF kHz, predicted | UGF kHz, bench | margin deg, predicted | margin deg, bench | recovery mV, predicted | recovery mV, bench |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.442 | 0.107 to 0.817 | 67.3 | 68.5 | 479 | 553 | 64.5 | 62.6 | 4.14 | 0.15 |
+| ss_hot | 0.501 | 0.162 to 0.743 | 67.5 | 68.2 | 392 | 432 | 66.4 | 65.3 | 4.46 | 1.71 |
+| ss_cold | 0.489 | 0.000 to 0.591 | 68.7 | 69.2 | 572 | 613 | 64.2 | 63.1 | 2.72 | 0.52 |
+| ff_hot | 0.391 | 0.202 to 1.029 | 66.3 | 67.7 | 454 | 549 | 62.6 | 59.6 | 5.34 | 0.31 |
+| ff_cold | 0.382 | 0.037 to 0.875 | 66.5 | 68.2 | 602 | 734 | 62.1 | 58.9 | 3.83 | 1.63 |
+| sf_cold | 0.429 | -0.112 to 0.535 | 68.6 | 69.0 | 644 | 673 | 59.4 | 58.4 | 2.79 | 0.79 |
+| fs_hot | 0.455 | 0.353 to 0.924 | 66.4 | 67.8 | 399 | 480 | 66.4 | 63.7 | 5.24 | 2.95 |
+
+vicm and the window are the engine's.  vicm keeps at least 102 mV from the
+nearer edge at every corner, 52 mV more than the engine's margin.  The
+predicted recovery is the replica's offset, vcmfb needed less vcmfb_ref
+(2.3 to 4.9 mV), plus what ten refreshes leave of the 0.3 V start.  It leaves
+out the charge that the cmfb's switches inject, which in the bench partly
+cancels the offset, so the bench reads 0.2 to 3.0 mV.  The engine's offset is
+therefore no prediction of the bench's figure within a factor of 2.  Only
+the loop's gain, crossover and margin are held to the bench, by
+tests/test_hand_checks.py at tt.
 
 The rows ota_dc_gain (at least 60 dB) and ota_noise (at most 80 nV/sqrt(Hz))
-are met on the schematic at every corner.  They stay open in signoff/pending
-until the OTA is drawn and judged after extraction.  The stretch rows psrr
-and cmrr are measured only with mismatch samples.  Without mismatch the bench
-prints some 250 dB for both, the simulator's rounding.
+and the own rows cm_loop_pm (at least 45 degrees) and cm_recover (at most
+10 mV) are met on the schematic at every corner.  They stay open in
+signoff/pending until ota and cmfb are drawn and judged after extraction.
 
-The predicted current counts ibias and every mirror branch.  The bench adds
-nothing, since ibias comes from the same supply.
+The stretch rows psrr and cmrr are measured on 40 mismatch samples at tt.
+In the same signoff run psrr spans 69.0 to 116.6 dB (2 samples under 70)
+and cmrr 68.0 to 109.6 dB (23 samples under 80).  The kit's mismatch terms
+divide by the device's multiplier, which `m=` does not set, so each sample
+gives a many-finger device the mismatch of one finger.  These figures are
+therefore pessimistic until the arrays are drawn.  The same samples move the
+output common mode after recovery by up to 33 mV (cm_recover has no
+mismatch samples).  The feed's fraction of a unit makes vcmfb_ref sensitive
+to the mismatch of the unit mirrors, for the same pessimistic draw.
 
 ## Device tables
 
@@ -153,36 +236,53 @@ few percent low.
 `make agree` (`fumarole agree`) compares, for this OTA and ota2 at every
 corner, the engine's input-pair gm, UGF, 0.1 % settling time and input noise
 at 10 kHz with ngspice on the sized netlist.  The settling run places the OTA
-in its switched-capacitor network with ideal switches.  The tolerance is the
-25 % of specs/agreement.toml.  A miss must stand in signoff/pending as
-`fumarole:agree:DESIGN/CORNER/QUANTITY`, and a listed row that agrees fails
-the check.  CI prints the whole table.  In the `make test` run of this
-commit all 56 quantities agree.  The worst are settling times: ota2's at
-fs_hot (+19 %) and tt (+15 %), and this OTA's at ss_hot (-14 %).  The
-settling model holds two poles and the Miller zero, and the first
-microseconds ring with the kick, so its time lands within 20 % where the
-other three quantities land within 10 %.
+in its switched-capacitor network with ideal switches, and ideal sources
+hold vicm at its typical value and the common mode.  ngspice starts its
+operating point at the engine's (`benches.nodesets`), since with the replica
+and vicm it otherwise wandered into gmin stepping at some corners.  The
+tolerance is the 25 % of specs/agreement.toml.  A miss must stand in
+signoff/pending as `fumarole:agree:DESIGN/CORNER/QUANTITY`, and a listed row
+that agrees fails the check.  CI prints the whole table.  In the
+`make agree` run of this commit all 56 quantities agree.  The worst are
+settling times: ota2's at ff_hot (+24.5 %) and ss_hot (+23.6 %), and this
+OTA's at ss_hot (-14.2 %).  The settling model holds two poles and the
+Miller zero, and the first microseconds ring with the kick, so its time
+lands within 25 % where the other three quantities land within 10 %.
 
 ## The input-pair fault
 
-tests/faults/input_pair_eighth.patch sets both input devices to 10 fingers,
-an eighth of 80.  Before it was planted, the engine predicted its figures
-with `fumarole predict designs/ota.json --pair-fingers 10`.  The measured
-figures come from signoff's fault runs in the same `make test` run.
+tests/faults/input_pair_eighth.patch sets both input devices to 12 fingers,
+an eighth of 96.  Before it was planted, the engine predicted its figures
+with `fumarole predict designs/ota.json --pair-fingers 12`.  The measured
+figures come from signoff's fault runs in the signoff run of this commit.
 
 | corner | gain dB, predicted | gain dB, measured | noise nV/sqrt(Hz), predicted | noise nV/sqrt(Hz), measured |
 |---|---|---|---|---|
-| tt | 69.5 | 69.5 | 73.3 | 72.5 |
-| ss_hot | 69.3 | 69.4 | 84.2 | 83.6 |
-| ss_cold | 69.3 | 69.2 | 60.8 | 61.0 |
-| ff_hot | 69.0 | 69.1 | 82.5 | 81.0 |
-| ff_cold | 69.5 | 69.6 | 58.4 | 57.6 |
-| sf_cold | 69.1 | 69.1 | 61.3 | 61.7 |
-| fs_hot | 66.3 | 66.4 | 84.5 | 83.5 |
+| tt | 69.6 | 69.7 | 71.2 | 70.5 |
+| ss_hot | 69.7 | 69.7 | 82.4 | 81.9 |
+| ss_cold | 69.2 | 69.2 | 60.9 | 61.0 |
+| ff_hot | 68.9 | 69.2 | 79.5 | 78.2 |
+| ff_cold | 69.5 | 69.6 | 56.2 | 55.5 |
+| sf_cold | 69.0 | 69.0 | 60.2 | 60.3 |
+| fs_hot | 67.6 | 68.0 | 81.8 | 80.9 |
 
-The noise row fails at ss_hot, ff_hot and fs_hot, so the entry
+The noise row fails at ss_hot and fs_hot, so the entry
 input_pair_eighth_noise is caught.  The gain does not fall.  The denser pair
 needs a larger gate-source voltage, which raises the tail node, gives the pair
 more drain-source voltage and lowers its gds.  The gain row therefore holds,
 and input_pair_eighth_gain stands in signoff/pending as
 `integrator:faults:input_pair_eighth_gain` with its predicted figure.
+
+## The common-mode sign fault
+
+tests/faults/cm_sign_reversed.patch gates the first-stage loads with vcmfb
+in place of vbn, the wrong sign of the second review: a rising vcmfb then
+raises the outputs.  Before it was planted, `fumarole predict` on a patched
+copy of designs/ota.json traced the sign through the devices and predicted
+positive feedback at every corner, a margin between -113.6 and -120.6
+degrees, and outputs that do not return to vcm.  The engine keeps the
+mirror's gain in that prediction and traces only the sign.  In signoff's
+fault run of this commit the outputs latch, so the loop has no gain left at
+1 Hz and the bench gives a margin of -180 degrees.  cm_recover_mv reads
+635 to 850 mV at the seven corners, against at most 10, so the entry
+cm_sign_reversed (fails = "spec:cm_recover") is caught.
