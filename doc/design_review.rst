@@ -64,6 +64,8 @@ keeps the part not built yet.
        capacitor of ota is one large unit.
      - cfb_array's 262 units extract in 0.8 s (docs/cfb_array.md, section
        "Figures").
+       The cmfb's four capacitors are one 0.2 pF unit each in cmfb_caps,
+       18 MiM units with its dummies, signed off in signoff/integrator.toml.
        open: ``fumarole:cell:cmfb`` and ``fumarole:cell:ota``.
    * - DR-8 Sizing to tau <= T/10 misses the settling row
      - Serious
@@ -105,8 +107,9 @@ keeps the part not built yet.
        capacitors in place.
      - Bench ota's ``cm_pm_deg`` and ``cm_recover_mv`` at every corner (own
        rows ``cm_loop_pm`` and ``cm_recover`` in signoff/integrator.toml),
-       fault ``cm_sign_reversed`` (tests/faults/cm_sign_reversed.patch) and
-       ``tests/test_ota.py::test_sign_check_on_both_signs``.
+       fault ``cm_sign_reversed`` (tests/faults/cm_sign_reversed.patch),
+       ``tests/test_ota.py::test_sign_check_on_both_signs`` and
+       ``tests/test_hand_checks.py::test_reversed_sign_fails_both_common_mode_rows``.
    * - R2-2 No block generates vcmfb_ref
      - Serious
      - A replica (``replica_tail``, ``replica_pair``, ``replica_load``,
@@ -114,14 +117,15 @@ keeps the part not built yet.
        designs/ota.json) makes vcmfb_ref from ibias.
        It is an output of ota and no pin of cds_integrator, and its current
        counts in the OTA's.
-     - ``tests/test_ota.py::test_replica_current_is_counted`` and the output
-       common mode in bench ota (``cm_recover_mv``).
+     - ``tests/test_ota.py::test_replica_current_is_counted``,
+       ``tests/test_hand_checks.py::test_replica_offset_against_the_bench``
+       and the output common mode in bench ota (``cm_recover_mv``).
    * - CM-1 The CMFB refresh in the integrating phase kicks the differential
        output
      - Serious
      - The switched capacitors meet the outputs in phase 1 (cell cmfb).
-     - ``tests/test_cmfb.py`` checks that the phase-1 switches connect the
-       switched capacitors to the outputs.
+     - ``tests/test_cmfb.py::test_each_switch_takes_its_phase_and_joins_its_nodes``
+       holds the switched capacitors on the outputs in phase 1.
        Integ settling at both edges is open: ``fumarole:bench:integ``.
    * - CM-2 A reset across CFB puts the OTA inputs where the pfet pair starves
      - Serious at ss_cold

@@ -102,6 +102,24 @@ def test_common_mode_loop_gain_against_the_bench(bench_tt, typical):
     assert pr.cm.pm_deg == pytest.approx(bench_tt["cm_pm_deg"], abs=6.0)
 
 
+def test_replica_offset_against_the_bench(netlist, cmfb_netlist, typical, tmp_path):
+    # The bench's ideal loop holds vcmfb at vcmfb_ref plus the output common
+    # mode less vcm, so the outputs settle at vcm plus the replica's offset.
+    deck = benches.bench_deck(benches.OTA_BENCH, typical, [netlist, cmfb_netlist])
+    probe = ('let offset = (v(outp) + v(outn)) / 2 - 0.65\n'
+             'echo "offset = $&offset"\n'
+             'quit\n')
+    deck = deck.replace("\nop\n", "\nop\n" + probe, 1)
+    measured = simulate.figures(simulate.run(deck, tmp_path, "op"), ["offset"])["offset"]
+    d = ota.from_json(ROOT / "designs/ota.json")
+    predicted = ota.predictions(d, [typical])[0].cm.offset_v
+    print(f"replica offset: {predicted * 1e3:.2f} mV from the engine, {measured * 1e3:.2f} mV in the bench")
+
+    # the same sign, and within a third: a factor of 2 would be 100 %
+    assert predicted * measured > 0
+    assert predicted == pytest.approx(measured, rel=0.33)
+
+
 def test_reversed_sign_fails_both_common_mode_rows(tmp_path, typical, cmfb_netlist):
     # the fault's patch, applied to a copy of the description
     d = ota.from_json(ROOT / "designs/ota.json")

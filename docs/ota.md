@@ -192,12 +192,15 @@ The common-mode loop, broken at vcmfb with the cmfb in place (docs/cmfb.md):
 vicm and the window are the engine's.  vicm keeps at least 102 mV from the
 nearer edge at every corner, 52 mV more than the engine's margin.  The
 predicted recovery is the replica's offset, vcmfb needed less vcmfb_ref
-(2.3 to 4.9 mV), plus what ten refreshes leave of the 0.3 V start.  It leaves
-out the charge that the cmfb's switches inject, which in the bench partly
-cancels the offset, so the bench reads 0.2 to 3.0 mV.  The engine's offset is
-therefore no prediction of the bench's figure within a factor of 2.  Only
-the loop's gain, crossover and margin are held to the bench, by
-tests/test_hand_checks.py at tt.
+(-2.3 to -4.9 mV), plus what ten refreshes leave of the 0.3 V start.  The
+offset alone agrees with the bench's operating point, where the ideal loop
+leaves the outputs at vcm plus the offset: -3.70 mV from the engine against
+-3.02 mV in the bench at tt (tests/test_hand_checks.py,
+test_replica_offset_against_the_bench).  The prediction leaves out the charge
+that the cmfb's switches inject, which in the clocked bench partly cancels
+the offset, so the bench's recovery reads 0.2 to 3.0 mV.  The loop's gain,
+crossover and margin are held to the bench at tt by
+test_common_mode_loop_gain_against_the_bench in the same file.
 
 The rows ota_dc_gain (at least 60 dB) and ota_noise (at most 80 nV/sqrt(Hz))
 and the own rows cm_loop_pm (at least 45 degrees) and cm_recover (at most
