@@ -214,11 +214,9 @@ def conductance(table: devices.Table, l: float, vdd: float, v: float) -> float:
         chords.append(table.at(l, vgs, across, vsb).id / across)
 
     # Extrapolate the chords Id / VDS at 50 and 100 mV to VDS = 0, as
-    # Richardson does for a centred difference.  Both devices biased from v
-    # at 50 mV instead give the pfet 50 mV less VSG than it has in the gate,
-    # and the chord falls short where both conduct below threshold: for a
-    # 1.84 um gate at ss_cold that read 1.8 times ngspice's on-resistance,
-    # this reads within 2 %.
+    # Richardson does for a centred difference.  Biasing both devices from v
+    # would give the pfet 50 mV less VSG than it has in the gate, and a
+    # single chord falls short where both conduct near threshold.
     return (4 * chords[0] - chords[1]) / 3
 
 

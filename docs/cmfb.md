@@ -90,8 +90,8 @@ vcmfb_ref inside that range at every corner.
 The figures are those of `fumarole size cmfb` for this commit.  Settling
 binds at ss_cold and the charge at ff_hot.  The tables are built on 2 um
 fingers, so they read a narrow gate's on-resistance low.
-tests/test_cmfb.py compares one 1.05 um gate at tt and 0.7 V with ngspice
-and finds the table 6 % low.  The charge budget counts only the switch on
+tests/test_cmfb.py compares one 1.14 um bottom-plate gate at tt and 0.7 V
+with ngspice: 12.46 kohm from the tables against 13.19 kohm, 6 % low.  The charge budget counts only the switch on
 vcmfb.  The charge of `phase2_top` onto vcmfb_ref and that of the
 bottom-plate switches onto the outputs are left out.  The ota bench's
 recovery figure holds all of them.
