@@ -41,7 +41,7 @@ keeps the part not built yet.
        ``test_every_capm_has_the_units_perimeter_over_area``.
    * - DR-4 The 1/8-width input-pair fault may not fail the gain row
      - Serious
-     - The pair has 80 fingers, and the engine predicted the faulted figures
+     - The pair has 96 fingers, and the engine predicted the faulted figures
        before the patch was planted (docs/ota.md, section "The input-pair fault").
      - Fault ``input_pair_eighth_noise`` is caught.
        The gain entry stands as ``integrator:faults:input_pair_eighth_gain``.
