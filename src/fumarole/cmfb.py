@@ -86,16 +86,9 @@ def validate(d: Description) -> None:
         raise SizingError(f"{d.cell}: the cell is not {CELL}")
     if not d.caps or not d.caps.replace("_", "").isalnum():
         raise SizingError(f"{d.cell}: garbled capacitor array name {d.caps!r}")
-    names = set()
+    names = ota.check_devices(d.cell, d.transistors, SizingError)
     nets = set(PORTS) | set(INTERNAL)
     for t in d.transistors:
-        if t.name in names:
-            raise SizingError(f"{d.cell}: device {t.name} named twice")
-        names.add(t.name)
-        if t.kind not in devices.DEVICES:
-            raise SizingError(f"{d.cell}: {t.name}: kind {t.kind!r} is not nfet or pfet")
-        if isinstance(t.fingers, bool) or not isinstance(t.fingers, int) or t.fingers < 1:
-            raise SizingError(f"{d.cell}: {t.name}: fingers = {t.fingers!r} is not a whole number >= 1")
         if isinstance(t.w, bool) or not isinstance(t.w, (int, float)) or not t.w >= MIN_W:
             raise SizingError(f"{d.cell}: {t.name}: W = {t.w} um is under {MIN_W} um "
                               f"({devices.DEVICES[t.kind]})")

@@ -257,17 +257,25 @@ class Description:
 RESISTOR = "sky130_fd_pr__res_xhigh_po_0p35"
 
 
-def validate(d: Description) -> None:
-    """Refuse a description that the kit or the topology can't take."""
+def check_devices(cell: str, transistors, error: type[Exception]) -> set[str]:
+    """Refuse a name used twice, an unknown kind or a finger count that is no
+    whole number; return the names."""
     names = set()
-    for t in d.transistors:
+    for t in transistors:
         if t.name in names:
-            raise SizingError(f"{d.cell}: device {t.name} named twice")
+            raise error(f"{cell}: device {t.name} named twice")
         names.add(t.name)
         if t.kind not in devices.DEVICES:
-            raise SizingError(f"{d.cell}: {t.name}: kind {t.kind!r} is not nfet or pfet")
+            raise error(f"{cell}: {t.name}: kind {t.kind!r} is not nfet or pfet")
         if isinstance(t.fingers, bool) or not isinstance(t.fingers, int) or t.fingers < 1:
-            raise SizingError(f"{d.cell}: {t.name}: fingers = {t.fingers!r} is not a whole number >= 1")
+            raise error(f"{cell}: {t.name}: fingers = {t.fingers!r} is not a whole number >= 1")
+    return names
+
+
+def validate(d: Description) -> None:
+    """Refuse a description that the kit or the topology can't take."""
+    check_devices(d.cell, d.transistors, SizingError)
+    for t in d.transistors:
         if t.kind == "nfet" and t.w < 0.42:
             raise SizingError(f"{d.cell}: {t.name}: W = {t.w} um is under 0.42 um (nfet_01v8_lvt)")
         if t.kind == "pfet" and t.l < 0.35:
