@@ -11,7 +11,7 @@ ENGINE := src/fumarole/ota.py src/fumarole/loop.py src/fumarole/devices.py src/f
 	src/fumarole/simulate.py src/fumarole/kit.py src/fumarole/models.py
 
 # the integrator's arrays
-ARRAYS := cfb_array cmfb_caps
+ARRAYS := cfb_array cmfb_caps hold_caps
 VIEWS := $(foreach c,$(ARRAYS),build/spice/$(c).spice build/gds/$(c).gds build/lef/$(c).lef)
 
 # the OTAs, sized from the device tables into build/sizing and committed to designs/
@@ -24,6 +24,11 @@ CMFB_ENGINE := src/fumarole/cmfb.py src/fumarole/ota.py src/fumarole/devices.py 
 	src/fumarole/spec.py src/fumarole/simulate.py src/fumarole/kit.py src/fumarole/arrays.py \
 	src/fumarole/models.py
 SIZING += build/sizing/cmfb.json
+
+# the CDS integrator's switches, sized from the device tables and the OTA's
+# predictions, committed to designs/
+SWITCH_ENGINE := src/fumarole/switches.py $(CMFB_ENGINE) src/fumarole/loop.py
+SIZING += build/sizing/cds_switches.json
 
 # the compiler's fixed test list, signed off by signoff/arrays.toml
 CASES := mim_050 mim_100 mim_150 mim_200 mim_smallest mim_pair mim_series
@@ -40,7 +45,7 @@ $(PYTHON):
 	python3 -m venv $(VENV)
 	$(PYTHON) -m pip install -q -e ".[test]"
 
-views: $(VIEWS) $(OTA_VIEWS) build/spice/cmfb.spice
+views: $(VIEWS) $(OTA_VIEWS) build/spice/cmfb.spice build/spice/cds_integrator.spice
 
 $(VIEWS) &: $(COMPILER) designs/integrator.py specs/integrator.toml | $(PYTHON)
 	$(PYTHON) -m fumarole build $(ARRAYS)
@@ -57,6 +62,10 @@ build/spice/%.spice: designs/%.json src/fumarole/ota.py src/fumarole/devices.py 
 
 # netlist the CMFB from its description, its capacitor array from designs/integrator.py
 build/spice/cmfb.spice: designs/cmfb.json designs/integrator.py $(COMPILER) | $(PYTHON)
+	$(PYTHON) -m fumarole netlist $< --out $@
+
+# netlist the integrator from designs/integrator.py and its switches' sizes
+build/spice/cds_integrator.spice: designs/cds_switches.json designs/integrator.py $(COMPILER) | $(PYTHON)
 	$(PYTHON) -m fumarole netlist $< --out $@
 
 # lookup tables of the OTA's devices at every corner, in build/devices
@@ -84,6 +93,10 @@ build/sizing/cmfb.json: build/devices/stamp $(CMFB_ENGINE) specs/integrator.toml
 		signoff/integrator.limits.toml | $(PYTHON)
 	$(PYTHON) -m fumarole size cmfb
 
+build/sizing/cds_switches.json: build/devices/stamp $(SWITCH_ENGINE) designs/ota.json \
+		designs/integrator.py specs/integrator.toml signoff/integrator.limits.toml | $(PYTHON)
+	$(PYTHON) -m fumarole size switches
+
 # copy the sized descriptions to designs/ after a change to the engine
 update-sizing: sizing
 	cp $(SIZING) designs/
@@ -96,7 +109,7 @@ agree: sizing | $(PYTHON)
 update-views: views
 	mkdir -p views/lef views/spice
 	cp $(foreach c,$(ARRAYS),build/lef/$(c).lef) views/lef/
-	cp $(foreach c,$(ARRAYS) $(OTAS) cmfb,build/spice/$(c).spice) views/spice/
+	cp $(foreach c,$(ARRAYS) $(OTAS) cmfb cds_integrator,build/spice/$(c).spice) views/spice/
 
 pytest: sizing views | $(PYTHON)
 	$(PYTHON) -m pytest -q

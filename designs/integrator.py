@@ -10,16 +10,11 @@ ROOT = Path(__file__).resolve().parent.parent
 SPEC = ROOT / "specs/integrator.toml"
 
 
-# Rules for the common-mode loop, not drawn yet.  A rising vcmfb lowers the
-# output common mode: the SC CMFB's sense capacitors move vcmfb with the
-# outputs, so vcmfb reaches the first stage through an inverting mirror inside
-# ota, and the ota bench's ideal loop takes the same sign.  vcmfb_ref is made
-# from ibias by a replica of the path that vcmfb controls; it is no pin of
-# cds_integrator, and its current counts in idd_ua.
-
-
 # strings in parallel in each emulator capacitor
 EMULATOR_STRINGS = 2
+
+# CH in units of this size, a few large units a side
+HOLD_UNIT_F = 0.5e-12
 
 
 def cfb_array(integrator: spec.IntegratorSpec | None = None) -> arrays.MimArray:
@@ -79,4 +74,73 @@ def cmfb_caps() -> arrays.MimArray:
         source="fumarole.ota.CMFB_SENSE_F and CMFB_SWITCHED_F (one unit each)")
 
 
-ARRAYS = {"cfb_array": cfb_array, "cmfb_caps": cmfb_caps}
+def hold_caps() -> arrays.MimArray:
+    """CH of each half, from the beam node X to the OTA input."""
+    units = ota.HOLD_CAP_F / HOLD_UNIT_F
+    members = (
+        arrays.Member("hold_p", units, top="ota_inn", bottom="beam_p"),
+        arrays.Member("hold_n", units, top="ota_inp", bottom="beam_n"),
+    )
+    return arrays.MimArray(
+        cell="hold_caps", unit_f=HOLD_UNIT_F, members=members, columns=4,
+        dummy_net="vssa", guard_net="vssa",
+        source=f"fumarole.ota.HOLD_CAP_F in units of {HOLD_UNIT_F * 1e12:g} pF")
+
+
+ARRAYS = {"cfb_array": cfb_array, "cmfb_caps": cmfb_caps, "hold_caps": hold_caps}
+
+
+# ---- cds_integrator -----------------------------------------------------
+#
+# One half: the sense pair meets the beam node X (beam_p), CH joins X to the
+# OTA input, CFB runs from the output to its free plate (cfb_p_top).  In
+# phase 1 X sits at the OTA's vicm, CH stores the OTA's input error and CFB
+# holds the output at the OTA input.  In phase 2 CFB's free plate goes to X,
+# the drive steps and the packet integrates on CFB.  Half p closes its loop
+# through the OTA's inn, since outp rises with inp.
+
+CELL = "cds_integrator"
+PORTS = (
+    "outp", "outn", "beam_p", "beam_n",
+    "drv1_p_ph1", "drv1_p_ph2", "drv2_p_ph1", "drv2_p_ph2",
+    "drv1_n_ph1", "drv1_n_ph2", "drv2_n_ph1", "drv2_n_ph2",
+    "vcm", "ibias", "rst", "rst_b",
+    "ph1", "ph1_b", "ph1e", "ph1e_b", "ph1l", "ph1l_b",
+    "ph2", "ph2_b", "ph2e", "ph2e_b", "ph2l", "ph2l_b",
+    "vdda", "vssa",
+)
+
+# Place these arrays, each port on the integrator's net of the same name but these
+ARRAY_CELLS = ("cfb_array", "hold_caps")
+ARRAY_NETS = {"cfb_array": {"cfb_p_bot": "outp", "cfb_n_bot": "outn"}}
+
+# Connect the active cells port by port, in each cell's order
+CELLS = (
+    ("xota", "ota", ("ota_inp", "ota_inn", "outp", "outn", "vcmfb", "vcmfb_ref", "vicm",
+                     "ibias", "vdda", "vssa")),
+    ("xcmfb", "cmfb", ("outp", "outn", "vcmfb", "vcm", "vcmfb_ref", "ph1", "ph1_b",
+                       "ph2", "ph2_b", "vdda", "vssa")),
+)
+
+# Transmission gates: name, capacitor-side terminal, other terminal, clock, role.
+# The early copies open the beam node first at the end of phase 1 and CFB's
+# free plate first at the end of phase 2, so the charge that integrates is
+# sealed before the drive switches (late copies) let go of the plates.
+SWITCHES = (
+    ("sample_p", "beam_p", "vicm", "ph1e", "sample"),
+    ("sample_n", "beam_n", "vicm", "ph1e", "sample"),
+    ("hold_p", "cfb_p_top", "ota_inn", "ph1", "hold"),
+    ("hold_n", "cfb_n_top", "ota_inp", "ph1", "hold"),
+    ("integrate_p", "cfb_p_top", "beam_p", "ph2e", "integrate"),
+    ("integrate_n", "cfb_n_top", "beam_n", "ph2e", "integrate"),
+    *((f"{plate}_{phase}", plate, f"{plate}_{phase}", f"{phase}l", "drive")
+      for plate in ("drv1_p", "drv2_p", "drv1_n", "drv2_n") for phase in ("ph1", "ph2")),
+    # Reset differentially, only in phase 1: the outputs to each other and
+    # CFB's free plates to vicm, each through a gate on rst and one on ph1.
+    ("reset_out", "outp", "reset_out", "rst", "reset"),
+    ("reset_out_ph1", "reset_out", "outn", "ph1", "reset"),
+    ("reset_p", "cfb_p_top", "reset_p", "rst", "reset"),
+    ("reset_p_ph1", "reset_p", "vicm", "ph1", "reset"),
+    ("reset_n", "cfb_n_top", "reset_n", "rst", "reset"),
+    ("reset_n_ph1", "reset_n", "vicm", "ph1", "reset"),
+)

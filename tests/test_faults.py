@@ -19,7 +19,8 @@ PLANTED = {"mim_spacing_cut": {"integrator": ["mim_spacing_cut"], "arrays": ["mi
            "guard_ring_removed": {"integrator": ["guard_ring_removed"]},
            "case_guard_ring_removed": {"arrays": ["case_guard_ring_removed"]},
            "input_pair_eighth": {"integrator": ["input_pair_eighth_gain", "input_pair_eighth_noise"]},
-           "cm_sign_reversed": {"integrator": ["cm_sign_reversed"]}}
+           "cm_sign_reversed": {"integrator": ["cm_sign_reversed"]},
+           "dropped_cfb_unit": {"integrator": ["dropped_cfb_unit"]}}
 
 
 def test_there_are_faults():

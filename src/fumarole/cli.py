@@ -128,6 +128,38 @@ def netlist_cmfb(root: Path, description: str, out: Path) -> int:
     return 0
 
 
+def size_switches(tables: Path, out: Path) -> int:
+    """Size the CDS integrator's switches; write their description and report."""
+    from . import devices, simulate, switches
+    try:
+        sizing = switches.size(tables)
+        text = switches.report(sizing, simulate.corners())
+    except (switches.SizingError, devices.DeviceError, simulate.SimulationError) as error:
+        raise SystemExit(f"fumarole: {error}") from None
+    out.mkdir(parents=True, exist_ok=True)
+    (out / "cds_switches.json").write_text(switches.to_json(sizing.description))
+    (out / "cds_switches.txt").write_text(text)
+    print(text, end="")
+    print(f"wrote {out / 'cds_switches.json'} and {out / 'cds_switches.txt'}")
+    return 0
+
+
+def netlist_integrator(root: Path, description: str, out: Path) -> int:
+    """The integrator's netlist from designs/integrator.py and its switches' sizes."""
+    from . import integrator, switches
+    try:
+        sizes = switches.from_json(description)
+        text = integrator.spice(load_design(root, "integrator"), sizes,
+                                "fumarole netlist (src/fumarole/integrator.py) from "
+                                "designs/integrator.py and designs/cds_switches.json")
+    except (switches.SizingError, integrator.NetlistError, arrays.DescriptionError) as error:
+        raise SystemExit(f"fumarole: {error}") from None
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(text)
+    print(f"{sizes.cell}: {text.count(chr(10) + 'x')} instances -> {out}")
+    return 0
+
+
 def main(argv=None) -> int:
     # hand agree its own options
     argv = sys.argv[1:] if argv is None else list(argv)
@@ -144,7 +176,7 @@ def main(argv=None) -> int:
                    help="a design of designs/, or a description file (*.py)")
     b.add_argument("cells", nargs="*", help="cells to build (default: all of the design)")
     s = sub.add_parser("size", help="size an OTA or the CMFB and print its report")
-    s.add_argument("design", choices=["integrator", "ota2", "cmfb"])
+    s.add_argument("design", choices=["integrator", "ota2", "cmfb", "switches"])
     s.add_argument("--tables", default="build/devices")
     s.add_argument("--out", default="build/sizing")
     sub.add_parser("agree", help="the engine's predictions against ngspice, as one table "
@@ -156,6 +188,8 @@ def main(argv=None) -> int:
     n.add_argument("description")
     n.add_argument("--out", required=True)
     args = parser.parse_args(argv)
+    if args.command == "size" and args.design == "switches":
+        return size_switches(Path(args.tables), Path(args.out))
     if args.command == "size" and args.design == "cmfb":
         return size_cmfb(Path(args.tables), Path(args.out))
     if args.command == "size":
@@ -172,6 +206,8 @@ def main(argv=None) -> int:
         except (ota.SizingError, devices.DeviceError, simulate.SimulationError) as error:
             raise SystemExit(f"fumarole: {error}") from None
         return 0
+    if args.command == "netlist" and described_cell(args.description) == "cds_integrator":
+        return netlist_integrator(Path(".").resolve(), args.description, Path(args.out))
     if args.command == "netlist" and described_cell(args.description) == "cmfb":
         return netlist_cmfb(Path(".").resolve(), args.description, Path(args.out))
     if args.command == "netlist":

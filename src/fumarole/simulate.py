@@ -11,16 +11,20 @@ from pathlib import Path
 
 from . import kit, spec
 
-LIMITS = Path(__file__).resolve().parents[2] / "signoff/integrator.limits.toml"
+ROOT = Path(__file__).resolve().parents[2]
+LIMITS = ROOT / "signoff/integrator.limits.toml"
 
 # The same settings signoff gives every run, so that the engine's own runs see
 # the simulator as the sign-off does.
-SPICEINIT = """\
+# Find the benches' includes (benches/clocks.inc) from the project's root, as
+# signoff's runs do
+SPICEINIT = f"""\
 set num_threads=1
 set ng_nomodcheck
 set norefvalue
 set numdgt=10
 set ngbehavior=hsa
+setcs sourcepath = ( $sourcepath '{ROOT}' )
 """
 
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
