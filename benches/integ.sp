@@ -69,6 +69,6 @@ set numdgt=12
 let vd = v(outp) - v(outn)
 let vocm = (v(outp) + v(outn)) / 2
 let vicm_in = (v(xdut.ota_inp) + v(xdut.ota_inn)) / 2
-wrdata integ.txt vd vocm v(vcm) vicm_in i(vsup) v(ph2) v(rst)
+wrdata integ.txt vd vocm v(vcm) vicm_in i(vsup) v(ph2e) v(rst)
 .endc
 .end

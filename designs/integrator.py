@@ -137,8 +137,12 @@ SWITCHES = (
       for plate in ("drv1_p", "drv2_p", "drv1_n", "drv2_n") for phase in ("ph1", "ph2")),
     # Reset differentially, only in phase 1: the outputs to each other and
     # CFB's free plates to vicm, each through a gate on rst and one on ph1.
-    ("reset_out", "outp", "reset_out", "rst", "reset"),
-    ("reset_out_ph1", "reset_out", "outn", "ph1", "reset"),
+    # The gates on rst face the outputs and the plates, so that after release
+    # the ph1 gates, which still switch, see neither; a ph1 gate on one output
+    # alone would inject into that output every cycle.
+    ("reset_outp", "outp", "reset_outp", "rst", "reset"),
+    ("reset_out_ph1", "reset_outp", "reset_outn", "ph1", "reset"),
+    ("reset_outn", "outn", "reset_outn", "rst", "reset"),
     ("reset_p", "cfb_p_top", "reset_p", "rst", "reset"),
     ("reset_p_ph1", "reset_p", "vicm", "ph1", "reset"),
     ("reset_n", "cfb_n_top", "reset_n", "rst", "reset"),

@@ -83,10 +83,16 @@ def test_half_p_closes_through_the_ota_inverting_input():
 
 
 def test_reset_is_gated_with_phase_one():
-    gates = {name: clock for name, _, _, clock, _ in DESIGN.SWITCHES}
-    for path in ("reset_out", "reset_p", "reset_n"):
-        print(f"{path}: {gates[path]} then {gates[path + '_ph1']}")
-        assert gates[path] == "rst" and gates[path + "_ph1"] == "ph1"
+    gates = {name: (a, b, clock) for name, a, b, clock, _ in DESIGN.SWITCHES}
+    for path in ("reset_p", "reset_n"):
+        print(f"{path}: {gates[path][2]} then {gates[path + '_ph1'][2]}")
+        assert gates[path][2] == "rst" and gates[path + "_ph1"][2] == "ph1"
+        assert gates[path + "_ph1"][1] == "vicm"
+
+    # the outputs meet through rst, ph1, rst: each output sees a gate on rst
+    assert gates["reset_outp"] == ("outp", "reset_outp", "rst")
+    assert gates["reset_out_ph1"] == ("reset_outp", "reset_outn", "ph1")
+    assert gates["reset_outn"] == ("outn", "reset_outn", "rst")
 
 
 @pytest.mark.parametrize("change, phrase", [

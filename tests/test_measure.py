@@ -74,11 +74,12 @@ def synthetic(targets, taus=None, vocm_offsets=None, vicm=None, rst=None,
         vd[moving] = target + (previous - target) * np.exp(-(time[moving] - start) / tau)
         previous = target
 
-    # common mode off vcm by a given amount at the end of given periods
+    # common mode off vcm by a given amount at the end of given periods, held
+    # over the clock's falling edge
     vocm = np.full_like(time, VCM)
     for j, offset in (vocm_offsets or {}).items():
-        end = (RESET_PERIODS + j) * PERIOD + PH2_DELAY + 1.5 * EDGE + PH2_HIGH
-        vocm += np.interp(time, [end - 1e-6, end, end + 1e-6], [0, offset, 0])
+        end = (RESET_PERIODS + j) * PERIOD + PH2_DELAY + EDGE + PH2_HIGH
+        vocm += np.interp(time, [end - 1e-6, end, end + EDGE, end + EDGE + 1e-6], [0, offset, offset, 0])
 
     vicm_in = vicm(time) if vicm else np.full_like(time, 0.6)
     supply = -100e-6 - 20e-6 * ph2 / VDD

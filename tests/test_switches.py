@@ -225,7 +225,7 @@ def test_offset_of_least_gates_by_hand(sized, typical):
     # only the nfets conduct at vicm; each leaves half of Cox W L dVt
     assert o.counted == ("sample nfet", "hold nfet", "integrate nfet")
     one = 0.5 * o.cox["nfet"] * o.avt["nfet"] * math.sqrt(switches.MIN_W * 0.5)
-    hand = 3.0 * math.sqrt(2.0) * math.sqrt(3.0) * one / 1.1 * 1e18
+    hand = 3.0 * math.sqrt(2.0) * math.sqrt(3.0) * one / (2 * 1.1) * 1e18
     assert o.nominal_af == 0.0
     assert o.three_sigma_af == pytest.approx(hand, rel=1e-9)
 

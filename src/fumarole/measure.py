@@ -16,6 +16,10 @@ import numpy as np
 VECTORS = ("vd", "vocm", "vcm", "vicm_in", "supply", "ph2", "rst")
 COLUMNS = 2 * len(VECTORS)
 SETTLE_FRACTION = 1e-3
+# End each integrating phase where its clock has fallen a tenth of the way:
+# the integrate switch still conducts there, and its charge, which kicks the
+# output as it opens, is no part of the settling.
+END_FRACTION = 0.9
 MINIMUM_RUN = 3
 MINIMUM_PERIODS = 2
 
@@ -33,7 +37,7 @@ class Waves:
     vcm: np.ndarray
     vicm_in: np.ndarray
     supply: np.ndarray  # i(vsup), negative while the supply delivers
-    ph2: np.ndarray
+    ph2: np.ndarray     # the integrate switch's clock, ph2e
     rst: np.ndarray
 
 
@@ -122,10 +126,13 @@ def reset_release(waves: Waves, level: float) -> float:
     return float(falls[0])
 
 
-def phase2_windows(waves: Waves, level: float, release: float) -> list[tuple[float, float]]:
-    """(rise, fall) of each whole phase 2 that starts after the release."""
+def phase2_windows(waves: Waves, level: float, release: float,
+                   end_level: float | None = None) -> list[tuple[float, float]]:
+    """(rise, fall) of each whole phase 2 that starts after the release; the
+    fall taken at end_level (default level)."""
     rises = crossings(waves.time, waves.ph2, level, rising=True)
-    falls = crossings(waves.time, waves.ph2, level, rising=False)
+    falls = crossings(waves.time, waves.ph2, level if end_level is None else end_level,
+                      rising=False)
     windows = []
     for rise in rises[rises > release]:
         later = falls[falls > rise]
@@ -233,7 +240,7 @@ def integ_figures(waves: Waves) -> dict[str, float]:
     release = reset_release(waves, level)
 
     # take one settled sample a period
-    windows = phase2_windows(waves, level, release)
+    windows = phase2_windows(waves, level, release, END_FRACTION * vdd)
     if not windows:
         raise MeasureError("no whole phase 2 after the reset release")
     starts = np.array([rise for rise, _ in windows])

@@ -449,9 +449,11 @@ class Sizing:
                 variance += (share[role] * oxide(tables[kind], l) * avt[kind] * math.sqrt(w * l)) ** 2
         half = math.sqrt(variance)
 
-        # equal gates at equal voltages leave no nominal difference
+        # Refer the halves' difference as the offset bench does: an imbalance
+        # dC, opposite in the two halves, moves 2 drive dC between them.
+        # Equal gates at equal voltages leave no nominal difference.
         return Offset(corner.name, load.vicm, cox, avt, tuple(counted), half, 0.0,
-                      3.0 * math.sqrt(2.0) * half / self.integrator.drive_v * 1e18)
+                      3.0 * math.sqrt(2.0) * half / (2.0 * self.integrator.drive_v) * 1e18)
 
 
 def widths() -> list[float]:

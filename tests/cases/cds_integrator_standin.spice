@@ -30,10 +30,11 @@ chold_n beam_n ota_inp 2p
 cfb_p outp cfb_p_top {feedback_p}
 cfb_n outn cfb_n_top {feedback_n}
 
-* Charge that a test puts into a beam node in each phase 2 and takes back
-* after the packet is sealed
-cinject_p ph2 beam_p {inject_p}
-cinject_n ph2 beam_n {inject_n}
+* Put a test's charge on the beam nodes.  ph1l_b rises while the beam
+* nodes float between sample and integrate, so the charge integrates, and
+* falls after the seal, when sample takes it away.
+cinject_p ph1l_b beam_p {inject_p}
+cinject_n ph1l_b beam_n {inject_n}
 
 * Sample, hold and integrate
 ssample_p beam_p vicm ph1e vssa switch
@@ -54,8 +55,9 @@ sdrv2_n_ph1 drv2_n drv2_n_ph1 ph1l vssa switch
 sdrv2_n_ph2 drv2_n drv2_n_ph2 ph2l vssa switch
 
 * Reset, each path in series with phase 1
-sreset_out outp reset_out rst vssa switch
-sreset_out_ph1 reset_out outn ph1 vssa switch
+sreset_outp outp reset_outp rst vssa switch
+sreset_out_ph1 reset_outp reset_outn ph1 vssa switch
+sreset_outn outn reset_outn rst vssa switch
 sreset_p cfb_p_top reset_p rst vssa switch
 sreset_p_ph1 reset_p vicm ph1 vssa switch
 sreset_n cfb_n_top reset_n rst vssa switch
