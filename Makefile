@@ -34,7 +34,7 @@ SIZING += build/sizing/cds_switches.json
 CASES := mim_050 mim_100 mim_150 mim_200 mim_smallest mim_pair mim_series
 CASE_VIEWS := $(foreach c,$(CASES),build/cases/spice/$(c).spice build/cases/gds/$(c).gds build/cases/lef/$(c).lef)
 
-.PHONY: all views case-views update-views test pytest signoff signoff-arrays \
+.PHONY: all views case-views update-views test checks pytest signoff signoff-arrays \
 	check-guard check-pending check-floating check-parasitics lock clean tables sizing \
 	update-sizing agree
 
@@ -120,7 +120,13 @@ signoff: views sizing
 signoff-arrays: case-views
 	signoff run signoff/arrays.toml
 
-test: pytest check-pending check-guard check-floating check-parasitics agree signoff-arrays signoff
+# Run the integrator's sign-off beside the tests and the other checks.  Its
+# faults run one simulation at a time for most of its length, so the rest
+# fits beside it; each target's output is printed whole when it ends.
+test: views case-views sizing
+	$(MAKE) -j2 --output-sync=target checks signoff
+
+checks: pytest check-pending check-guard check-floating check-parasitics agree signoff-arrays
 
 # own checks
 check-guard: views case-views

@@ -49,15 +49,10 @@ cload_n outn 0 1p
 * of 1e12 ohm, which costs under 0.01 % of gain.
 .options rshunt=1e12 method=gear
 
-* Start vcmfb at vcmfb_ref and the outputs at vcm
-.param start_vcmfb=0.43
-.ic v(outp)={vcm} v(outn)={vcm} v(xdut.vcmfb)={start_vcmfb}
+* Start with the outputs at vcm
+.include benches/start.inc
 
 .control
-op
-let start = v(xdut.vcmfb_ref)
-alterparam start_vcmfb = $&start
-reset
 option reltol=$&relative abstol=$&absolute vntol=$&voltage
 tran $&largest $&stop
 

@@ -37,12 +37,19 @@ names the row of signoff/pending that keeps the part not built yet.
        ``tests/test_loop.py::test_gain_spread_of_the_design_review``,
        ``test_worse_half_variance_against_a_draw`` and
        ``tests/test_spread.py::test_the_larger_term_needs_the_strings``.
-       The comparison with the Monte Carlo row is open: ``fumarole:bench:mc_gain``.
+       Bench mc_gain's 40 samples at tt give each half's gain a sigma of
+       0.026 % (p) and 0.021 % (n) on the schematic, against 0.0245 %
+       predicted at the combined set's term (docs/cds_integrator.md).
+       The larger term is never sampled: ``fumarole:check:gain_spread_ngspice_set``.
    * - DR-2 The staircase can't span full scale and settling can't start at the edge
      - Serious
      - Packets of Vs (Cs1 + Cs2) make a staircase of 40 steps or more across
        full scale, and settling is measured on the step near the edge.
-     - open: ``fumarole:bench:integ``.
+     - Bench integ: 20 packets from reset, then 42 back across full scale,
+       settling on the outward step at each edge, at every corner
+       (docs/cds_integrator.md).
+       ``tests/test_measure.py::test_quadratic_bow_gives_the_hand_inl`` and
+       ``test_settling_takes_the_worse_edge``.
    * - DR-3 A single emulator unit can't have its centroid central
      - Serious
      - Each half's pair Cs1 + Cs2 is the ratio-setting group, placed
@@ -62,15 +69,18 @@ names the row of signoff/pending that keeps the part not built yet.
      - Serious
      - The offset bench runs the clocks with the plates held still, and a test
        with unequal emulator units checks it.
-     - open: ``fumarole:bench:offset``.
+     - ``tests/test_integrator_decks.py::test_unequal_emulator_units_leave_the_offset_alone_with_still_plates``
+       (cs1 units 10 % larger, on the cell at tt).
+       The stretch row is missed on the switches' mismatch:
+       ``fumarole:check:residual_offset_stretch``.
    * - DR-6 Sign-off simulations overran the CI time
      - Serious
      - Benches are merged, and gain_spread and the stretch rows run at fewer
        corners.
        ``.ci/run`` prints the wall time and CPU minutes of every run.
-     - The run tally is open with the benches: ``fumarole:bench:integ``,
-       ``fumarole:bench:mc_gain``, ``fumarole:bench:offset`` and
-       ``fumarole:bench:noise``.
+     - The CI run's wall time and CPU minutes, and the run tally in
+       docs/cds_integrator.md, section "Runs".
+       The noise bench is open: ``fumarole:bench:noise``.
    * - DR-7 Magic extraction of about 500 MiM units overran the budget
      - Serious
      - CH and the CMFB capacitors use a few large units, and each Miller
@@ -79,6 +89,8 @@ names the row of signoff/pending that keeps the part not built yet.
        "Figures").
        The cmfb's four capacitors are one 0.2 pF unit each in cmfb_caps,
        18 MiM units with its dummies, signed off in signoff/integrator.toml.
+       CH is hold_caps, four 0.5 pF units a side, 24 MiM units with its
+       dummies, signed off there too.
        open: ``fumarole:cell:cmfb`` and ``fumarole:cell:ota``.
    * - DR-8 Sizing to tau <= T/10 misses the settling row
      - Serious
@@ -87,13 +99,19 @@ names the row of signoff/pending that keeps the part not built yet.
        T/10 stays a tested necessary check.
      - ``tests/test_loop.py::test_sizing_to_t_over_10_misses_the_row_and_sizing_to_the_row_meets_it``
        and ``test_tau_rule_edges``.
-       The bench that measures the row is open: ``fumarole:bench:integ``.
+       Bench integ meets the row at every corner on the schematic, and
+       ``tests/test_integrator_decks.py::test_predicted_settling_agrees_with_integ``
+       holds the engine's prediction to it at tt.
    * - DR-9 Benches measured below the simulator's accuracy
      - Serious
-     - The decks run at tight tolerances (reltol 1e-5 in benches/ota.sp).
+     - The decks run at tight tolerances: reltol 1e-5 in every bench, and a
+       largest step of 10 ns in integ, mc_gain and offset.
      - ``tests/test_hand_checks.py::test_halving_the_tolerances_moves_each_figure_little``
-       and ``test_settling_measure_on_a_single_pole_stand_in``.
-       open: ``fumarole:bench:integ`` and ``fumarole:bench:noise``.
+       (ota),
+       ``tests/test_integrator_decks.py::test_halving_the_tolerances_moves_each_figure_under_a_tenth_of_its_margin``
+       (integ, mc_gain, offset) and
+       ``tests/test_measure.py::test_single_pole_settles_in_ln1000_tau``.
+       open: ``fumarole:bench:noise``.
    * - DR-10 The guard-ring fault's phrase also printed on a clean run
      - Serious
      - The fault says "guard ring missing", printed only on a miss, and
@@ -139,15 +157,21 @@ names the row of signoff/pending that keeps the part not built yet.
      - The switched capacitors meet the outputs in phase 1 (cell cmfb).
      - ``tests/test_cmfb.py::test_each_switch_takes_its_phase_and_joins_its_nodes``
        holds the switched capacitors on the outputs in phase 1.
-       Integ settling at both edges is open: ``fumarole:bench:integ``.
+       Bench integ measures settling at both edges and keeps the worse, at
+       every corner (``settle_first_us``, ``settle_second_us``).
    * - CM-2 A reset across CFB puts the OTA inputs where the pfet pair starves
      - Serious at ss_cold
      - vicm is made on chip from ibias (``vicm_source`` into ``vicm_resistor``
        in designs/ota.json), and the engine places it inside the pair's input
        window at every corner.
-       The differential reset gated with phase 1 is open with the integrator.
-     - ``tests/test_ota.py::test_vicm_inside_the_window_at_every_corner``.
-       The reset case at ss_cold is open: ``fumarole:bench:integ``.
+       The reset shorts the outputs and puts CFB's free plates on vicm, each
+       path through a gate on rst and one on ph1.
+     - ``tests/test_ota.py::test_vicm_inside_the_window_at_every_corner``,
+       ``tests/test_integrator.py::test_reset_is_gated_with_phase_one`` and
+       bench integ, which holds the reset over two periods at every corner,
+       ss_cold among them, and prints the OTA input common mode.
+       ``tests/test_integrator_decks.py::test_input_common_mode_stays_inside_the_predicted_window``
+       at tt.
    * - CM-3 No bench sees the common-mode loop
      - Serious
      - The fix of R2-1, whose ota bench breaks the common-mode loop at vcmfb.

@@ -180,13 +180,19 @@ def test_integ_stopped_two_steps_into_its_second_run_fails(tmp_path):
     print(f"integ: {error.value}")
 
 
+def standin_with_outputs(folder: Path, outp: str, outn: str) -> Path:
+    """A copy of the stand-in whose two output sources are the lines given."""
+    text = STANDIN.read_text(encoding="utf-8")
+    text = replaced(text, "eoutp outp vcm ota_inp ota_inn {gain / 2}", outp)
+    text = replaced(text, "eoutn outn vcm ota_inn ota_inp {gain / 2}", outn)
+    path = folder / "standin.spice"
+    path.write_text(text)
+    return path
+
+
 @pytest.mark.parametrize("bench", ["integ", "mc_gain", "offset"])
 def test_stand_in_whose_outputs_have_no_value_fails(tmp_path, bench):
-    text = STANDIN.read_text(encoding="utf-8")
-    text = replaced(text, "eoutp outp vcm ota_inp ota_inn {gain / 2}", "boutp outp vssa v = sqrt(-1)")
-    text = replaced(text, "eoutn outn vcm ota_inn ota_inp {gain / 2}", "boutn outn vssa v = sqrt(-1)")
-    broken = tmp_path / "standin.spice"
-    broken.write_text(text)
+    broken = standin_with_outputs(tmp_path, "boutp outp vssa v = sqrt(-1)", "boutn outn vssa v = sqrt(-1)")
     with pytest.raises(simulate.SimulationError) as error:
         simulate.run(standin_deck(bench, standin=broken), tmp_path / "run", bench)
     print(f"{bench}: {error.value}")
@@ -195,11 +201,8 @@ def test_stand_in_whose_outputs_have_no_value_fails(tmp_path, bench):
 @pytest.mark.parametrize("bench", ["mc_gain", "offset"])
 def test_stand_in_stuck_at_its_common_mode_fails(tmp_path, bench):
     # an OTA without gain holds both outputs at vcm: no drift, but no cell
-    text = STANDIN.read_text(encoding="utf-8")
-    text = replaced(text, "eoutp outp vcm ota_inp ota_inn {gain / 2}", "eoutp outp vcm ota_inp ota_inn 0")
-    text = replaced(text, "eoutn outn vcm ota_inn ota_inp {gain / 2}", "eoutn outn vcm ota_inn ota_inp 0")
-    stuck = tmp_path / "standin.spice"
-    stuck.write_text(text)
+    stuck = standin_with_outputs(tmp_path, "eoutp outp vcm ota_inp ota_inn 0",
+                                 "eoutn outn vcm ota_inn ota_inp 0")
     try:
         output = simulate.run(standin_deck(bench, standin=stuck), tmp_path / "run", bench)
     except simulate.SimulationError as error:

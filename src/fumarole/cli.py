@@ -84,19 +84,20 @@ def size(design: str, tables: Path, out: Path) -> int:
     return 0
 
 
-def size_cmfb(tables: Path, out: Path) -> int:
-    """Size the SC CMFB's switches; write its description and report."""
-    from . import cmfb, devices, simulate
+def size_switches_of(module, stem: str, tables: Path, out: Path) -> int:
+    """Size a cell's switches with its engine module; write its description
+    and report as build/sizing/STEM.json and STEM.txt."""
+    from . import devices, simulate
     try:
-        sizing = cmfb.size(tables)
-        text = cmfb.report(sizing, simulate.corners())
-    except (cmfb.SizingError, devices.DeviceError, simulate.SimulationError) as error:
+        sizing = module.size(tables)
+        text = module.report(sizing, simulate.corners())
+    except (module.SizingError, devices.DeviceError, simulate.SimulationError) as error:
         raise SystemExit(f"fumarole: {error}") from None
     out.mkdir(parents=True, exist_ok=True)
-    (out / "cmfb.json").write_text(cmfb.to_json(sizing.description))
-    (out / "cmfb.txt").write_text(text)
+    (out / f"{stem}.json").write_text(module.to_json(sizing.description))
+    (out / f"{stem}.txt").write_text(text)
     print(text, end="")
-    print(f"wrote {out / 'cmfb.json'} and {out / 'cmfb.txt'}")
+    print(f"wrote {out / (stem + '.json')} and {out / (stem + '.txt')}")
     return 0
 
 
@@ -125,22 +126,6 @@ def netlist_cmfb(root: Path, description: str, out: Path) -> int:
     out.write_text(text)
     print(f"{d.cell}: {len(d.transistors)} transistors, {d.caps} with "
           f"{len(placement.devices)} MiM -> {out}")
-    return 0
-
-
-def size_switches(tables: Path, out: Path) -> int:
-    """Size the CDS integrator's switches; write their description and report."""
-    from . import devices, simulate, switches
-    try:
-        sizing = switches.size(tables)
-        text = switches.report(sizing, simulate.corners())
-    except (switches.SizingError, devices.DeviceError, simulate.SimulationError) as error:
-        raise SystemExit(f"fumarole: {error}") from None
-    out.mkdir(parents=True, exist_ok=True)
-    (out / "cds_switches.json").write_text(switches.to_json(sizing.description))
-    (out / "cds_switches.txt").write_text(text)
-    print(text, end="")
-    print(f"wrote {out / 'cds_switches.json'} and {out / 'cds_switches.txt'}")
     return 0
 
 
@@ -189,9 +174,11 @@ def main(argv=None) -> int:
     n.add_argument("--out", required=True)
     args = parser.parse_args(argv)
     if args.command == "size" and args.design == "switches":
-        return size_switches(Path(args.tables), Path(args.out))
+        from . import switches
+        return size_switches_of(switches, "cds_switches", Path(args.tables), Path(args.out))
     if args.command == "size" and args.design == "cmfb":
-        return size_cmfb(Path(args.tables), Path(args.out))
+        from . import cmfb
+        return size_switches_of(cmfb, "cmfb", Path(args.tables), Path(args.out))
     if args.command == "size":
         return size(args.design, Path(args.tables), Path(args.out))
     if args.command == "predict":

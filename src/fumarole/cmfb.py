@@ -435,16 +435,21 @@ def size(folder: str | Path = "build/devices", root: Path = ROOT) -> Sizing:
 
 # ---- report ----------------------------------------------------------------
 
+def requirement_lines(requirements: list) -> list[str]:
+    """The requirements table of a sizing report, and a blank line."""
+    lines = ["Requirement                 Value          Source"]
+    for name, source, value, unit in requirements:
+        lines.append(f"{name:<27} {value:9.4g} {unit:<4} {source}")
+    return lines + [""]
+
+
 def report(sizing: Sizing, corners: list[simulate.Corner]) -> str:
     d = sizing.description
     lines = [f"Sizing of {d.cell} from specs/integrator.toml, signoff/integrator.limits.toml "
              f"and the device tables", ""]
 
     # list the requirements
-    lines.append("Requirement                 Value          Source")
-    for name, source, value, unit in sizing.requirements:
-        lines.append(f"{name:<27} {value:9.4g} {unit:<4} {source}")
-    lines.append("")
+    lines += requirement_lines(sizing.requirements)
 
     # list the devices
     lines.append("Device             kind  fingers  W um  L um  nets (d g s b)")

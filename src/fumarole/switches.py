@@ -245,13 +245,10 @@ class Figure:
 
 def worst(rows: list, key: str):
     """The row with the largest value of key; the first of equals."""
-    if not rows:
-        raise SizingError(f"no rows to take the worst {key} of")
-    found = rows[0]
-    for row in rows[1:]:
-        if getattr(row, key) > getattr(found, key):
-            found = row
-    return found
+    try:
+        return cmfb.worst(rows, key)
+    except cmfb.SizingError as error:
+        raise SizingError(str(error)) from None
 
 
 @dataclass(frozen=True)
@@ -626,10 +623,7 @@ def report(sizing: Sizing, corners: list[simulate.Corner]) -> str:
              f"signoff/integrator.limits.toml, designs/ota.json and the device tables", ""]
 
     # list the requirements
-    lines.append("Requirement                 Value          Source")
-    for name, source, value, unit in sizing.requirements:
-        lines.append(f"{name:<27} {value:9.4g} {unit:<4} {source}")
-    lines.append("")
+    lines += cmfb.requirement_lines(sizing.requirements)
 
     # list the gates of each role
     lines.append("Role       W nfet  W pfet  L nfet  L pfet  gates")

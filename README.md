@@ -14,7 +14,8 @@ The whole set-up on a fresh machine, from the project's root:
 
 `make` makes the virtual environment `.venv` from PyPI (pyproject.toml) and
 builds every view from source into build/.  `make test` builds the device
-tables, sizes both OTAs, runs the tests and the own checks (guard rings,
+tables, sizes both OTAs, the CMFB's and the integrator's switches, runs the
+tests and the own checks (guard rings,
 floating nets, the emulator's middle-node parasitics, the pending list),
 compares the sizing engine with ngspice (`make agree`), and runs both
 sign-off configurations whole.  CI runs
@@ -40,10 +41,10 @@ list.  Only a run whose last line is `SIGNOFF PASS` is signed off.
 | signoff/arrays.toml | the array compiler's test list through sign-off |
 | signoff/pending | what is not met or not built yet |
 | src/fumarole/ | the sizing engine, the kit's mismatch terms, array compiler, netlister, views and own checks |
-| designs/ | the one description of each block; ota.json, ota2.json and cmfb.json are the sizing engine's, copied by `make update-sizing` |
-| benches/ | ngspice benches that signoff runs |
+| designs/ | the one description of each block; integrator.py holds the arrays and the integrator's topology, and ota.json, ota2.json, cmfb.json and cds_switches.json are the sizing engine's, copied by `make update-sizing` |
+| benches/ | ngspice benches that signoff runs; clocks.inc holds the integrator benches' clocks and reset |
 | tests/ | tests; tests/cases own inputs (the compiler's test list among them), tests/faults planted faults |
-| docs/ | design notes: the compiler (mim_arrays.md), cfb_array, the OTA and its sizing (ota.md), the common-mode feedback (cmfb.md) |
+| docs/ | design notes: the compiler (mim_arrays.md), cfb_array, the OTA and its sizing (ota.md), the common-mode feedback (cmfb.md), the integrator, its switches, benches and crossings (cds_integrator.md) |
 | doc/design_review.rst | the review's failing cases, their fixes and the tests or runs that cover them |
 
 ## Sizing
@@ -51,15 +52,18 @@ list.  Only a run whose last line is `SIGNOFF PASS` is signed off.
 | command | what |
 |---|---|
 | `make tables` | characterise the kit's lvt devices at every corner into build/devices |
-| `make sizing` | size both OTAs and the cmfb's switches into build/sizing, each with its report |
+| `make sizing` | size both OTAs, the cmfb's switches and the integrator's switches into build/sizing, each with its report |
 | `make update-sizing` | copy the sizing to designs/ after a change to the engine |
 | `make agree` | compare the engine's predictions with ngspice and print one table |
 | `fumarole predict designs/ota.json` | predict a description's figures at every corner |
 | `make check-floating` | hold that the emulator's string middle nodes are cfb_array's only nets without a DC path |
 | `make check-parasitics` | measure each middle node's parasitic and each half's drive-to-X coupling with Magic |
 
-docs/ota.md describes the OTA, the steps of its sizing and its figures, and
-docs/cmfb.md the common-mode feedback and the loop's bench.
+docs/ota.md describes the OTA, the steps of its sizing and its figures,
+docs/cmfb.md the common-mode feedback and the loop's bench, and
+docs/cds_integrator.md the integrator's ports, switches, clocks, benches and
+figures.  signoff/outside_ci/crossings.toml adds the crossings of the operating ranges
+that the locked corners leave out, for `signoff sim` runs outside CI.
 `fumarole size integrator` ends its report with the gain spread predicted
 for cfb_array at the MiM mismatch term of each of the kit's two model sets
 (docs/cfb_array.md).

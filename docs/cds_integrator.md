@@ -133,7 +133,88 @@ within 50 mV of vcm at every settled sample, at every corner.
 
 ## Figures at each corner
 
-RESULTS_TABLE
+The figures come from the signoff run of this commit on the schematic
+(`signoff run signoff/integrator.toml`, its runs under
+`build/signoff/integrator/spec/`).  The predicted settling is the engine's
+(build/sizing/cds_switches.txt): the OTA's slew and two poles with the
+integrate switch's pole as a third, and no CMFB kick in phase 2, since the
+CMFB's switched capacitors meet the outputs only in phase 1.  The window is
+the engine's input window of the OTA's pair (build/sizing/ota.txt).
+
+| corner | settling us, predicted | settling us, first edge | settling us, second edge | supply uA | full scale Vpp | INL % | vocm error mV | OTA input common mode V | window V |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 1.151 | 1.233 | 1.254 | 8.693 | 1.9345 | 0.0092 | 3.51 | 0.438 to 0.485 | 0.107 to 0.817 |
+| ss_hot | 1.404 | 1.474 | 1.531 | 8.466 | 1.9345 | 0.0040 | 3.55 | 0.490 to 0.543 | 0.162 to 0.743 |
+| ss_cold | 0.938 | 1.372 | 1.421 | 7.894 | 1.9345 | 0.0032 | 2.23 | 0.465 to 0.518 | 0.000 to 0.591 |
+| ff_hot | 1.437 | 1.072 | 1.095 | 9.295 | 1.9341 | 0.0293 | 3.80 | 0.396 to 0.441 | 0.202 to 1.029 |
+| ff_cold | 0.946 | 0.996 | 1.007 | 8.924 | 1.9342 | 0.0446 | 3.42 | 0.383 to 0.427 | 0.037 to 0.875 |
+| sf_cold | 0.880 | 1.286 | 1.331 | 7.854 | 1.9344 | 0.0077 | 3.06 | 0.405 to 0.450 | -0.112 to 0.535 |
+| fs_hot | 1.267 | 1.239 | 1.250 | 9.080 | 1.9303 | 0.0079 | 3.36 | 0.457 to 0.502 | 0.353 to 0.924 |
+
+Every binding row of the integrator and the own row vocm_err are met on the
+schematic at every corner.  They stay open in signoff/pending until the
+integrator is drawn and judged after extraction.  Each run begins with the
+reset held over two periods, so the reset case at ss_cold is the ss_cold
+run: the staircase after the release reaches full scale and settles there,
+and the OTA input common mode keeps 73 mV from the window's upper edge.
+
+The engine's settling prediction is within 9 % of the bench at tt, ss_hot,
+ff_cold and fs_hot, and tests/test_integrator_decks.py holds it to 25 % at
+tt.  At ss_cold and sf_cold it reads 34 % short and at ff_hot 31 % long, so
+the model is no sizing margin at the cold corners.
+
+### Gain spread
+
+mc_gain ran 40 mismatch samples at each of tt, ss_hot and ff_cold.  The
+samples load the combined model set, whose MiM term is 0.0665 % a unit
+(docs/cfb_array.md).  The worse half's error and each half's spread are
+these.
+
+| corner | worse half, mean % | sigma % | mean - 3 sigma % | mean + 3 sigma % | half p sigma % | half n sigma % |
+|---|---|---|---|---|---|---|
+| tt | -0.078 | 0.018 | -0.131 | -0.026 | 0.025 | 0.021 |
+| ss_hot | -0.077 | 0.019 | -0.135 | -0.019 | 0.027 | 0.021 |
+| ff_cold | -0.077 | 0.018 | -0.131 | -0.022 | 0.028 | 0.022 |
+
+`fumarole size integrator` predicts a half's sigma of 0.0245 % at the
+combined set and a worse-half 3 sigma of 0.094 % (build/sizing/ota.txt).
+The bench's halves agree within 15 %.  Its mean of -0.08 % is the
+schematic's own error, finite gain and the switches' charge among it.  The
+ngspice set's larger term, 0.406 % a unit, is never sampled by signoff
+(signoff/pending, `fumarole:check:gain_spread_ngspice_set`).
+
+### Offset
+
+offset ran 40 mismatch samples at tt.  The drift reads from -70.6 to
++66.3 aF, sigma 33.1 aF, and 32 samples fall outside the stretch row's
+10 aF.  With no mismatch the cell reads -6.0 aF (tests/test_integrator_decks.py).
+The engine predicts the switches' share from their threshold mismatch, with
+both halves' gates equal so that nothing is left nominally.
+
+| source | 3 sigma aF |
+|---|---|
+| engine, half of each channel's charge on its sealed node | 72 |
+| engine, weighted by where each charge goes in the network | 206 |
+| bench, 40 samples at tt | 99 |
+
+At vicm the pfets of sample, hold and integrate hold no channel, so the
+nfets' charge goes uncompensated, and hold's charge on the OTA input
+counts 2.85 times on CFB.  The stretch row stands in signoff/pending as
+`fumarole:check:residual_offset_stretch`.
+
+### The dropped-unit fault
+
+The fault dropped_cfb_unit (tests/faults/dropped_cfb_unit.patch) takes one
+unit from cfb_p.  `fumarole size integrator` predicts half p's error at
++0.957 % with a 3-sigma spread of 0.073 % at the combined set.  That
+prediction counts the drawn middle-node parasitic (-0.100 %), which the
+schematic does not have, and the bench's own -0.08 % then takes its place.
+
+FAULT_RESULT
+
+## Runs
+
+RUNS_TABLE
 
 ## Crossings
 
