@@ -126,7 +126,9 @@ signoff-arrays: case-views
 test: views case-views sizing
 	$(MAKE) -j2 --output-sync=target checks signoff
 
-checks: pytest check-pending check-guard check-floating check-parasitics agree signoff-arrays
+# one after another: the tests and check-floating both run signoff extract
+checks:
+	$(MAKE) -j1 pytest check-pending check-guard check-floating check-parasitics agree signoff-arrays
 
 # own checks
 check-guard: views case-views

@@ -18,7 +18,8 @@ tables, sizes both OTAs, the CMFB's and the integrator's switches, runs the
 tests and the own checks (guard rings,
 floating nets, the emulator's middle-node parasitics, the pending list),
 compares the sizing engine with ngspice (`make agree`), and runs both
-sign-off configurations whole.  CI runs
+sign-off configurations whole.  The integrator's sign-off runs beside the
+rest, so each part's output appears whole when that part ends.  CI runs
 `bash .ci/run`, which first installs the Debian packages it uses and checks
 that every tool below answers.
 
@@ -42,7 +43,7 @@ list.  Only a run whose last line is `SIGNOFF PASS` is signed off.
 | signoff/pending | what is not met or not built yet |
 | src/fumarole/ | the sizing engine, the kit's mismatch terms, array compiler, netlister, views and own checks |
 | designs/ | the one description of each block; integrator.py holds the arrays and the integrator's topology, and ota.json, ota2.json, cmfb.json and cds_switches.json are the sizing engine's, copied by `make update-sizing` |
-| benches/ | ngspice benches that signoff runs; clocks.inc holds the integrator benches' clocks and reset |
+| benches/ | ngspice benches that signoff runs; clocks.inc and start.inc hold the integrator benches' clocks, reset and starting point |
 | tests/ | tests; tests/cases own inputs (the compiler's test list among them), tests/faults planted faults |
 | docs/ | design notes: the compiler (mim_arrays.md), cfb_array, the OTA and its sizing (ota.md), the common-mode feedback (cmfb.md), the integrator, its switches, benches and crossings (cds_integrator.md) |
 | doc/design_review.rst | the review's failing cases, their fixes and the tests or runs that cover them |

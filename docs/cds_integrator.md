@@ -103,9 +103,12 @@ The next stage's sample is taken as the integrate switch starts to open.
 Three plain ngspice decks under benches/ hold the integrator, with 1.5 pF
 from each beam node to ground and 1 pF on each output.  Each starts with the
 reset held over two periods, released in phase 2.  The CMFB's capacitors
-leave vcmfb without a DC value, so each deck first finds vcmfb_ref in an
-operating point and starts the transient with vcmfb there and the outputs at
-vcm.  The decks run at reltol 1e-5 with a largest step of 10 ns, and
+leave vcmfb without a DC value, so benches/start.inc bisects, over sixteen
+operating points of the transient, for the vcmfb that puts the outputs at
+vcm, and the transient starts from it.  Starting vcmfb at vcmfb_ref instead
+left some mismatch samples with the outputs at a rail for the first periods,
+since the common-mode gain turns the replica's offset of a few mV into
+volts.  The decks run at reltol 1e-5 with a largest step of 10 ns, and
 `.options rshunt=1e12` gives the emulator's string middle nodes a DC path.
 
 | bench | what it does | figures |
