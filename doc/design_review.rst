@@ -38,7 +38,7 @@ names the row of signoff/pending that keeps the part not built yet.
        ``test_worse_half_variance_against_a_draw`` and
        ``tests/test_spread.py::test_the_larger_term_needs_the_strings``.
        Bench mc_gain's 40 samples at tt give each half's gain a sigma of
-       0.026 % (p) and 0.021 % (n) on the schematic, against 0.0245 %
+       0.024 % (p) and 0.021 % (n) on the schematic, against 0.0245 %
        predicted at the combined set's term (docs/cds_integrator.md).
        The larger term is never sampled: ``fumarole:check:gain_spread_ngspice_set``.
    * - DR-2 The staircase can't span full scale and settling can't start at the edge

@@ -267,6 +267,19 @@ def worst(rows: list, key: str):
     return found
 
 
+def least(grid: list, meets) -> int:
+    """Index of the first grid value that meets, where every later one meets
+    too and the last one does; a wider gate only conducts more."""
+    low, high = -1, len(grid) - 1
+    while high - low > 1:
+        middle = (low + high) // 2
+        if meets(grid[middle]):
+            high = middle
+        else:
+            low = middle
+    return high
+
+
 def capacitance(corner: simulate.Corner) -> float:
     """The drawn unit of cmfb_caps at the corner's capacitor corner."""
     return _unit(ota.CMFB_SENSE_F, {None: "nom", "low": "low", "high": "high"}[corner.cap])
@@ -396,15 +409,11 @@ def size(folder: str | Path = "build/devices", root: Path = ROOT) -> Sizing:
                           f"{sizing.settle_limit_s * 1e9:.1f} ns")
 
     # bisect for the least bottom-plate width that settles
-    low, high = -1, len(widths) - 1
-    while high - low > 1:
-        middle = (low + high) // 2
-        rows = [sizing.figures(c, draft(top_w, widths[middle])) for c in corners]
-        if worst(rows, "settle_s").settle_s <= sizing.settle_limit_s:
-            high = middle
-        else:
-            low = middle
-    bottom_w = widths[high]
+    def settles(w: float) -> bool:
+        rows = [sizing.figures(c, draft(top_w, w)) for c in corners]
+        return worst(rows, "settle_s").settle_s <= sizing.settle_limit_s
+
+    bottom_w = widths[least(widths, settles)]
     rows = [sizing.figures(c, draft(top_w, bottom_w)) for c in corners]
 
     # keep the sizes and the requirements they meet

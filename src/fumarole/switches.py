@@ -472,14 +472,7 @@ def least_width(sizing: Sizing, role: str, corners: list[simulate.Corner]) -> fl
                           f"{over.at_v:.3f} V)")
 
     # bisect; a wider gate only conducts more
-    low, high = -1, len(grid) - 1
-    while high - low > 1:
-        middle = (low + high) // 2
-        if missed(grid[middle]).meets:
-            high = middle
-        else:
-            low = middle
-    return grid[high]
+    return grid[cmfb.least(grid, lambda w: missed(w).meets)]
 
 
 def size(folder: str | Path = "build/devices", root: Path = ROOT) -> Sizing:

@@ -136,8 +136,8 @@ within 50 mV of vcm at every settled sample, at every corner.
 
 ## Figures at each corner
 
-The figures come from the signoff run of this commit on the schematic
-(`signoff run signoff/integrator.toml`, its runs under
+The figures come from signoff's run on the schematic in the CI run of
+commit c8af128 (`signoff run signoff/integrator.toml`, its runs under
 `build/signoff/integrator/spec/`).  The predicted settling is the engine's
 (build/sizing/cds_switches.txt): the OTA's slew and two poles with the
 integrate switch's pole as a third, and no CMFB kick in phase 2, since the
@@ -146,38 +146,38 @@ the engine's input window of the OTA's pair (build/sizing/ota.txt).
 
 | corner | settling us, predicted | settling us, first edge | settling us, second edge | supply uA | full scale Vpp | INL % | vocm error mV | OTA input common mode V | window V |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 1.151 | 1.233 | 1.254 | 8.693 | 1.9345 | 0.0092 | 3.51 | 0.438 to 0.485 | 0.107 to 0.817 |
-| ss_hot | 1.404 | 1.474 | 1.531 | 8.466 | 1.9345 | 0.0040 | 3.55 | 0.490 to 0.543 | 0.162 to 0.743 |
-| ss_cold | 0.938 | 1.372 | 1.421 | 7.894 | 1.9345 | 0.0032 | 2.23 | 0.465 to 0.518 | 0.000 to 0.591 |
-| ff_hot | 1.437 | 1.072 | 1.095 | 9.295 | 1.9341 | 0.0293 | 3.80 | 0.396 to 0.441 | 0.202 to 1.029 |
-| ff_cold | 0.946 | 0.996 | 1.007 | 8.924 | 1.9342 | 0.0446 | 3.42 | 0.383 to 0.427 | 0.037 to 0.875 |
-| sf_cold | 0.880 | 1.286 | 1.331 | 7.854 | 1.9344 | 0.0077 | 3.06 | 0.405 to 0.450 | -0.112 to 0.535 |
-| fs_hot | 1.267 | 1.239 | 1.250 | 9.080 | 1.9303 | 0.0079 | 3.36 | 0.457 to 0.502 | 0.353 to 0.924 |
+| tt | 1.151 | 1.232 | 1.254 | 8.693 | 1.9345 | 0.0092 | 3.51 | 0.437 to 0.485 | 0.107 to 0.817 |
+| ss_hot | 1.404 | 1.469 | 1.530 | 8.467 | 1.9345 | 0.0040 | 3.57 | 0.477 to 0.536 | 0.162 to 0.743 |
+| ss_cold | 0.938 | 1.370 | 1.421 | 7.895 | 1.9345 | 0.0032 | 2.23 | 0.462 to 0.516 | 0.000 to 0.591 |
+| ff_hot | 1.437 | 1.070 | 1.094 | 9.295 | 1.9341 | 0.0293 | 4.24 | 0.385 to 0.434 | 0.202 to 1.029 |
+| ff_cold | 0.946 | 0.994 | 1.007 | 8.925 | 1.9342 | 0.0447 | 5.01 | 0.373 to 0.422 | 0.037 to 0.875 |
+| sf_cold | 0.880 | 1.287 | 1.331 | 7.853 | 1.9344 | 0.0077 | 3.06 | 0.407 to 0.453 | -0.112 to 0.535 |
+| fs_hot | 1.267 | 1.240 | 1.250 | 9.080 | 1.9303 | 0.0079 | 4.85 | 0.459 to 0.504 | 0.353 to 0.924 |
 
 Every binding row of the integrator and the own row vocm_err are met on the
 schematic at every corner.  They stay open in signoff/pending until the
 integrator is drawn and judged after extraction.  Each run begins with the
 reset held over two periods, so the reset case at ss_cold is the ss_cold
 run: the staircase after the release reaches full scale and settles there,
-and the OTA input common mode keeps 73 mV from the window's upper edge.
+and the OTA input common mode keeps 75 mV from the window's upper edge.
 
 The engine's settling prediction is within 9 % of the bench at tt, ss_hot,
 ff_cold and fs_hot, and tests/test_integrator_decks.py holds it to 25 % at
 tt.  At ss_cold and sf_cold it reads 34 % short and at ff_hot 31 % long, so
-the model is no sizing margin at the cold corners.
+at the cold corners it gives no margin to size against.
 
 ### Gain spread
 
-mc_gain ran 40 mismatch samples at each of tt, ss_hot and ff_cold.  The
-samples load the combined model set, whose MiM term is 0.0665 % a unit
-(docs/cfb_array.md).  The worse half's error and each half's spread are
-these.
+mc_gain ran 40 mismatch samples at each of tt, ss_hot and ff_cold in the
+same run.  The samples load the combined model set, whose MiM term is
+0.0665 % a unit (docs/cfb_array.md).  The worse half's error and each half's
+spread are these.
 
 | corner | worse half, mean % | sigma % | mean - 3 sigma % | mean + 3 sigma % | half p sigma % | half n sigma % |
 |---|---|---|---|---|---|---|
-| tt | -0.078 | 0.018 | -0.131 | -0.026 | 0.025 | 0.021 |
-| ss_hot | -0.077 | 0.019 | -0.135 | -0.019 | 0.027 | 0.021 |
-| ff_cold | -0.077 | 0.018 | -0.131 | -0.022 | 0.028 | 0.022 |
+| tt | -0.078 | 0.017 | -0.129 | -0.027 | 0.024 | 0.021 |
+| ss_hot | -0.076 | 0.017 | -0.126 | -0.027 | 0.024 | 0.021 |
+| ff_cold | -0.078 | 0.016 | -0.126 | -0.029 | 0.025 | 0.021 |
 
 `fumarole size integrator` predicts a half's sigma of 0.0245 % at the
 combined set and a worse-half 3 sigma of 0.094 % (build/sizing/ota.txt).
@@ -188,17 +188,18 @@ ngspice set's larger term, 0.406 % a unit, is never sampled by signoff
 
 ### Offset
 
-offset ran 40 mismatch samples at tt.  The drift reads from -70.6 to
-+66.3 aF, sigma 33.1 aF, and 32 samples fall outside the stretch row's
-10 aF.  With no mismatch the cell reads -6.0 aF (tests/test_integrator_decks.py).
-The engine predicts the switches' share from their threshold mismatch, with
-both halves' gates equal so that nothing is left nominally.
+offset ran 40 mismatch samples at tt in the same run.  The drift reads from
+-71.1 to +69.0 aF, sigma 35.9 aF, and 34 samples fall outside the stretch
+row's 10 aF.  With no mismatch the cell reads -0.00001 aF at tt (the cell
+runs of tests/test_integrator_decks.py in that CI run).  The engine predicts
+the switches' share from their threshold mismatch, with both halves' gates
+equal so that nothing is left nominally.
 
 | source | 3 sigma aF |
 |---|---|
 | engine, half of each channel's charge on its sealed node | 72 |
 | engine, weighted by where each charge goes in the network | 206 |
-| bench, 40 samples at tt | 99 |
+| bench, 40 samples at tt | 108 |
 
 At vicm the pfets of sample, hold and integrate hold no channel, so the
 nfets' charge goes uncompensated, and hold's charge on the OTA input
@@ -213,12 +214,68 @@ unit from cfb_p.  `fumarole size integrator` predicts half p's error at
 prediction counts the drawn middle-node parasitic (-0.100 %), which the
 schematic does not have, and the bench's own -0.08 % then takes its place.
 
-FAULT_RESULT
+signoff's fault run in CI (commit c8af128) gives half p's error on the
+schematic as follows.
+
+| corner | mean % | sigma % | mean + 3 sigma % |
+|---|---|---|---|
+| tt | +0.919 | 0.026 | 0.996 |
+| ss_hot | +0.924 | 0.028 | 1.007 |
+| ff_cold | +0.919 | 0.027 | 1.000 |
+
+The row fails at ss_hot and ff_cold, so the fault is caught, by 0.007 % at
+ss_hot; at tt alone it would pass.  The engine's mean is 0.04 % high.  With
+one half driven, the beam nodes move together, so the other half's CFB takes
+a part of the packet, and the engine's model of a half leaves that out.
 
 ## Runs
 
-RUNS_TABLE
+The CI run of commit c8af128 (`bash .ci/run` on a clean clone, an empty
+HOME) took 39 min 24 s and 127.1 CPU minutes.  `make test` runs the
+integrator's sign-off beside the tests and the other checks.  Its spec check
+took 554 s and its faults 1517 s, since signoff runs each fault's
+simulations one at a time and dropped_cfb_unit has 120 of them.  The ngspice
+runs of that CI run were these.
+
+| part | runs |
+|---|---|
+| bench ota, 7 corners and 40 samples at tt | 47 |
+| bench integ, 7 corners | 7 |
+| bench mc_gain, 40 samples at each of tt, ss_hot and ff_cold | 120 |
+| bench offset, 40 samples at tt | 40 |
+| faults: the input pair twice and the common-mode sign at 7 corners each, dropped_cfb_unit at 120 samples | 141 |
+| signoff/arrays.toml | 3 |
+| `make agree` | 14 |
+| device tables | 14 |
+| decks written under pytest's temporary folders | 74 |
+| total | 460 |
 
 ## Crossings
 
-CROSSINGS_TABLE
+The locked corners pair low supply with slow devices and high supply with
+fast ones.  signoff/outside_ci/crossings.toml adds three crossings that the
+ranges allow and the corners leave out, and you run them outside CI, one
+bench and corner at a time:
+
+    signoff sim signoff/outside_ci/crossings.toml integ --schematic --samples 0 --corner ss_cold_low
+    signoff sim signoff/outside_ci/crossings.toml ota --schematic --samples 0 --corner ss_cold_low
+
+and the same for ff_hot_low_supply and tt_hot_low_supply.  The figures below
+come from those runs on commit c8af128.
+
+| crossing | process, supply, temperature, res and cap | settling us | supply uA | full scale Vpp | INL % | vocm error mV | OTA input common mode V | OTA gain dB | noise nV/sqrt(Hz) | common-mode margin deg | recovery mV |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss_cold_low | ss, 1.3 V, -40 C, low | 1.235 | 7.993 | 1.9343 | 0.0094 | 2.58 | 0.341 to 0.382 | 67.8 | 47.3 | 56.5 | 0.55 |
+| ff_hot_low_supply | ff, 1.3 V, 85 C, high | 1.460 | 8.921 | 1.9333 | 0.0054 | 2.94 | 0.513 to 0.566 | 68.8 | 61.5 | 66.3 | 2.32 |
+| tt_hot_low_supply | tt, 1.3 V, 85 C, typical | 1.335 | 8.696 | 1.9343 | 0.0065 | 3.39 | 0.431 to 0.480 | 68.8 | 61.8 | 62.6 | 1.89 |
+
+Every row holds at each crossing, so none needed a mend or a row of its own.
+At ss_cold_low the low resistor corner lowers vicm, and the OTA input sits
+at 0.34 to 0.38 V.  The engine sizes no window at the crossings; at ss_cold
+the window reaches down to 0.000 V, so the pair keeps its tail there.
+
+A first run of the ota bench at ss_cold_low also drew the 40 mismatch
+samples of the stretch rows psrr and cmrr.  Three of them stopped in the
+common-mode recovery transient with "timestep too small" on the bench's
+ideal loop (node bcm).  The crossings are runs at corners, so the table
+runs with `--samples 0`; those three samples were not followed further.
