@@ -1,22 +1,18 @@
 """Integrator netlist."""
 
-import importlib.util
 import re
 from pathlib import Path
 from types import SimpleNamespace
 
 import pytest
 
-from fumarole import arrays, integrator, netlist, switches
+from fumarole import arrays, descriptions, integrator, netlist, switches
 
 ROOT = Path(__file__).resolve().parent.parent
 
 
 def load_design():
-    spec = importlib.util.spec_from_file_location("designs.integrator", ROOT / "designs/integrator.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return descriptions.load(ROOT / "designs/integrator.py")
 
 
 DESIGN = load_design()

@@ -458,3 +458,25 @@ def test_gain_spread_of_a_mean_error_just_inside_passes():
 def test_gain_spread_of_in_series_not_whole_fails(value):
     with pytest.raises(ValueError, match="in_series"):
         loop.gain_spread(1e-3, 2, FEEDBACK_UNITS, in_series=value)
+
+
+def test_three_pole_step_with_a_far_pole_is_the_two_pole_one():
+    times = np.linspace(0.0, 3e-6, 7)
+    three = loop.step_error(times, 1e6, 2.5e6, 1e12)
+    two = loop.step_error(times, 1e6, 2.5e6)
+    print(f"largest difference {np.max(np.abs(three - two)):.2e}")
+    assert np.allclose(three, two, atol=1e-6)
+    assert loop.linear_settling_time(1e6, 2.5e6, 1e-3, 1.0, p3_hz=1e12) == pytest.approx(
+        loop.linear_settling_time(1e6, 2.5e6, 1e-3, 1.0), rel=1e-3)
+
+
+def test_third_pole_near_the_crossover_slows_the_step():
+    two = loop.linear_settling_time(1e6, 2.5e6, 1e-3, 1.0)
+    three = loop.linear_settling_time(1e6, 2.5e6, 1e-3, 1.0, p3_hz=5e6)
+    print(f"0.1 % settling: two poles {two * 1e6:.3f} us, a third at 5 MHz {three * 1e6:.3f} us")
+    assert three > two
+
+
+def test_third_pole_that_is_no_frequency_fails():
+    with pytest.raises(ValueError, match="p3_hz"):
+        loop.step_error(1e-6, 1e6, 2.5e6, 0.0)

@@ -248,15 +248,6 @@ def test_injection_sums_opposite_signs(sized, typical):
 
 # ---- settling --------------------------------------------------------------
 
-def test_three_pole_step_with_a_far_pole_is_the_two_pole_one():
-    times = np.linspace(0.0, 3e-6, 7)
-    three = switches.step_error(times, 1e6, 2.5e6, 1e12)
-    two = loop.step_error(times, 1e6, 2.5e6)
-    assert np.allclose(three, two, atol=1e-6)
-    assert switches.linear_settling_time(1e6, 2.5e6, 1e12, 1e-3, 1.0) == pytest.approx(
-        loop.linear_settling_time(1e6, 2.5e6, 1e-3, 1.0), rel=1e-3)
-
-
 def test_predicted_settling_within_the_limit(sized, corners):
     for c in corners:
         t = switches.predicted_settling(sized, c)

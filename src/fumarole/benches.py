@@ -6,7 +6,9 @@ import math
 import re
 from pathlib import Path
 
-from . import devices, ota, simulate
+import numpy as np
+
+from . import devices, measure, ota, simulate
 
 ROOT = Path(__file__).resolve().parents[2]
 OTA_BENCH = ROOT / "benches/ota.sp"
@@ -53,31 +55,19 @@ def settling_time(times: list[float], values: list[float], start: float, accurac
         raise simulate.SimulationError("settling: waveform too short or ragged")
     if not (times[0] <= start < times[-1]):
         raise simulate.SimulationError(f"settling: start {start} outside the waveform")
-    first = next(i for i, t in enumerate(times) if t >= start)
-    final = values[-1]
-    step = final - values[first]
-    if step == 0 or not math.isfinite(step):
+    try:
+        settle = measure.settling_time(np.asarray(times, dtype=float), np.asarray(values, dtype=float),
+                                       start, times[-1], accuracy)
+    except measure.MeasureError:
+        raise simulate.SimulationError("settling: the waveform makes no step") from None
+    if not math.isfinite(settle):
         raise simulate.SimulationError("settling: the waveform makes no step")
-    band = accuracy * abs(step)
-    last = None
-    for i in range(len(times) - 1, first - 1, -1):
-        if abs(values[i] - final) > band:
-            last = i
-            break
-    if last is None:
-        return 0.0
-    if last == len(times) - 1:
-        raise simulate.SimulationError("settling: not settled by the end of the phase")
+
     # ask for a settled stretch of at least a twentieth of the window, so
     # that the last sample alone never counts as settled
-    if times[-1] - times[last + 1] < 0.05 * (times[-1] - start):
+    if settle > 0.95 * (times[-1] - start):
         raise simulate.SimulationError("settling: not settled by the end of the phase")
-
-    # interpolate the crossing between the last point outside and the next
-    t0, t1 = times[last], times[last + 1]
-    e0, e1 = abs(values[last] - final) - band, abs(values[last + 1] - final) - band
-    crossing = t0 + (t1 - t0) * e0 / (e0 - e1) if e0 != e1 else t1
-    return crossing - start
+    return settle
 
 
 def read_wrdata(path: Path) -> tuple[list[float], list[float]]:

@@ -3,12 +3,11 @@
 from __future__ import annotations
 
 import argparse
-import importlib.util
 import json
 import sys
 from pathlib import Path
 
-from . import arrays, layout, netlist, views
+from . import arrays, descriptions, layout, netlist, views
 
 
 def design_path(root: Path, design: str) -> Path:
@@ -19,12 +18,10 @@ def design_path(root: Path, design: str) -> Path:
 
 
 def load_design(root: Path, design: str):
-    path = design_path(root, design)
-    if not path.is_file():
-        raise SystemExit(f"fumarole: design {path} not found")
-    spec = importlib.util.spec_from_file_location(f"designs.{path.stem}", path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
+    try:
+        module = descriptions.load(design_path(root, design))
+    except FileNotFoundError as error:
+        raise SystemExit(f"fumarole: {error}") from None
     if not isinstance(getattr(module, "ARRAYS", None), dict):
         raise SystemExit(f"fumarole: {path} has no ARRAYS table of descriptions")
     return module

@@ -173,9 +173,10 @@ def staircase_runs(values: np.ndarray) -> tuple[int, int]:
     return first, second
 
 
-def settling_time(time: np.ndarray, signal: np.ndarray, start: float, end: float) -> float:
+def settling_time(time: np.ndarray, signal: np.ndarray, start: float, end: float,
+                  fraction: float = SETTLE_FRACTION) -> float:
     """Last instant in [start, end] the signal is off its value at end by
-    more than SETTLE_FRACTION of the step, measured from start."""
+    more than fraction of the step, measured from start."""
     inside = (time > start) & (time < end)
     instants = np.concatenate(([start], time[inside], [end]))
     values = np.concatenate(([np.interp(start, time, signal)], signal[inside],
@@ -186,7 +187,7 @@ def settling_time(time: np.ndarray, signal: np.ndarray, start: float, end: float
     step = final - values[0]
     if step == 0:
         raise MeasureError(f"the step at {start * 1e6:.3f} us is zero")
-    band = SETTLE_FRACTION * abs(step)
+    band = fraction * abs(step)
     error = values - final
 
     # interpolate the last exit into the band

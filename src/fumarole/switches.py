@@ -2,7 +2,6 @@
 
 from __future__ import annotations
 
-import importlib.util
 import json
 import math
 from dataclasses import dataclass, field
@@ -10,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import cmfb, devices, models, ota, simulate, spec
+from . import cmfb, descriptions, devices, loop, models, ota, simulate, spec
 
 ROOT = Path(__file__).resolve().parents[2]
 CELL = "cds_integrator"
@@ -47,7 +46,6 @@ MAX_W = 8.0
 # Read Cox at the tables' highest VGS, deep in strong inversion.
 STRONG_VGS = 1.5
 CAP_CORNERS = {None: "nom", "low": "low", "high": "high"}
-SCAN_POINTS = 20001
 
 
 class SizingError(RuntimeError):
@@ -135,13 +133,10 @@ def draft(widths: dict[str, float], notes: tuple[str, ...] = ()) -> Description:
 
 def design(root: Path = ROOT):
     """designs/integrator.py as a module."""
-    path = root / "designs/integrator.py"
-    if not path.is_file():
-        raise SizingError(f"{path}: design not found")
-    found = importlib.util.spec_from_file_location(f"designs.{path.stem}", path)
-    module = importlib.util.module_from_spec(found)
-    found.loader.exec_module(module)
-    return module
+    try:
+        return descriptions.load(root / "designs/integrator.py")
+    except FileNotFoundError as error:
+        raise SizingError(str(error)) from None
 
 
 def topology(module) -> tuple:
@@ -536,50 +531,6 @@ def size(folder: str | Path = "build/devices", root: Path = ROOT) -> Sizing:
 
 # ---- settling --------------------------------------------------------------
 
-def step_error(t_s, crossover_hz: float, p2_hz: float, p3_hz: float):
-    """Error left at t (a number or an array) of a unit step in a loop with
-    gain wc / (s (1 + s / p2) (1 + s / p3)), from rest."""
-    wc, w2, w3 = (2.0 * math.pi * f for f in (crossover_hz, p2_hz, p3_hz))
-
-    # E(s) / s = (1 + s/w2)(1 + s/w3) / D(s): sum the residues at D's roots
-    numerator = np.polymul([1.0 / w2, 1.0], [1.0 / w3, 1.0])
-    denominator = np.polyadd(np.polymul(numerator, [1.0, 0.0]), [wc])
-    poles = np.roots(denominator)
-    residues = np.polyval(numerator, poles) / np.polyval(np.polyder(denominator), poles)
-    if not np.all(np.isfinite(residues)):
-        raise SizingError(f"three-pole step: repeated poles at {crossover_hz:g}, {p2_hz:g}, {p3_hz:g} Hz")
-    t = np.asarray(t_s, dtype=float)
-    error = np.real(np.exp(np.multiply.outer(t, poles)) @ residues)
-    return float(error) if error.ndim == 0 else error
-
-
-def linear_settling_time(crossover_hz: float, p2_hz: float, p3_hz: float, accuracy: float,
-                         start: float) -> float:
-    """Time after which the error of a step, starting at `start` times the
-    step, stays within accuracy times the step."""
-    if start <= accuracy:
-        return 0.0
-    level = accuracy / start
-
-    # scan on the slowest time scale, then bisect the last crossing
-    scale = 1.0 / (2.0 * math.pi * min(crossover_hz, p2_hz, p3_hz))
-    times = np.linspace(0.0, scale * (math.log(1.0 / level) + 5.0) * 4.0, SCAN_POINTS)
-    outside = np.nonzero(np.abs(step_error(times, crossover_hz, p2_hz, p3_hz)) > level)[0]
-    if len(outside) == 0:
-        return 0.0
-    last = int(outside[-1])
-    if last == len(times) - 1:
-        raise SizingError("three-pole settling: still outside the band at the end of the scan")
-    low, high = float(times[last]), float(times[last + 1])
-    for _ in range(60):
-        middle = 0.5 * (low + high)
-        if abs(step_error(middle, crossover_hz, p2_hz, p3_hz)) > level:
-            low = middle
-        else:
-            high = middle
-    return high
-
-
 def switch_pole_hz(sizing: Sizing, corner: simulate.Corner) -> float:
     """Pole of the integrate gate's worst on-resistance with the beam node."""
     return sizing.figure(corner, "integrate").value
@@ -600,8 +551,8 @@ def predicted_settling(sizing: Sizing, corner: simulate.Corner) -> float:
     # Take the gate's pole as a third pole of the loop gain.  Adding
     # ln(1000) tau to the OTA's prediction instead can fall short, where the
     # extra lag lifts a ringing peak out of the band.
-    linear = linear_settling_time(pr.crossover_hz, pr.p2_hz, switch_pole_hz(sizing, corner),
-                                  n.accuracy, start)
+    linear = loop.linear_settling_time(pr.crossover_hz, pr.p2_hz, n.accuracy, start,
+                                       p3_hz=switch_pole_hz(sizing, corner))
 
     # The CMFB's switched capacitors meet the outputs only in phase 1, while
     # the output is held, so phase 2 has no common-mode kick to add.
