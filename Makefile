@@ -7,8 +7,9 @@ export PDK_ROOT ?= /opt/pdk
 export OMP_NUM_THREADS := 1
 
 COMPILER := $(wildcard src/fumarole/*.py src/fumarole/templates/*)
-ENGINE := src/fumarole/ota.py src/fumarole/loop.py src/fumarole/devices.py src/fumarole/spec.py \
-	src/fumarole/simulate.py src/fumarole/kit.py src/fumarole/models.py
+ENGINE := src/fumarole/ota.py src/fumarole/ota_cell.py src/fumarole/ota_prediction.py \
+	src/fumarole/loop.py src/fumarole/devices.py src/fumarole/spec.py src/fumarole/simulate.py \
+	src/fumarole/kit.py src/fumarole/models.py
 
 # the integrator's arrays
 ARRAYS := cfb_array cmfb_caps hold_caps
@@ -20,9 +21,8 @@ SIZING := $(foreach c,$(OTAS),build/sizing/$(c).json)
 OTA_VIEWS := $(foreach c,$(OTAS),build/spice/$(c).spice)
 
 # the SC CMFB's switches, sized from the device tables and committed to designs/
-CMFB_ENGINE := src/fumarole/cmfb.py src/fumarole/ota.py src/fumarole/devices.py \
-	src/fumarole/spec.py src/fumarole/simulate.py src/fumarole/kit.py src/fumarole/arrays.py \
-	src/fumarole/models.py
+CMFB_ENGINE := src/fumarole/cmfb.py src/fumarole/cmfb_cell.py src/fumarole/cmfb_prediction.py \
+	$(ENGINE) src/fumarole/arrays.py src/fumarole/descriptions.py src/fumarole/netlist.py
 SIZING += build/sizing/cmfb.json
 
 # the CDS integrator's switches, sized from the device tables and the OTA's
@@ -56,7 +56,7 @@ $(CASE_VIEWS) &: $(COMPILER) tests/cases/mim_arrays.py | $(PYTHON)
 	$(PYTHON) -m fumarole build --design tests/cases/mim_arrays.py --out build/cases $(CASES)
 
 # netlist each OTA from its committed description
-build/spice/%.spice: designs/%.json src/fumarole/ota.py src/fumarole/devices.py \
+build/spice/%.spice: designs/%.json src/fumarole/ota_cell.py src/fumarole/devices.py \
 		src/fumarole/models.py | $(PYTHON)
 	$(PYTHON) -m fumarole netlist $< --out $@
 

@@ -8,15 +8,14 @@ from pathlib import Path
 
 import pytest
 
-from fumarole import arrays, cli, cmfb, devices, netlist, ota, simulate
+from fumarole import arrays, cli, cmfb, cmfb_cell, cmfb_prediction, devices, netlist, ota, simulate
 
 ROOT = Path(__file__).resolve().parent.parent
 
 
 @pytest.fixture(scope="module")
-def sized():
-    print("sizing the CMFB's switches from the device tables")
-    return cmfb.size()
+def sized(cmfb_switches):
+    return cmfb_switches
 
 
 @pytest.fixture(scope="module")
@@ -31,7 +30,7 @@ def placement():
 
 @pytest.fixture(scope="module")
 def text(sized, placement):
-    return cmfb.spice(sized.description, placement)
+    return cmfb_cell.spice(sized.description, placement)
 
 
 def devices_of(text: str) -> dict[str, list[str]]:
@@ -49,13 +48,13 @@ def devices_of(text: str) -> dict[str, list[str]]:
 
 def test_description_round_trips_through_json(sized, tmp_path):
     path = tmp_path / "cmfb.json"
-    path.write_text(cmfb.to_json(sized.description))
-    assert cmfb.from_json(path) == sized.description
+    path.write_text(cmfb_cell.to_json(sized.description))
+    assert cmfb_cell.from_json(path) == sized.description
 
 
 def test_missing_description_fails(tmp_path):
-    with pytest.raises(cmfb.SizingError, match="not found"):
-        cmfb.from_json(tmp_path / "none.json")
+    with pytest.raises(cmfb_cell.SizingError, match="not found"):
+        cmfb_cell.from_json(tmp_path / "none.json")
 
 
 @pytest.mark.parametrize("change, message", [
@@ -70,29 +69,29 @@ def test_missing_description_fails(tmp_path):
     (lambda d: json.dumps({**d, "transistors": d["transistors"][1:]}), "no transistor phase1_outp_nfet"),
 ])
 def test_garbled_description_fails_with_a_message(sized, tmp_path, change, message):
-    data = json.loads(cmfb.to_json(sized.description))
+    data = json.loads(cmfb_cell.to_json(sized.description))
     path = tmp_path / "cmfb.json"
     path.write_text(change(data))
-    with pytest.raises(cmfb.SizingError, match=message):
-        cmfb.from_json(path)
+    with pytest.raises(cmfb_cell.SizingError, match=message):
+        cmfb_cell.from_json(path)
 
 
 def test_committed_description_is_the_sized_one(sized):
-    assert cmfb.from_json(ROOT / "designs/cmfb.json") == sized.description
+    assert cmfb_cell.from_json(ROOT / "designs/cmfb.json") == sized.description
 
 
 # ---- netlist ---------------------------------------------------------------
 
 def test_netlist_holds_the_ports_twelve_transistors_and_the_caps(text, placement):
     print(f"cmfb: {len(devices_of(text))} transistors and {placement.array.cell}")
-    assert f"\n.subckt cmfb {' '.join(cmfb.PORTS)}\n" in text
-    assert cmfb.PORTS == ("outp", "outn", "vcmfb", "vcm", "vcmfb_ref", "ph1", "ph1_b", "ph2",
+    assert f"\n.subckt cmfb {' '.join(cmfb_cell.PORTS)}\n" in text
+    assert cmfb_cell.PORTS == ("outp", "outn", "vcmfb", "vcm", "vcmfb_ref", "ph1", "ph1_b", "ph2",
                           "ph2_b", "vdda", "vssa")
     assert len(devices_of(text)) == 12
     assert f"\nxcaps {' '.join(netlist.ports_of(placement))} cmfb_caps\n" in text
 
     # the caps' subcircuit comes first, as the compiler writes it
-    assert text.startswith(netlist.mim_array_spice(placement, cmfb.CAPS_GENERATOR))
+    assert text.startswith(netlist.mim_array_spice(placement, cmfb_cell.CAPS_GENERATOR))
 
 
 @pytest.mark.parametrize("gate, clock, plates", [
@@ -121,9 +120,10 @@ def test_caps_array_is_four_direct_units_on_four_columns(placement):
     assert (placement.rows, placement.cols) == (1, 4)
 
 
+@pytest.mark.sizes
 def test_unequal_sense_and_switched_capacitors_are_refused(monkeypatch):
     monkeypatch.setattr(ota, "CMFB_SWITCHED_F", 2 * ota.CMFB_SENSE_F)
-    with pytest.raises(cmfb.SizingError, match="one unit"):
+    with pytest.raises(cmfb_cell.SizingError, match="one unit"):
         cmfb.size()
     with pytest.raises(arrays.DescriptionError, match="one unit"):
         cli.load_design(ROOT, "integrator").cmfb_caps()
@@ -143,12 +143,13 @@ def test_every_corner_settles_and_keeps_the_budget(sized, corners):
 def test_bottom_width_is_the_least_that_settles(sized, corners):
     d = sized.description
     top_w, bottom_w = d.gate_width("phase1_top"), d.gate_width("phase1_outp")
-    narrower = cmfb.draft(top_w, round(bottom_w - cmfb.W_STEP, 2))
+    narrower = cmfb_cell.draft(top_w, round(bottom_w - cmfb.W_STEP, 2))
     slowest = cmfb.worst([sized.figures(c, narrower) for c in corners], "settle_s")
     print(f"{bottom_w - cmfb.W_STEP:.2f} um settles in {slowest.settle_s * 1e9:.1f} ns at {slowest.corner}")
     assert slowest.settle_s > sized.settle_limit_s
 
 
+@pytest.mark.sizes
 @pytest.mark.parametrize("factor, refused", [(0.99, True), (1.01, False)])
 def test_injection_budget_just_past_refuses_and_just_inside_passes(sized, corners, monkeypatch,
                                                                    factor, refused):
@@ -156,7 +157,7 @@ def test_injection_budget_just_past_refuses_and_just_inside_passes(sized, corner
     monkeypatch.setattr(cmfb, "INJECTION_BUDGET_V", factor * shift)
     print(f"budget {factor * shift * 1e3:.3f} mV against {shift * 1e3:.3f} mV")
     if refused:
-        with pytest.raises(cmfb.SizingError, match=r"ff_hot: the vcmfb switch .* mV budget"):
+        with pytest.raises(cmfb_cell.SizingError, match=r"ff_hot: the vcmfb switch .* mV budget"):
             cmfb.size()
     else:
         assert cmfb.size().description.transistors == sized.description.transistors
@@ -164,12 +165,12 @@ def test_injection_budget_just_past_refuses_and_just_inside_passes(sized, corner
 
 @pytest.mark.parametrize("order", [(1, 2), (2, 1)])
 def test_worst_takes_the_larger_of_two_in_both_orders(order):
-    rows = [cmfb.CornerFigures(f"c{n}", 0, 0, 0, 0, 0, 0, float(n), 0, 0) for n in order]
+    rows = [cmfb_prediction.CornerFigures(f"c{n}", 0, 0, 0, 0, 0, 0, float(n), 0, 0) for n in order]
     assert cmfb.worst(rows, "settle_s").corner == "c2"
 
 
 def test_worst_of_nothing_fails():
-    with pytest.raises(cmfb.SizingError, match="no rows"):
+    with pytest.raises(cmfb_cell.SizingError, match="no rows"):
         cmfb.worst([], "settle_s")
 
 
@@ -187,6 +188,6 @@ def test_on_resistance_at_mid_rail_against_ngspice(sized, tmp_path):
         lines.append(f"x{t.name} a {gate} b {body} {devices.DEVICES[t.kind]} w={t.w:g} l={t.l:g} m={t.fingers}")
     lines += [".control", "op", "let r_on = 0.01 / abs(i(va))", "print r_on", ".endc", ".end", ""]
     measured = simulate.figures(simulate.run("\n".join(lines), tmp_path, "gate"), ["r_on"])["r_on"]
-    estimate = cmfb.on_resistance(d, "phase1_outp", sized.tables("tt"), c.vdd, v)
+    estimate = cmfb_prediction.on_resistance(d, "phase1_outp", sized.tables("tt"), c.vdd, v)
     print(f"tt, 0.7 V: {estimate / 1e3:.2f} kohm from the tables, {measured / 1e3:.2f} kohm in ngspice")
     assert estimate == pytest.approx(measured, rel=0.25)

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import pytest
 
-from fumarole import benches, devices, kit, models, ota, simulate
+from fumarole import benches, devices, kit, models, ota, ota_cell, simulate
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = {"dc_gain_db": ("min", 60.0), "vn_10k_nv": ("max", 80.0),
@@ -19,7 +19,7 @@ LIMITS = {"dc_gain_db": ("min", 60.0), "vn_10k_nv": ("max", 80.0),
 @pytest.fixture(scope="module")
 def netlist(tmp_path_factory):
     path = tmp_path_factory.mktemp("ota") / "ota.spice"
-    path.write_text(ota.spice(ota.from_json(ROOT / "designs/ota.json")))
+    path.write_text(ota_cell.spice(ota_cell.from_json(ROOT / "designs/ota.json")))
     return path
 
 
@@ -41,7 +41,7 @@ def bench_tt(netlist, cmfb_netlist, typical, tmp_path_factory):
 
 def _operating_point(netlist: Path, corner, folder: Path) -> dict[str, float]:
     """gm and gds of the gain path's devices from the bench's operating point."""
-    d = ota.from_json(ROOT / "designs/ota.json")
+    d = ota_cell.from_json(ROOT / "designs/ota.json")
     deck = benches.bench_deck(benches.OTA_BENCH, corner, [netlist, benches.cmfb_netlist(folder)])
     probes = []
     for name in ("pair_p", "load_p", "stage2_p", "source_p"):
@@ -67,7 +67,7 @@ def test_dc_gain_from_the_operating_point(netlist, typical, bench_tt, tmp_path):
 
 def test_ugf_from_gm_over_cc(netlist, typical, bench_tt, tmp_path):
     op = _operating_point(netlist, typical, tmp_path)
-    cc = kit.mim_model("nom").capacitance(*[ota.from_json(ROOT / "designs/ota.json")
+    cc = kit.mim_model("nom").capacitance(*[ota_cell.from_json(ROOT / "designs/ota.json")
                                              .capacitor("miller_p").side] * 2)
     estimate = op["pair_p_gm"] / (2 * math.pi * cc) / 1e6
     print(f"UGF: {estimate:.3f} MHz from gm1 / Cc, {bench_tt['ugf_mhz']:.3f} MHz in the bench")
@@ -89,7 +89,7 @@ def test_halving_the_tolerances_moves_each_figure_little(netlist, cmfb_netlist, 
 
 
 def test_common_mode_loop_gain_against_the_bench(bench_tt, typical):
-    d = ota.from_json(ROOT / "designs/ota.json")
+    d = ota_cell.from_json(ROOT / "designs/ota.json")
     pr = ota.predictions(d, [typical])[0]
     engine_db = 20 * math.log10(abs(pr.cm.dc_gain))
     print(f"common-mode loop: {engine_db:.2f} dB and {pr.cm.ugf_hz / 1e3:.0f} kHz from the engine, "
@@ -112,7 +112,7 @@ def test_replica_offset_against_the_bench(netlist, cmfb_netlist, typical, tmp_pa
              'quit\n')
     deck = deck.replace("\nop\n", "\nop\n" + probe, 1)
     measured = simulate.figures(simulate.run(deck, tmp_path, "op"), ["offset"])["offset"]
-    d = ota.from_json(ROOT / "designs/ota.json")
+    d = ota_cell.from_json(ROOT / "designs/ota.json")
     predicted = ota.predictions(d, [typical])[0].cm.offset_v
     print(f"replica offset: {predicted * 1e3:.2f} mV from the engine, {measured * 1e3:.2f} mV in the bench")
 
@@ -123,12 +123,12 @@ def test_replica_offset_against_the_bench(netlist, cmfb_netlist, typical, tmp_pa
 
 def test_reversed_sign_fails_both_common_mode_rows(tmp_path, typical, cmfb_netlist):
     # the fault's patch, applied to a copy of the description
-    d = ota.from_json(ROOT / "designs/ota.json")
+    d = ota_cell.from_json(ROOT / "designs/ota.json")
     loads = {"load_p", "load_n"}
     reversed_sign = dataclasses.replace(d, transistors=tuple(
         dataclasses.replace(t, gate="vcmfb") if t.name in loads else t for t in d.transistors))
     path = tmp_path / "ota.spice"
-    path.write_text(ota.spice(reversed_sign))
+    path.write_text(ota_cell.spice(reversed_sign))
     found = benches.run_ota_bench(path, typical, tmp_path / "bench", cmfb=cmfb_netlist)
     print(f"reversed sign: sign {found['cm_sign']:g}, margin {found['cm_pm_deg']:.1f} degrees, "
           f"{found['cm_recover_mv']:.1f} mV from vcm after ten periods")
@@ -168,7 +168,7 @@ def test_resistor_estimate_against_ngspice(tmp_path):
         c = simulate.corner(name)
         deck = lines[0] + "\n" + simulate.header(c) + "\n".join(lines[1:]) + "\n"
         measured = simulate.figures(simulate.run(deck, tmp_path / name, "r"), ["r"])["r"]
-        estimate = ota.resistor_value(5.0, res)
+        estimate = ota_cell.resistor_value(5.0, res)
         print(f"{name}: {estimate / 1e3:.2f} kohm estimated, {measured / 1e3:.2f} kohm in ngspice")
         assert estimate == pytest.approx(measured, rel=0.02)
 
@@ -176,7 +176,7 @@ def test_resistor_estimate_against_ngspice(tmp_path):
 def test_input_pair_threshold_mismatch_against_the_kit(typical, tmp_path):
     # 40 instances of each side of the pair, written as the netlister writes
     # them, in one run at tt_mm
-    d = ota.from_json(ROOT / "designs/ota.json")
+    d = ota_cell.from_json(ROOT / "designs/ota.json")
     sides = (d.transistor("pair_p"), d.transistor("pair_n"))
     assert (sides[0].w, sides[0].l, sides[0].fingers) == (sides[1].w, sides[1].l, sides[1].fingers)
     device = devices.DEVICES[sides[0].kind]
@@ -188,7 +188,7 @@ def test_input_pair_threshold_mismatch_against_the_kit(typical, tmp_path):
     for t in sides:
         for i in range(samples):
             copy = dataclasses.replace(t, name=f"{t.name}_{i}", drain="d", gate="g", source="s", body="s")
-            lines.append(ota.transistor_line(copy))
+            lines.append(ota_cell.transistor_line(copy))
     lines += [".control", "op"]
     names = [f"{t.name}_{i}" for t in sides for i in range(samples)]
     for name in names:
@@ -211,4 +211,4 @@ def test_input_pair_threshold_mismatch_against_the_kit(typical, tmp_path):
     # A sample sigma of 40 has a relative standard error of 1 / sqrt(78),
     # 11 %; three of them, 34 %, still catch a missing multiplier's sqrt(96).
     assert measured == pytest.approx(predicted, rel=0.34)
-    assert f"{mismatch.multiplier}={t.fingers}" in ota.transistor_line(t).split()
+    assert f"{mismatch.multiplier}={t.fingers}" in ota_cell.transistor_line(t).split()

@@ -343,7 +343,7 @@ def test_input_common_mode_stays_inside_the_predicted_window(cell_runs, tt):
     assert least > 0
 
 
-def test_predicted_settling_agrees_with_integ(cell_runs, tt):
+def test_predicted_settling_agrees_with_integ(cell_runs, tt, integrator_switches):
     predict = getattr(switches, "predicted_settling", None)
     if predict is None:
         pytest.fail("fumarole.switches has no predicted_settling: the engine's settling can't be "
@@ -351,7 +351,7 @@ def test_predicted_settling_agrees_with_integ(cell_runs, tt):
     tolerance = agree.read_spec(ROOT / "specs/agreement.toml").tolerance_pct
 
     # compare the switches that the netlist holds
-    sizing = switches.size()
+    sizing = integrator_switches
     assert sizing.description == switches.from_json(ROOT / "designs/cds_switches.json"), \
         "the engine sizes other switches than designs/cds_switches.json: run make update-sizing"
     predicted = predict(sizing, tt) * 1e6

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import pytest
 
-from fumarole import benches, cmfb, devices, kit, models, ota, simulate
+from fumarole import benches, cmfb_cell, devices, kit, models, ota_cell, simulate
 
 ROOT = Path(__file__).resolve().parent.parent
 DESIGNS = ("ota", "ota2", "cmfb")
@@ -26,11 +26,11 @@ def netlists(tmp_path_factory):
     found = {}
     for design in ("ota", "ota2"):
         print(f"netlisting designs/{design}.json")
-        d = ota.from_json(ROOT / f"designs/{design}.json")
-        found[design] = (ota.spice(d), len(d.transistors))
+        d = ota_cell.from_json(ROOT / f"designs/{design}.json")
+        found[design] = (ota_cell.spice(d), len(d.transistors))
     print("netlisting designs/cmfb.json")
     text = benches.cmfb_netlist(tmp_path_factory.mktemp("cmfb")).read_text()
-    found["cmfb"] = (text, len(cmfb.from_json(ROOT / "designs/cmfb.json").transistors))
+    found["cmfb"] = (text, len(cmfb_cell.from_json(ROOT / "designs/cmfb.json").transistors))
     return found
 
 
@@ -86,19 +86,19 @@ def test_the_multiplier_is_declared_by_the_loaded_model(device):
 
 def test_a_mim_line_with_m_gets_the_mim_multiplier():
     line = f"xcs top bottom {kit.MIM} w=10 l=10 m=4"
-    written = ota.with_multiplier(line)
+    written = ota_cell.with_multiplier(line)
     print(written)
     assert written == f"{line} {models.multiplier(kit.MIM)}=4"
 
 
 def test_a_constructed_description_gets_the_multiplier_on_each_device():
     # one transistor of three fingers, one of a single finger, one MiM
-    d = ota.from_json(ROOT / "designs/ota.json")
-    three = ota.Transistor("three", "pfet", "a", "b", "c", "vdda", 3, 1.0)
-    one = ota.Transistor("one", "nfet", "a", "b", "c", "vssa", 1, 0.5)
-    small = ota.Description(d.cell, d.design, d.ibias_a, (three, one), d.capacitors[:1], (),
+    d = ota_cell.from_json(ROOT / "designs/ota.json")
+    three = ota_cell.Transistor("three", "pfet", "a", "b", "c", "vdda", 3, 1.0)
+    one = ota_cell.Transistor("one", "nfet", "a", "b", "c", "vssa", 1, 0.5)
+    small = ota_cell.Description(d.cell, d.design, d.ibias_a, (three, one), d.capacitors[:1], (),
                             d.vcm, d.vicm, d.cload_f)
-    text = ota.spice(small)
+    text = ota_cell.spice(small)
     print(text)
     assert f"xthree a b c vdda {PFET} w=2 l=1 m=3 {models.multiplier(PFET)}=3" in text.splitlines()
     nfet = devices.DEVICES["nfet"]
@@ -109,26 +109,26 @@ def test_a_constructed_description_gets_the_multiplier_on_each_device():
 
 
 def test_a_line_without_m_is_left_as_it_is():
-    line = f"xr a b vssa {ota.RESISTOR} l=5"
-    assert ota.with_multiplier(line) == line
+    line = f"xr a b vssa {ota_cell.RESISTOR} l=5"
+    assert ota_cell.with_multiplier(line) == line
 
 
 @pytest.mark.parametrize("count", ["1", "2"])
 def test_the_least_counts_are_written(count):
     line = f"xone a b c vdda {PFET} w=2 l=1 m={count}"
-    assert ota.with_multiplier(line).endswith(f" {models.multiplier(PFET)}={count}")
+    assert ota_cell.with_multiplier(line).endswith(f" {models.multiplier(PFET)}={count}")
 
 
 @pytest.mark.parametrize("words", ["m=0", "m=-1", "m=2.5", "m=x", "m=", "m=2 m=3", "m=2 {multiplier}=2"])
 def test_a_garbled_multiplicity_fails(words):
     words = words.format(multiplier=models.multiplier(PFET))
-    with pytest.raises(ota.SizingError):
-        ota.with_multiplier(f"xone a b c vdda {PFET} w=2 l=1 {words}")
+    with pytest.raises(ota_cell.SizingError):
+        ota_cell.with_multiplier(f"xone a b c vdda {PFET} w=2 l=1 {words}")
 
 
 def test_an_unknown_device_fails():
     with pytest.raises(models.ModelError):
-        ota.with_multiplier("xone a b c vdda nokit__pfet w=2 l=1 m=2")
+        ota_cell.with_multiplier("xone a b c vdda nokit__pfet w=2 l=1 m=2")
 
 
 # ---- a mismatch sample -----------------------------------------------------

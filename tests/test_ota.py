@@ -9,22 +9,20 @@ from pathlib import Path
 
 import pytest
 
-from fumarole import cmfb, ota, simulate
+from fumarole import cmfb_prediction, ota, ota_cell, ota_prediction, simulate
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches/ota.sp"
 
 
 @pytest.fixture(scope="module")
-def sized():
-    print("sizing the integrator's OTA from the device tables")
-    return ota.size("integrator")
+def sized(integrator_ota):
+    return integrator_ota
 
 
 @pytest.fixture(scope="module")
-def sized_second():
-    print("sizing the second OTA from the device tables")
-    return ota.size("ota2")
+def sized_second(second_ota):
+    return second_ota
 
 
 @pytest.fixture(scope="module")
@@ -33,7 +31,7 @@ def corners():
 
 
 def test_unknown_design_fails():
-    with pytest.raises(ota.SizingError, match="unknown design"):
+    with pytest.raises(ota_cell.SizingError, match="unknown design"):
         ota.need("nokit")
 
 
@@ -68,13 +66,13 @@ def test_every_corner_within_the_limits_with_margin(design, sized, sized_second,
 
 def test_json_round_trip(sized, tmp_path):
     path = tmp_path / "ota.json"
-    path.write_text(ota.to_json(sized.description))
-    assert ota.from_json(path) == sized.description
+    path.write_text(ota_cell.to_json(sized.description))
+    assert ota_cell.from_json(path) == sized.description
 
 
 def test_missing_description_fails(tmp_path):
-    with pytest.raises(ota.SizingError, match="not found"):
-        ota.from_json(tmp_path / "none.json")
+    with pytest.raises(ota_cell.SizingError, match="not found"):
+        ota_cell.from_json(tmp_path / "none.json")
 
 
 @pytest.mark.parametrize("change, message", [
@@ -90,16 +88,16 @@ def test_missing_description_fails(tmp_path):
     (lambda d: json.dumps({**d, "transistors": [d["transistors"][0]] * 2}), "named twice"),
 ])
 def test_garbled_description_fails(sized, tmp_path, change, message):
-    data = json.loads(ota.to_json(sized.description))
+    data = json.loads(ota_cell.to_json(sized.description))
     path = tmp_path / "ota.json"
     path.write_text(change(data))
-    with pytest.raises(ota.SizingError, match=message):
-        ota.from_json(path)
+    with pytest.raises(ota_cell.SizingError, match=message):
+        ota_cell.from_json(path)
 
 
 def test_netlist_holds_every_device(sized):
-    text = ota.spice(sized.description)
-    assert f".subckt ota {' '.join(ota.PORTS)}" in text
+    text = ota_cell.spice(sized.description)
+    assert f".subckt ota {' '.join(ota_cell.PORTS)}" in text
     d = sized.description
     for t in d.transistors:
         assert re.search(rf"^x{t.name} {t.drain} {t.gate} {t.source} {t.body} \S+ "
@@ -125,21 +123,23 @@ def test_bench_holds_the_description_values(sized):
 
 
 def test_committed_description_netlists_to_the_sized_one(sized):
-    committed = ota.from_json(ROOT / "designs/ota.json")
-    assert ota.spice(committed) == ota.spice(sized.description)
+    committed = ota_cell.from_json(ROOT / "designs/ota.json")
+    assert ota_cell.spice(committed) == ota_cell.spice(sized.description)
 
 
 def test_a_missing_device_fails_the_prediction(sized, corners):
     d = sized.description
     broken = dataclasses.replace(d, transistors=tuple(t for t in d.transistors if t.name != "tail"))
-    with pytest.raises(ota.SizingError, match="no transistor tail"):
-        ota.predict(broken, sized.need, corners[0], sized.tables(corners[0].name))
+    with pytest.raises(ota_cell.SizingError, match="no transistor tail"):
+        ota_prediction.predict(broken, sized.need, corners[0], sized.tables(corners[0].name))
 
 
 def test_resistor_follows_its_corner():
-    assert ota.resistor_value(5.0, "high") > ota.resistor_value(5.0, "nom") > ota.resistor_value(5.0, "low")
+    value = ota_cell.resistor_value
+    assert value(5.0, "high") > value(5.0, "nom") > value(5.0, "low")
 
 
+@pytest.mark.sizes
 @pytest.mark.parametrize("factor, refused", [(0.99, True), (1.01, False)])
 def test_current_share_just_past_and_inside(sized, corners, monkeypatch, factor, refused):
     # the same sizing against a share just under and just over its current
@@ -151,12 +151,13 @@ def test_current_share_just_past_and_inside(sized, corners, monkeypatch, factor,
 
     monkeypatch.setattr(ota, "need", tight)
     if refused:
-        with pytest.raises(ota.SizingError, match="over its share"):
+        with pytest.raises(ota_cell.SizingError, match="over its share"):
             ota.size("integrator")
     else:
         assert ota.size("integrator").description == sized.description
 
 
+@pytest.mark.sizes
 def test_a_gain_limit_out_of_reach_is_refused(monkeypatch):
     original = ota.need
 
@@ -164,11 +165,11 @@ def test_a_gain_limit_out_of_reach_is_refused(monkeypatch):
         return dataclasses.replace(original(design, root), gain_db_min=90.0)
 
     monkeypatch.setattr(ota, "need", greedy)
-    with pytest.raises(ota.SizingError, match="predicted gain .* misses its limit"):
+    with pytest.raises(ota_cell.SizingError, match="predicted gain .* misses its limit"):
         ota.size("integrator")
 
 
-def _reversed(d: ota.Description) -> ota.Description:
+def _reversed(d: ota_cell.Description) -> ota_cell.Description:
     """The first-stage loads gated by vcmfb: the wrong sign of the second review."""
     loads = {"load_p", "load_n"}
     return dataclasses.replace(d, transistors=tuple(
@@ -178,14 +179,14 @@ def _reversed(d: ota.Description) -> ota.Description:
 def test_sign_check_on_both_signs(sized):
     d = sized.description
     print("vcmfb through the inverting mirror lowers the outputs; on the loads it raises them")
-    assert ota.cm_sign(d) == -1
-    assert ota.cm_sign(_reversed(d)) == 1
+    assert ota_prediction.cm_sign(d) == -1
+    assert ota_prediction.cm_sign(_reversed(d)) == 1
 
     # the tail gated by vcmfb in place of the mirror raises them too
     gates = {"tail": "vcmfb", "cm_control": "vssa"}
     tail = dataclasses.replace(d, transistors=tuple(
         dataclasses.replace(t, gate=gates[t.name]) if t.name in gates else t for t in d.transistors))
-    assert ota.cm_sign(tail) == 1
+    assert ota_prediction.cm_sign(tail) == 1
 
 
 @pytest.mark.parametrize("change, message", [
@@ -195,10 +196,11 @@ def test_sign_check_on_both_signs(sized):
 def test_sign_check_refuses_a_broken_path(sized, change, message):
     d = sized.description
     broken = dataclasses.replace(d, transistors=tuple(change(t) for t in d.transistors))
-    with pytest.raises(ota.SizingError, match=message):
-        ota.cm_sign(broken)
+    with pytest.raises(ota_cell.SizingError, match=message):
+        ota_prediction.cm_sign(broken)
 
 
+@pytest.mark.sizes
 def test_sizing_refuses_the_reversed_sign(monkeypatch):
     original = ota._draft
 
@@ -206,14 +208,14 @@ def test_sizing_refuses_the_reversed_sign(monkeypatch):
         return _reversed(original(*args, **kwargs))
 
     monkeypatch.setattr(ota, "_draft", reversed_draft)
-    with pytest.raises(ota.SizingError, match="would latch"):
+    with pytest.raises(ota_cell.SizingError, match="would latch"):
         ota.size("integrator")
 
 
 def test_reversed_sign_predicts_a_failing_loop(sized, corners):
     d = _reversed(sized.description)
     for c in corners:
-        cm = ota.predict(d, sized.need, c, sized.tables(c.name)).cm
+        cm = ota_prediction.predict(d, sized.need, c, sized.tables(c.name)).cm
         print(f"{c.name}: reversed sign, loop gain {cm.dc_gain:.3g}, margin {cm.pm_deg:.1f} degrees")
         assert cm.dc_gain < 0
         assert cm.pm_deg < 0
@@ -237,8 +239,8 @@ def test_replica_current_is_counted(design, sized, sized_second, corners):
 def test_replica_lost_fails_the_prediction(sized, corners):
     d = sized.description
     broken = dataclasses.replace(d, transistors=tuple(t for t in d.transistors if t.name != "replica_feed"))
-    with pytest.raises(ota.SizingError, match="no transistor replica_feed"):
-        ota.predict(broken, sized.need, corners[0], sized.tables(corners[0].name))
+    with pytest.raises(ota_cell.SizingError, match="no transistor replica_feed"):
+        ota_prediction.predict(broken, sized.need, corners[0], sized.tables(corners[0].name))
 
 
 @pytest.mark.parametrize("design", ["integrator", "ota2"])
@@ -259,26 +261,27 @@ def test_vicm_inside_the_window_at_every_corner(design, sized, sized_second, cor
 def test_vicm_margin_just_inside_and_just_past(sized, corners, factor, inside):
     ops = [sized.prediction(c).op for c in corners]
     room = min(min(op.vicm - op.window[0], op.window[1] - op.vicm) for op in ops)
-    assert all(ota.vicm_inside(op, factor * room) for op in ops) is inside
+    assert all(ota_prediction.vicm_inside(op, factor * room) for op in ops) is inside
 
 
 def test_vicm_room_picks_the_nearer_edge():
     # the least room is the nearer edge's, from either side
     low = dataclasses.replace(_stub_op(), vicm=0.20, window=(0.10, 0.90))
     high = dataclasses.replace(_stub_op(), vicm=0.80, window=(0.10, 0.90))
-    assert ota.vicm_inside(low, 0.099) and not ota.vicm_inside(low, 0.101)
-    assert ota.vicm_inside(high, 0.099) and not ota.vicm_inside(high, 0.101)
+    assert ota_prediction.vicm_inside(low, 0.099) and not ota_prediction.vicm_inside(low, 0.101)
+    assert ota_prediction.vicm_inside(high, 0.099) and not ota_prediction.vicm_inside(high, 0.101)
 
 
-def _stub_op() -> ota.Operating:
-    fields = {f.name: 0.0 for f in dataclasses.fields(ota.Operating)}
+def _stub_op() -> ota_prediction.Operating:
+    fields = {f.name: 0.0 for f in dataclasses.fields(ota_prediction.Operating)}
     fields.update(corner="stub", currents={}, voltages={}, points={}, window=(0.0, 1.0))
-    return ota.Operating(**fields)
+    return ota_prediction.Operating(**fields)
 
 
+@pytest.mark.sizes
 def test_common_mode_margin_out_of_reach_is_refused(monkeypatch):
     monkeypatch.setattr(ota, "CM_PM_TARGET", 85.0)
-    with pytest.raises(ota.SizingError, match="no common-mode path keeps 85 degrees"):
+    with pytest.raises(ota_cell.SizingError, match="no common-mode path keeps 85 degrees"):
         ota.size("integrator")
 
 
@@ -292,7 +295,8 @@ def test_feed_is_the_widest_that_keeps_the_margin(sized, corners):
         trial = dataclasses.replace(d, transistors=tuple(
             dataclasses.replace(t, w=w) if t.name in ("cm_feed", "replica_feed") else t
             for t in d.transistors))
-        margin = min(ota.predict(trial, sized.need, c, sized.tables(c.name)).cm.pm_deg for c in corners)
+        margin = min(ota_prediction.predict(trial, sized.need, c, sized.tables(c.name)).cm.pm_deg
+                     for c in corners)
         print(f"feed {w:g} um: least margin {margin:.1f} degrees")
         assert margin < ota.CM_PM_TARGET
 
@@ -306,13 +310,14 @@ def test_engine_constants_match_the_own_rows():
     text = BENCH.read_text()
     period = float(re.search(r"^\.param period=(\d+)u", text, re.M).group(1))
     judged = float(re.search(r"find vocm at=([\d.]+)u", text).group(1))
-    assert round(judged / period) == ota.RECOVER_PERIODS
-    assert judged < ota.RECOVER_PERIODS * period
+    assert round(judged / period) == ota_prediction.RECOVER_PERIODS
+    assert judged < ota_prediction.RECOVER_PERIODS * period
 
 
 def test_vcmfb_within_the_cmfb_switches_range(sized, corners):
     # the cmfb's switches are sized for vcmfb and vcmfb_ref in this range
-    low, high = cmfb.VCMFB_V - cmfb.VCMFB_SPREAD_V, cmfb.VCMFB_V + cmfb.VCMFB_SPREAD_V
+    middle, spread = cmfb_prediction.VCMFB_V, cmfb_prediction.VCMFB_SPREAD_V
+    low, high = middle - spread, middle + spread
     for c in corners:
         op = sized.prediction(c).op
         print(f"{c.name}: vcmfb {op.vcmfb:.3f} V, vcmfb_ref {op.vcmfb_ref:.3f} V in {low:.2f} to {high:.2f} V")

@@ -9,15 +9,14 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from fumarole import cmfb, devices, loop, simulate, switches
+from fumarole import cmfb_prediction, devices, simulate, switches
 
 ROOT = Path(__file__).resolve().parent.parent
 
 
 @pytest.fixture(scope="module")
-def sized():
-    print("sizing the integrator's switches from the device tables")
-    return switches.size()
+def sized(integrator_switches):
+    return integrator_switches
 
 
 @pytest.fixture(scope="module")
@@ -199,7 +198,7 @@ def test_injected_charge_against_the_square_law(sized, typical):
     hand = 0.0
     for kind, sign, vgs, vsb in (("nfet", -1, vdd - v, v), ("pfet", 1, v, vdd - v)):
         w, l = getattr(g, f"w_{kind}"), getattr(g, f"l_{kind}")
-        overdrive = max(0.0, vgs - cmfb.threshold(tables[kind], l, vsb))
+        overdrive = max(0.0, vgs - cmfb_prediction.threshold(tables[kind], l, vsb))
         hand += sign * w * l * switches.oxide(tables[kind], l) * overdrive / 2
     centre = len(sized.voltages(typical, "hold")) // 2
     assert sized.voltages(typical, "hold")[centre] == pytest.approx(v)
@@ -258,6 +257,7 @@ def test_predicted_settling_within_the_limit(sized, corners):
 
 # ---- refusal ---------------------------------------------------------------
 
+@pytest.mark.sizes
 def test_sizing_refuses_a_share_no_gate_meets(monkeypatch):
     monkeypatch.setattr(switches, "SETTLE_SHARE", 1e-3)
     with pytest.raises(switches.SizingError, match=r"ss_cold: sample: no gate up to W = 8 um meets "

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import devices, measure, ota, simulate
+from . import cmfb_cell, devices, measure, ota_cell, ota_prediction, simulate
 
 ROOT = Path(__file__).resolve().parents[2]
 OTA_BENCH = ROOT / "benches/ota.sp"
@@ -31,9 +31,8 @@ def bench_deck(bench: Path, corner: simulate.Corner, cells: list[str], options: 
 
 def cmfb_netlist(folder: Path, description: Path = ROOT / "designs/cmfb.json") -> Path:
     """The cmfb cell's netlist from its description, written into folder."""
-    from . import cli
     path = Path(folder) / "cmfb.spice"
-    cli.netlist_cmfb(ROOT, str(description), path)
+    cmfb_cell.netlist_file(description, path, ROOT)
     return path
 
 
@@ -103,7 +102,7 @@ def _clock(name: str, high_from: float, high_to: float, end: float) -> str:
     return f"v{name} {name} 0 pwl(" + " ".join(f"{t:.6g} {v:g}" for t, v in points) + ")"
 
 
-def _network(n: ota.Need, phase2_start: float, end: float) -> list[str]:
+def _network(n: ota_prediction.Need, phase2_start: float, end: float) -> list[str]:
     """The OTA xcl in its switched-capacitor network with ideal switches;
     half a feeds back from outp to inn, half b from outn to inp."""
     lines = [
@@ -161,7 +160,7 @@ def _network(n: ota.Need, phase2_start: float, end: float) -> list[str]:
     return lines
 
 
-def nodesets(op: ota.Operating, instance: str, ports: dict[str, str]) -> str:
+def nodesets(op: ota_prediction.Operating, instance: str, ports: dict[str, str]) -> str:
     """Start ngspice's operating point at the engine's: the replica and vicm
     leave it more than one solution to wander to.  ports names the nets on
     the instance's outp, outn, vicm and vcmfb_ref."""
@@ -174,8 +173,8 @@ def nodesets(op: ota.Operating, instance: str, ports: dict[str, str]) -> str:
     return ".nodeset " + " ".join(lines)
 
 
-def agreement_deck(d: ota.Description, n: ota.Need, corner: simulate.Corner, netlist: Path,
-                   op: ota.Operating | None = None) -> str:
+def agreement_deck(d: ota_cell.Description, n: ota_prediction.Need, corner: simulate.Corner,
+                   netlist: Path, op: ota_prediction.Operating | None = None) -> str:
     """One run: operating point, open-loop AC and noise of one instance, and
     the transient of a second instance in its network."""
     pair = d.transistor("pair_p")
@@ -232,16 +231,16 @@ def agreement_deck(d: ota.Description, n: ota.Need, corner: simulate.Corner, net
     return "\n".join(lines) + "\n"
 
 
-def agreement(d: ota.Description, n: ota.Need, corner: simulate.Corner, folder: Path,
-              op: ota.Operating | None = None) -> dict[str, float]:
+def agreement(d: ota_cell.Description, n: ota_prediction.Need, corner: simulate.Corner,
+              folder: Path, op: ota_prediction.Operating | None = None) -> dict[str, float]:
     """The four agreement quantities from ngspice."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     netlist = folder / f"{d.cell}.spice"
-    netlist.write_text(ota.spice(d))
+    netlist.write_text(ota_cell.spice(d))
     output = simulate.run(agreement_deck(d, n, corner, netlist, op), folder, "agree")
     found = simulate.figures(output, ("input_pair_gm", "unity_gain_frequency", "input_noise_10k"))
     times, values = read_wrdata(folder / "settle.txt")
     phase2 = PHASE1_S + GAP_S
     found["settling_time_0p1pct"] = settling_time(times, values, phase2, n.accuracy)
-    return {q: found[q] for q in ota.QUANTITIES}
+    return {q: found[q] for q in ota_prediction.QUANTITIES}

@@ -10,25 +10,15 @@ from pathlib import Path
 from . import arrays, descriptions, layout, netlist, views
 
 
-def design_path(root: Path, design: str) -> Path:
-    """A design's name in designs/, or the path of a description file."""
-    if design.endswith(".py"):
-        return (root / design).resolve()
-    return root / "designs" / f"{design}.py"
-
-
 def load_design(root: Path, design: str):
     try:
-        module = descriptions.load(design_path(root, design))
-    except FileNotFoundError as error:
+        return descriptions.load_design(root, design)
+    except descriptions.DesignError as error:
         raise SystemExit(f"fumarole: {error}") from None
-    if not isinstance(getattr(module, "ARRAYS", None), dict):
-        raise SystemExit(f"fumarole: {path} has no ARRAYS table of descriptions")
-    return module
 
 
 def array_generator(root: Path, design: str) -> str:
-    path = design_path(root, design)
+    path = descriptions.design_path(root, design)
     shown = path.relative_to(root) if path.is_relative_to(root) else path
     return f"fumarole.arrays from {shown}"
 
@@ -57,12 +47,12 @@ def build_array(root: Path, out: Path, design: str, cell: str, module=None) -> N
 
 def size(design: str, tables: Path, out: Path) -> int:
     """Size one OTA; write its description and report."""
-    from . import devices, ota, simulate
+    from . import devices, ota, ota_cell, simulate
     try:
         sizing = ota.size(design, tables)
         corners = simulate.corners()
         text = ota.report(sizing, corners)
-    except (ota.SizingError, devices.DeviceError, simulate.SimulationError) as error:
+    except (ota_cell.SizingError, devices.DeviceError, simulate.SimulationError) as error:
         raise SystemExit(f"fumarole: {error}") from None
 
     # add the gain spread of the integrator's drawn capacitor array
@@ -74,24 +64,24 @@ def size(design: str, tables: Path, out: Path) -> int:
             raise SystemExit(f"fumarole: {error}") from None
     out.mkdir(parents=True, exist_ok=True)
     cell = sizing.description.cell
-    (out / f"{cell}.json").write_text(ota.to_json(sizing.description))
+    (out / f"{cell}.json").write_text(ota_cell.to_json(sizing.description))
     (out / f"{cell}.txt").write_text(text)
     print(text, end="")
     print(f"wrote {out / (cell + '.json')} and {out / (cell + '.txt')}")
     return 0
 
 
-def size_switches_of(module, stem: str, tables: Path, out: Path) -> int:
-    """Size a cell's switches with its engine module; write its description
-    and report as build/sizing/STEM.json and STEM.txt."""
+def size_switches_of(module, cell, stem: str, tables: Path, out: Path) -> int:
+    """Size a cell's switches with its sizing module; write its description
+    (through its cell module) and report as build/sizing/STEM.json and STEM.txt."""
     from . import devices, simulate
     try:
         sizing = module.size(tables)
         text = module.report(sizing, simulate.corners())
-    except (module.SizingError, devices.DeviceError, simulate.SimulationError) as error:
+    except (cell.SizingError, devices.DeviceError, simulate.SimulationError) as error:
         raise SystemExit(f"fumarole: {error}") from None
     out.mkdir(parents=True, exist_ok=True)
-    (out / f"{stem}.json").write_text(module.to_json(sizing.description))
+    (out / f"{stem}.json").write_text(cell.to_json(sizing.description))
     (out / f"{stem}.txt").write_text(text)
     print(text, end="")
     print(f"wrote {out / (stem + '.json')} and {out / (stem + '.txt')}")
@@ -109,18 +99,11 @@ def described_cell(path: str) -> str | None:
 
 def netlist_cmfb(root: Path, description: str, out: Path) -> int:
     """The SC CMFB's netlist, its capacitor array placed from designs/integrator.py."""
-    from . import cmfb
+    from . import cmfb_cell
     try:
-        d = cmfb.from_json(description)
-        module = load_design(root, "integrator")
-        if d.caps not in module.ARRAYS:
-            raise SystemExit(f"fumarole: designs/integrator.py has no array {d.caps}")
-        placement = arrays.place(module.ARRAYS[d.caps]())
-        text = cmfb.spice(d, placement, array_generator(root, "integrator"))
-    except (cmfb.SizingError, arrays.DescriptionError) as error:
+        d, placement = cmfb_cell.netlist_file(description, out, root)
+    except (cmfb_cell.SizingError, arrays.DescriptionError) as error:
         raise SystemExit(f"fumarole: {error}") from None
-    out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(text)
     print(f"{d.cell}: {len(d.transistors)} transistors, {d.caps} with "
           f"{len(placement.devices)} MiM -> {out}")
     return 0
@@ -172,22 +155,23 @@ def main(argv=None) -> int:
     args = parser.parse_args(argv)
     if args.command == "size" and args.design == "switches":
         from . import switches
-        return size_switches_of(switches, "cds_switches", Path(args.tables), Path(args.out))
+        return size_switches_of(switches, switches, "cds_switches", Path(args.tables), Path(args.out))
     if args.command == "size" and args.design == "cmfb":
-        from . import cmfb
-        return size_switches_of(cmfb, "cmfb", Path(args.tables), Path(args.out))
+        from . import cmfb, cmfb_cell
+        return size_switches_of(cmfb, cmfb_cell, "cmfb", Path(args.tables), Path(args.out))
     if args.command == "size":
         return size(args.design, Path(args.tables), Path(args.out))
     if args.command == "predict":
-        from . import devices, ota, simulate
+        from . import devices, ota, ota_cell, ota_prediction, simulate
         try:
-            description = ota.from_json(args.description)
+            description = ota_cell.from_json(args.description)
             if args.pair_fingers is not None:
-                description = ota.with_pair_fingers(description, args.pair_fingers)
-                ota.validate(description)
+                description = ota_cell.with_pair_fingers(description, args.pair_fingers)
+                ota_cell.validate(description)
             print(f"{description.cell}: input pair at {description.transistor('pair_p').fingers} fingers")
-            print(ota.prediction_table(description, simulate.corners()), end="")
-        except (ota.SizingError, devices.DeviceError, simulate.SimulationError) as error:
+            found = ota.predictions(description, simulate.corners())
+            print(ota_prediction.prediction_table(description, found), end="")
+        except (ota_cell.SizingError, devices.DeviceError, simulate.SimulationError) as error:
             raise SystemExit(f"fumarole: {error}") from None
         return 0
     if args.command == "netlist" and described_cell(args.description) == "cds_integrator":
@@ -195,13 +179,13 @@ def main(argv=None) -> int:
     if args.command == "netlist" and described_cell(args.description) == "cmfb":
         return netlist_cmfb(Path(".").resolve(), args.description, Path(args.out))
     if args.command == "netlist":
-        from . import ota
+        from . import ota_cell
         try:
-            description = ota.from_json(args.description)
-        except ota.SizingError as error:
+            description = ota_cell.from_json(args.description)
+        except ota_cell.SizingError as error:
             raise SystemExit(f"fumarole: {error}") from None
         Path(args.out).parent.mkdir(parents=True, exist_ok=True)
-        Path(args.out).write_text(ota.spice(description))
+        Path(args.out).write_text(ota_cell.spice(description))
         print(f"{description.cell}: {len(description.transistors)} transistors, "
               f"{len(description.capacitors)} MiM, {len(description.resistors)} resistors -> {args.out}")
         return 0

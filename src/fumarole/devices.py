@@ -3,6 +3,7 @@
 from __future__ import annotations
 
 import argparse
+import bisect
 import hashlib
 import json
 import math
@@ -16,7 +17,6 @@ from functools import lru_cache
 from pathlib import Path
 
 import numpy as np
-from scipy.interpolate import PchipInterpolator
 from scipy.optimize import brentq
 
 from . import simulate
@@ -87,6 +87,7 @@ class Table:
         self.vgs = np.asarray(vgs, dtype=float)
         self.vds = np.asarray(vds, dtype=float)
         self.vsb = np.asarray(vsb, dtype=float)
+        self.vgs_list = [float(x) for x in self.vgs]
 
         # keep the decade-spanning quantities as logarithms
         self._values = np.stack([np.log(data[q]) if q in LOGARITHMIC else data[q]
@@ -101,7 +102,7 @@ class Table:
         # take the VGS rows around the point, reduce VSB and VDS, then VGS
         low, high = _window(self.vgs, vgs)
         block = self._reduce(self._values[:, index, low:high], vds, vsb)
-        values = PchipInterpolator(self.vgs[low:high], block, axis=1)(vgs)
+        values = _monotone(self.vgs[low:high], block, vgs)
         return self._point(index, vgs, vds, vsb, values)
 
     def at_gm_id(self, l: float, gm_id: float, vds: float, vsb: float = 0.0) -> Point:
@@ -118,16 +119,19 @@ class Table:
         after = peak + int(np.argmax(ratio[peak:] <= gm_id))
         if after == peak:
             return self.at(l, float(self.vgs[peak]), vds, vsb)
-        along = self._along(index, vds, vsb)
-        gm, id_ = QUANTITIES.index("gm"), QUANTITIES.index("id")
-        vgs = brentq(lambda v: math.exp(along(v)[gm] - along(v)[id_]) - gm_id,
+        log_gm = Curve(self.vgs_list, curve[QUANTITIES.index("gm")])
+        log_id = Curve(self.vgs_list, curve[QUANTITIES.index("id")])
+        vgs = brentq(lambda v: math.exp(log_gm(v) - log_id(v)) - gm_id,
                      self.vgs[after - 1], self.vgs[after], xtol=1e-9)
-        return self._point(index, vgs, vds, vsb, along(vgs))
+        return self.at(l, vgs, vds, vsb)
 
     def at_current_density(self, l: float, id_per_um: float, vds: float,
                            vsb: float = 0.0) -> Point:
         index = self._length(l)
-        curve = np.exp(self._curve(index, vds, vsb)[QUANTITIES.index("id")])
+        self._inside("VDS", vds, self.vds)
+        self._inside("VSB", vsb, self.vsb)
+        log_id = self._reduce(self._values[QUANTITIES.index("id"), index], vds, vsb)
+        curve = np.exp(log_id)
         if not curve[0] <= id_per_um <= curve[-1]:
             raise DeviceError(
                 f"{self.device} at {self.corner}, L {l:g} um, VDS {vds:g} V, VSB {vsb:g} V: "
@@ -137,20 +141,11 @@ class Table:
         after = int(np.argmax(curve >= id_per_um))
         if after == 0:
             return self.at(l, float(self.vgs[0]), vds, vsb)
-        along = self._along(index, vds, vsb)
-        id_ = QUANTITIES.index("id")
         target = math.log(id_per_um)
-        vgs = brentq(lambda v: along(v)[id_] - target,
+        log_id_curve = Curve(self.vgs_list, log_id)
+        vgs = brentq(lambda v: log_id_curve(v) - target,
                      self.vgs[after - 1], self.vgs[after], xtol=1e-9)
-        return self._point(index, vgs, vds, vsb, along(vgs))
-
-    def _along(self, index: int, vds: float, vsb: float) -> PchipInterpolator:
-        """All quantities as one monotone cubic in VGS at one VDS and VSB.
-
-        Between two grid points a monotone cubic depends only on the four
-        points around them, so this equals at() and is built once a solve.
-        """
-        return PchipInterpolator(self.vgs, self._curve(index, vds, vsb), axis=1)
+        return self.at(l, vgs, vds, vsb)
 
     def _curve(self, index: int, vds: float, vsb: float) -> np.ndarray:
         """All quantities along the VGS grid at one VDS and VSB."""
@@ -159,14 +154,14 @@ class Table:
         return self._reduce(self._values[:, index], vds, vsb)
 
     def _reduce(self, block: np.ndarray, vds: float, vsb: float) -> np.ndarray:
-        """Quantities of (quantity, VGS, VDS, VSB) rows at one VDS and VSB."""
+        """Quantities of (..., VDS, VSB) rows at one VDS and VSB."""
         # The body effect is smooth, so the cubic through the four VSB points
         # holds gm closer than a monotone cubic, whose slope limit costs up to
         # 1 % between them. VDS keeps the monotone cubic: cgd and gds turn
         # sharply at the saturation edge, where a spline overshoots.
-        block = block @ _lagrange(self.vsb, vsb)
         low, high = _window(self.vds, vds)
-        return PchipInterpolator(self.vds[low:high], block[..., low:high], axis=2)(vds)
+        block = block[..., low:high, :] @ _lagrange(self.vsb, vsb)
+        return _monotone(self.vds[low:high], block, vds)
 
     def _length(self, l: float) -> int:
         for index, length in enumerate(self.lengths):
@@ -190,18 +185,134 @@ class Table:
 def _window(axis: np.ndarray, value: float) -> tuple[int, int]:
     """Grid points that decide a monotone cubic between the two around value."""
     n = len(axis)
-    j = min(max(int(np.searchsorted(axis, value, side="right")) - 1, 0), n - 2)
+    j = min(max(_interval(axis, value), 0), n - 2)
     return max(j - 1, 0), min(j + 3, n)
+
+
+def _interval(axis: np.ndarray, value: float) -> int:
+    """Index of the last grid point at or below value (-1 below the first)."""
+    return int(np.searchsorted(axis, value, side="right")) - 1
+
+
+def _edge_slope(h0, h1, m0, m1):
+    """One-sided three-point slope at an end of the axis, kept monotone."""
+    d = ((2 * h0 + h1) * m0 - h0 * m1) / (h0 + h1)
+    turned = np.sign(d) != np.sign(m0)
+    steep = ~turned & (np.sign(m0) != np.sign(m1)) & (np.abs(d) > 3.0 * np.abs(m0))
+    return np.where(turned, 0.0, np.where(steep, 3.0 * m0, d))
+
+
+def _inner_slope(h0, h1, m0, m1):
+    """Weighted harmonic mean of the slopes on either side, or flat at a turn."""
+    flat = np.sign(m0) * np.sign(m1) <= 0
+    w1, w2 = 2 * h1 + h0, h1 + 2 * h0
+
+    # divide flat entries by one, then drop them
+    mean = (w1 / np.where(flat, 1.0, m0) + w2 / np.where(flat, 1.0, m1)) / (w1 + w2)
+    return np.where(flat, 0.0, 1.0 / mean)
+
+
+def _hermite(dx, y0, slope, d0, d1, s):
+    """One interval's cubic, summed in the order of scipy's PPoly."""
+    t = (d0 + d1 - 2 * slope) / dx
+    c0 = t / dx
+    c1 = (slope - d0) / dx - t
+    result = y0 + d0 * s
+    result = result + c1 * (s * s)
+    return result + c0 * (s * s * s)
+
+
+def _monotone(axis: np.ndarray, values: np.ndarray, at: float) -> np.ndarray:
+    """Monotone (PCHIP) cubic along the last axis of values, at one point.
+
+    The axis is the window of two to four grid points around the point.  The
+    slopes at the interval's ends are Fritsch and Butland's as scipy's
+    PchipInterpolator takes them, so the value is that interpolator's over
+    the whole axis, without building one for each lookup.
+    """
+    k = len(axis)
+    i = min(max(_interval(axis, at), 0), k - 2)
+    h = axis[1:] - axis[:-1]
+    m = (values[..., 1:] - values[..., :-1]) / h
+    if k == 2:
+        return _hermite(h[0], values[..., 0], m[..., 0], m[..., 0], m[..., 0], at - axis[0])
+
+    # take the inner points' slopes at once, an end's where the interval has one
+    inner = _inner_slope(h[:-1], h[1:], m[..., :-1], m[..., 1:])
+
+    def slope(p: int):
+        if p == 0:
+            return _edge_slope(h[0], h[1], m[..., 0], m[..., 1])
+        if p == k - 1:
+            return _edge_slope(h[-1], h[-2], m[..., -1], m[..., -2])
+        return inner[..., p - 1]
+
+    return _hermite(h[i], values[..., i], m[..., i], slope(i), slope(i + 1), at - axis[i])
+
+
+def _sign(x: float) -> float:
+    return math.nan if x != x else float((x > 0) - (x < 0))
+
+
+class Curve:
+    """One quantity's monotone cubic along a whole axis, in plain floats.
+
+    A root solver calls it many times, and numpy's per-call cost would
+    dominate; each value equals _monotone's over the window around the point.
+    """
+
+    def __init__(self, axis: list[float], values: np.ndarray):
+        self.x = axis
+        self.values = values
+        self.slopes: dict[int, float] = {}
+
+    def _chord(self, p: int) -> tuple[float, float]:
+        h = self.x[p + 1] - self.x[p]
+        return h, (float(self.values[p + 1]) - float(self.values[p])) / h
+
+    def _slope(self, p: int) -> float:
+        if p in self.slopes:
+            return self.slopes[p]
+        last = len(self.x) - 1
+        if p in (0, last):
+            (h0, m0), (h1, m1) = (self._chord(0), self._chord(1)) if p == 0 else \
+                (self._chord(last - 1), self._chord(last - 2))
+            d = ((2 * h0 + h1) * m0 - h0 * m1) / (h0 + h1)
+            if _sign(d) != _sign(m0):
+                d = 0.0
+            elif _sign(m0) != _sign(m1) and abs(d) > 3.0 * abs(m0):
+                d = 3.0 * m0
+        else:
+            (h0, m0), (h1, m1) = self._chord(p - 1), self._chord(p)
+            if _sign(m1) != _sign(m0) or m1 == 0 or m0 == 0:
+                d = 0.0
+            else:
+                w1, w2 = 2 * h1 + h0, h1 + 2 * h0
+                d = 1.0 / ((w1 / m0 + w2 / m1) / (w1 + w2))
+        self.slopes[p] = d
+        return d
+
+    def __call__(self, at: float) -> float:
+        i = min(max(bisect.bisect_right(self.x, at) - 1, 0), len(self.x) - 2)
+        h, m = self._chord(i)
+        return _hermite(h, float(self.values[i]), m, self._slope(i), self._slope(i + 1), at - self.x[i])
 
 
 def _lagrange(axis: np.ndarray, value: float) -> np.ndarray:
     """Weights of the polynomial through every point of a short axis."""
-    weights = np.ones(len(axis))
+    return np.array(_weights(tuple(float(x) for x in axis), float(value)))
+
+
+@lru_cache(maxsize=4096)
+def _weights(axis: tuple[float, ...], value: float) -> tuple[float, ...]:
+    weights = []
     for k, x in enumerate(axis):
+        weight = 1.0
         for m, other in enumerate(axis):
             if m != k:
-                weights[k] *= (value - other) / (x - other)
-    return weights
+                weight *= (value - other) / (x - other)
+        weights.append(weight)
+    return tuple(weights)
 
 
 # ---- characterisation -----------------------------------------------------
@@ -449,6 +560,19 @@ def load(device: str, corner: str | simulate.Corner, folder: str | Path = "build
     if not path.is_file():
         raise DeviceError(f"{path}: no table; {HINT}")
 
+    # read a file once while it stays unchanged; the build replaces a table
+    # by renaming a new file onto it, which gives it a new inode
+    stat = path.stat()
+    key = (device, name, str(path.resolve()), stat.st_ino, stat.st_mtime_ns, stat.st_size)
+    if key not in _LOADED:
+        _LOADED[key] = _read_table(device, name, path)
+    return _LOADED[key]
+
+
+_LOADED: dict[tuple, Table] = {}
+
+
+def _read_table(device: str, name: str, path: Path) -> Table:
     # read every array
     try:
         with np.load(path, allow_pickle=False) as archive:

@@ -125,30 +125,34 @@ def load_capacitance(cl_f: float, cfb_f: float, beam_f: float, cs_sum_f: float =
 def step_error(t_s, crossover_hz: float, p2_hz: float, p3_hz: float | None = None):
     """Error left at t (a number or an array) of a unit step in a loop with
     gain wc / (s (1 + s / p2)), or wc / (s (1 + s / p2) (1 + s / p3)), from rest."""
-    wc = 2.0 * math.pi * _positive("crossover_hz", crossover_hz)
-    p2 = 2.0 * math.pi * _positive("p2_hz", p2_hz)
     t = np.asarray(t_s, dtype=float)
     if np.any(t < 0) or not np.all(np.isfinite(t)):
         raise ValueError(f"t_s = {t_s!r} must be finite and not negative")
+    error = _step_response(crossover_hz, p2_hz, p3_hz)(t)
+    return float(error) if error.ndim == 0 else error
+
+
+def _step_response(crossover_hz: float, p2_hz: float, p3_hz: float | None = None):
+    """The step error as a function of time, its poles solved once."""
+    wc = 2.0 * math.pi * _positive("crossover_hz", crossover_hz)
+    p2 = 2.0 * math.pi * _positive("p2_hz", p2_hz)
     if p3_hz is not None:
-        return _three_pole_error(t, wc, p2, 2.0 * math.pi * _positive("p3_hz", p3_hz))
+        return _three_pole_response(wc, p2, 2.0 * math.pi * _positive("p3_hz", p3_hz))
 
     # roots of s^2 + p2 s + p2 wc
     wn = math.sqrt(p2 * wc)
     zeta = p2 / (2.0 * wn)
     if abs(zeta - 1.0) < 1e-9:
-        error = (1.0 + wn * t) * np.exp(-wn * t)
-    elif zeta < 1.0:
+        return lambda t: (1.0 + wn * t) * np.exp(-wn * t)
+    if zeta < 1.0:
         wd = wn * math.sqrt(1.0 - zeta * zeta)
-        error = np.exp(-zeta * wn * t) * (np.cos(wd * t) + zeta * wn / wd * np.sin(wd * t))
-    else:
-        root = wn * math.sqrt(zeta * zeta - 1.0)
-        fast, slow = zeta * wn + root, zeta * wn - root
-        error = (fast * np.exp(-slow * t) - slow * np.exp(-fast * t)) / (fast - slow)
-    return float(error) if error.ndim == 0 else error
+        return lambda t: np.exp(-zeta * wn * t) * (np.cos(wd * t) + zeta * wn / wd * np.sin(wd * t))
+    root = wn * math.sqrt(zeta * zeta - 1.0)
+    fast, slow = zeta * wn + root, zeta * wn - root
+    return lambda t: (fast * np.exp(-slow * t) - slow * np.exp(-fast * t)) / (fast - slow)
 
 
-def _three_pole_error(t: np.ndarray, wc: float, w2: float, w3: float):
+def _three_pole_response(wc: float, w2: float, w3: float):
     # E(s) / s = (1 + s/w2)(1 + s/w3) / D(s): sum the residues at D's roots
     numerator = np.polymul([1.0 / w2, 1.0], [1.0 / w3, 1.0])
     denominator = np.polyadd(np.polymul(numerator, [1.0, 0.0]), [wc])
@@ -156,8 +160,7 @@ def _three_pole_error(t: np.ndarray, wc: float, w2: float, w3: float):
     residues = np.polyval(numerator, poles) / np.polyval(np.polyder(denominator), poles)
     if not np.all(np.isfinite(residues)):
         raise ValueError(f"three-pole step: repeated poles at {wc:g}, {w2:g}, {w3:g} rad/s")
-    error = np.real(np.exp(np.multiply.outer(t, poles)) @ residues)
-    return float(error) if error.ndim == 0 else error
+    return lambda t: np.real(np.exp(np.multiply.outer(t, poles)) @ residues)
 
 
 def linear_settling_time(crossover_hz: float, p2_hz: float, accuracy: float = 1e-3,
@@ -172,12 +175,13 @@ def linear_settling_time(crossover_hz: float, p2_hz: float, accuracy: float = 1e
     wc = 2.0 * math.pi * _positive("crossover_hz", crossover_hz)
     p2 = 2.0 * math.pi * _positive("p2_hz", p2_hz)
     slowest = min(wc, p2) if p3_hz is None else min(wc, p2, 2.0 * math.pi * _positive("p3_hz", p3_hz))
+    error = _step_response(crossover_hz, p2_hz, p3_hz)
 
     # scan on the slowest time scale, then find the last crossing
     scale = 1.0 / slowest
     end = scale * (math.log(1.0 / level) + 5.0) * 4.0
     times = np.linspace(0.0, end, 20001)
-    outside = np.nonzero(np.abs(step_error(times, crossover_hz, p2_hz, p3_hz)) > level)[0]
+    outside = np.nonzero(np.abs(error(times)) > level)[0]
     if len(outside) == 0:
         return 0.0
     last = int(outside[-1])
@@ -188,7 +192,7 @@ def linear_settling_time(crossover_hz: float, p2_hz: float, accuracy: float = 1e
     low, high = float(times[last]), float(times[last + 1])
     for _ in range(60):
         middle = 0.5 * (low + high)
-        if abs(step_error(middle, crossover_hz, p2_hz, p3_hz)) > level:
+        if abs(error(np.asarray(middle))) > level:
             low = middle
         else:
             high = middle

@@ -29,6 +29,7 @@ _LIB_CALL = re.compile(r"^\.lib\s+(\"[^\"]*\"|'[^']*'|\S+)\s+(\S+)\s*$", re.I)
 _LIB_START = re.compile(r"^\.lib\s+(\S+)\s*$", re.I)
 _LIB_END = re.compile(r"^\.endl\b", re.I)
 _ASSIGNMENT = re.compile(r"([a-z_]\w*)\s*=(?!=)", re.I)
+_NESTING = re.compile(r"[(){}'\"]")
 _EXPONENT = re.compile(r"(?:\d+\.?\d*|\.\d+)e", re.I)
 _TOKEN = re.compile(r"\s*(?:(?P<number>(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(?P<suffix>[a-z]*)"
                     r"|(?P<name>[a-z_]\w*)|(?P<operator>\*\*|[-+*/(),]))", re.I)
@@ -56,12 +57,26 @@ class MosMismatch:
     expression: str             # the delvto parameter as the model writes it
 
 
-@dataclass(frozen=True)
 class _Subcircuit:
-    name: str
-    header: dict[str, str]      # instance parameters of the .subckt card
-    parameters: dict[str, str]  # the header's and the body's .param values
-    cards: tuple[str, ...]
+    """A .subckt's cards; its parameters are read when first asked for."""
+
+    def __init__(self, cards: list[str]):
+        self.name = cards[0].split()[1].lower()
+        self.cards = tuple(cards)
+
+    @functools.cached_property
+    def header(self) -> dict[str, str]:
+        """Instance parameters of the .subckt card."""
+        return dict(_assignments(self.cards[0]))
+
+    @functools.cached_property
+    def parameters(self) -> dict[str, str]:
+        """The header's and the body's .param values."""
+        parameters = dict(self.header)
+        for card in self.cards[1:]:
+            if card.split(None, 1)[0].lower() == ".param":
+                parameters.update(_assignments(card[len(".param"):]))
+        return parameters
 
 
 @dataclass(frozen=True)
@@ -114,7 +129,11 @@ def _expand(lines: tuple[str, ...], path: Path, chain: tuple) -> list[str]:
     """Lines with every .include and .lib call read in, paths relative to path."""
     expanded = []
     for line in lines:
-        stripped = _uncomment(line.strip()) if line.strip()[:1] == "." else line.strip()
+        # pass plain lines through; only a dot card can include or call
+        if line.lstrip()[:1] != ".":
+            expanded.append(line)
+            continue
+        stripped = _uncomment(line.strip())
         include = _INCLUDE.match(stripped)
         call = _LIB_CALL.match(stripped)
         if include:
@@ -169,6 +188,8 @@ def section_text(library: Path, section: str) -> str:
 
 def _uncomment(line: str) -> str:
     # drop what follows ';' or a blank and '$', as ngspice does
+    if ";" not in line and "$" not in line:
+        return line.strip()
     line = line.split(";", 1)[0]
     return re.split(r"\s\$", line, maxsplit=1)[0].strip()
 
@@ -179,25 +200,30 @@ def _cards(text: str, where: str) -> list[str]:
     ngspice drops comment lines before it joins continuations, so a '+' line
     after a '*' line still continues the card above both.
     """
-    cards: list[str] = []
+    # gather each card's parts, then join them once
+    cards: list[list[str]] = []
     for line in text.splitlines():
         stripped = line.strip()
-        if not stripped or stripped.startswith("*"):
+        if not stripped or stripped[0] == "*":
             continue
         stripped = _uncomment(stripped)
-        if stripped.startswith("+"):
+        if stripped[:1] == "+":
             if not cards:
                 raise ModelError(f"{where}: continuation line {line.strip()!r} before any card")
-            cards[-1] += " " + stripped[1:].strip()
+            cards[-1].append(stripped[1:].strip())
         elif stripped:
-            cards.append(stripped)
-    return cards
+            cards.append([stripped])
+    return [" ".join(parts) for parts in cards]
 
 
 def _depths(text: str) -> list[int]:
     """Nesting depth at each character: brackets, braces and quotes."""
-    depths, depth, quote = [], 0, ""
-    for char in text:
+    depths, depth, quote, last = [], 0, "", 0
+
+    # step from one bracket or quote to the next
+    for match in _NESTING.finditer(text):
+        at, char = match.start(), match.group()
+        depths.extend([depth] * (at - last))
         if quote:
             if char == quote:
                 quote = ""
@@ -207,9 +233,11 @@ def _depths(text: str) -> list[int]:
             depth += 1
         elif char in "({":
             depth += 1
-        elif char in ")}":
+        else:
             depth -= 1
         depths.append(depth)
+        last = at + 1
+    depths.extend([depth] * (len(text) - last))
     return depths
 
 
@@ -247,22 +275,12 @@ def _model_text(library: Path, section: str) -> _ModelText:
             if depth < 0:
                 raise ModelError(f"{where}: .ends without .subckt")
             if depth == 0:
-                subcircuit = _subcircuit(current)
+                subcircuit = _Subcircuit(current)
                 subcircuits.setdefault(subcircuit.name, []).append(subcircuit)
                 current = []
     if depth != 0:
         raise ModelError(f"{where}: a .subckt has no .ends")
     return _ModelText(where, parameters, {name: tuple(found) for name, found in subcircuits.items()})
-
-
-def _subcircuit(cards: list[str]) -> _Subcircuit:
-    words = cards[0].split()
-    header = dict(_assignments(cards[0]))
-    parameters = dict(header)
-    for card in cards[1:]:
-        if card.split(None, 1)[0].lower() == ".param":
-            parameters.update(_assignments(card[len(".param"):]))
-    return _Subcircuit(words[1].lower(), header, parameters, tuple(cards))
 
 
 # ---- expressions -----------------------------------------------------------

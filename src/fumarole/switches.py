@@ -9,7 +9,8 @@ from pathlib import Path
 
 import numpy as np
 
-from . import cmfb, descriptions, devices, loop, models, ota, simulate, spec
+from . import (cmfb, cmfb_cell, cmfb_prediction, descriptions, devices, loop, models, ota, ota_cell,
+               ota_prediction, simulate, spec)
 
 ROOT = Path(__file__).resolve().parents[2]
 CELL = "cds_integrator"
@@ -32,7 +33,7 @@ PLATE_F = 150e-15
 # voltages the switches pass
 VICM_SPREAD_V = 0.05         # beam node, OTA input and CFB's free plate about vicm
 DRIVE_MARGIN_V = 0.1         # drive references from this to vdd less this
-VOLTAGE_STEP_V = cmfb.VOLTAGE_STEP_V
+VOLTAGE_STEP_V = cmfb_prediction.VOLTAGE_STEP_V
 PASSES = {"sample": "vicm", "hold": "vicm", "integrate": "vicm", "drive": "drive",
           "reset": "output"}
 
@@ -180,7 +181,7 @@ def passed_voltages(role: str, vdd: float, vicm: float) -> np.ndarray:
         return span(vicm - VICM_SPREAD_V, vicm + VICM_SPREAD_V)
     if node == "drive":
         return span(DRIVE_MARGIN_V, vdd - DRIVE_MARGIN_V)
-    return cmfb.output_voltages(vdd)
+    return cmfb_prediction.output_voltages(vdd)
 
 
 def least_conductance(total: np.ndarray, voltages: np.ndarray, what: str) -> tuple[float, float]:
@@ -195,8 +196,8 @@ def least_conductance(total: np.ndarray, voltages: np.ndarray, what: str) -> tup
 
 def on_resistance(g: Gate, tables: dict[str, devices.Table], vdd: float, v: float) -> float:
     """One gate's on-resistance passing v."""
-    total = (g.w_nfet * cmfb.conductance(tables["nfet"], g.l_nfet, vdd, v)
-             + g.w_pfet * cmfb.conductance(tables["pfet"], g.l_pfet, vdd, v))
+    total = (g.w_nfet * cmfb_prediction.conductance(tables["nfet"], g.l_nfet, vdd, v)
+             + g.w_pfet * cmfb_prediction.conductance(tables["pfet"], g.l_pfet, vdd, v))
     return least_conductance(np.array([total]), np.array([v]), "gate")[0]
 
 
@@ -206,7 +207,7 @@ def oxide(table: devices.Table, l: float) -> float:
     # toxe: it is the simulator's own gate capacitance per drawn area, with
     # poly depletion, inversion depth and the effective length, and the
     # overlap it also holds only widens the spread, on the safe side.
-    return table.at(l, STRONG_VGS, cmfb.PROBE_VDS[0], 0.0).cgg / l
+    return table.at(l, STRONG_VGS, cmfb_prediction.PROBE_VDS[0], 0.0).cgg / l
 
 
 @dataclass(frozen=True)
@@ -242,7 +243,7 @@ def worst(rows: list, key: str):
     """The row with the largest value of key; the first of equals."""
     try:
         return cmfb.worst(rows, key)
-    except cmfb.SizingError as error:
+    except cmfb_cell.SizingError as error:
         raise SizingError(str(error)) from None
 
 
@@ -250,7 +251,7 @@ def worst(rows: list, key: str):
 class Loading:
     """What the switches meet at one corner."""
     corner: simulate.Corner
-    prediction: ota.Prediction
+    prediction: ota_prediction.Prediction
     sense_f: float               # Cs1 + Cs2 at the corner's MiM
     hold_f: float                # CH at the corner's MiM
     beam_f: float                # C_X: beam, sense pair, CH in series with the OTA's input
@@ -304,7 +305,8 @@ class Offset:
 
 def _ratio(unit_f: float, cap: str) -> float:
     """A MiM unit's capacitance at a capacitor corner over its typical one."""
-    return cmfb._unit(unit_f, cap) / cmfb._unit(unit_f, "nom")
+    unit = cmfb_prediction.unit_capacitance
+    return unit(unit_f, cap) / unit(unit_f, "nom")
 
 
 @dataclass
@@ -356,7 +358,7 @@ class Sizing:
         key = (corner.name, passes(role), kind, l, "conductance")
         if key not in self._per_um:
             table = self.tables(corner.name)[kind]
-            self._per_um[key] = np.array([cmfb.conductance(table, l, corner.vdd, v)
+            self._per_um[key] = np.array([cmfb_prediction.conductance(table, l, corner.vdd, v)
                                           for v in self.voltages(corner, role)])
         return self._per_um[key]
 
@@ -386,8 +388,9 @@ class Sizing:
         key = (corner.name, passes(role), kind, l, "charge")
         if key not in self._per_um:
             table = self.tables(corner.name)[kind]
-            self._per_um[key] = np.array([cmfb.channel_charge(table, l, *cmfb._bias(kind, corner.vdd, v))
-                                          for v in self.voltages(corner, role)])
+            self._per_um[key] = np.array([
+                cmfb_prediction.channel_charge(table, l, *cmfb_prediction.on_bias(kind, corner.vdd, v))
+                for v in self.voltages(corner, role)])
         return self._per_um[key]
 
     def injection(self, corner: simulate.Corner, d: Description | None = None,
@@ -435,7 +438,8 @@ class Sizing:
             g = d.roles[role]
             for kind in devices.DEVICES:
                 w, l = getattr(g, f"w_{kind}"), getattr(g, f"l_{kind}")
-                if cmfb.channel_charge(tables[kind], l, *cmfb._bias(kind, corner.vdd, load.vicm)) <= 0:
+                bias = cmfb_prediction.on_bias(kind, corner.vdd, load.vicm)
+                if cmfb_prediction.channel_charge(tables[kind], l, *bias) <= 0:
                     continue
                 counted.append(f"{role} {kind}")
                 variance += (share[role] * oxide(tables[kind], l) * avt[kind] * math.sqrt(w * l)) ** 2
@@ -479,7 +483,7 @@ def size(folder: str | Path = "build/devices", root: Path = ROOT) -> Sizing:
     try:
         integrator = spec.read_integrator(root / "specs/integrator.toml")
         amplifier = ota.sized("integrator", folder=root / "designs", tables=folder, root=root)
-    except (spec.SpecError, ota.SizingError) as error:
+    except (spec.SpecError, ota_cell.SizingError) as error:
         raise SizingError(str(error)) from None
     module = design(root)
     switches = topology(module)
@@ -544,7 +548,7 @@ def predicted_settling(sizing: Sizing, corner: simulate.Corner) -> float:
 
     # Start the linear part where the OTA's own prediction does: at the
     # kicked step, or at the pair's linear range after slewing.
-    start, _ = ota.kick(n, pr.op.cin_f, n.cl_f + n.extra_load_f + pr.op.c1_f)
+    start, _ = ota_prediction.kick(n, pr.op.cin_f, n.cl_f + n.extra_load_f + pr.op.c1_f)
     if pr.settling.slew_s > 0:
         start = pr.linear_range_v / pr.beta / n.step_v
 
@@ -632,5 +636,6 @@ def report(sizing: Sizing, corners: list[simulate.Corner]) -> str:
                  f"drive ({PLATE_F * 1e15:g} fF); pole >= {POLE_RATIO:g} x crossover for integrate "
                  f"(C_X, phase 2) and hold (CH + Cin, phase 1); vicm +- {VICM_SPREAD_V * 1e3:g} mV, "
                  f"drive {DRIVE_MARGIN_V:g} V to vdd - {DRIVE_MARGIN_V:g} V, reset "
-                 f"{cmfb.OUTPUT_MARGIN_V:g} V to vdd - {cmfb.OUTPUT_MARGIN_V:g} V")
+                 f"{cmfb_prediction.OUTPUT_MARGIN_V:g} V to vdd - "
+                 f"{cmfb_prediction.OUTPUT_MARGIN_V:g} V")
     return "\n".join(lines) + "\n"

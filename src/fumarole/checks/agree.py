@@ -13,14 +13,14 @@ from concurrent.futures import ProcessPoolExecutor, as_completed
 from dataclasses import dataclass
 from pathlib import Path
 
-from fumarole import ota, simulate
+from fumarole import benches, ota, ota_prediction, simulate
 from fumarole.spec import SpecError, load_toml
 from fumarole.checks import pending
 
 OWNER_KIND = "fumarole:agree"
 
 DESIGNS = ota.DESIGNS
-QUANTITIES = ota.QUANTITIES
+QUANTITIES = ota_prediction.QUANTITIES
 
 # Readable unit and its scale for each quantity
 UNITS = {
@@ -321,6 +321,24 @@ def _reason(what: str, error: BaseException) -> str:
     return f"{what} failed: {type(error).__name__}: {error}"
 
 
+class Agreement:
+    """A sized OTA's predictions beside its own agreement run in ngspice."""
+
+    def __init__(self, sizing: ota.Sizing):
+        self.sizing = sizing
+
+    def predict(self, corner: simulate.Corner) -> dict[str, float]:
+        return self.sizing.predict(corner)
+
+    def simulate(self, corner: simulate.Corner, folder: Path) -> dict[str, float]:
+        s = self.sizing
+        return benches.agreement(s.description, s.need, corner, folder, s.prediction(corner).op)
+
+
+def sized(design: str, folder: str | Path) -> Agreement:
+    return Agreement(ota.sized(design, folder=folder))
+
+
 def _simulate(sizing, corner: simulate.Corner, folder: Path) -> dict:
     # keep one thread a run
     os.environ["OMP_NUM_THREADS"] = "1"
@@ -410,7 +428,7 @@ def main(argv=None, size=None) -> int:
         print(f"agree: ERROR: {error}", file=sys.stderr)
         return 2
     if size is None:
-        size = functools.partial(ota.sized, folder=args.sized)
+        size = functools.partial(sized, folder=args.sized)
 
     # measure, compare and judge
     out = Path(args.out)

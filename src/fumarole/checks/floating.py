@@ -8,7 +8,7 @@ from collections import Counter
 from dataclasses import dataclass
 from pathlib import Path
 
-from fumarole import arrays, cli
+from fumarole import arrays, descriptions
 from fumarole import checks
 from fumarole.checks import spice_netlist
 from fumarole.checks.spice_netlist import Circuit, Element, InputError
@@ -160,9 +160,9 @@ def check_file(path: Path, cell: str, expected: dict[str, tuple[str, str]]) -> t
 def description(root: Path, design: str, cell: str) -> arrays.MimArray:
     """The cell's description, loaded from the design's ARRAYS table."""
     try:
-        module = cli.load_design(root, design)
-    except SystemExit as error:
-        raise InputError(str(error)) from None
+        module = descriptions.load_design(root, design)
+    except descriptions.DesignError as error:
+        raise InputError(f"floating: {error}") from None
     if cell not in module.ARRAYS:
         raise InputError(f"{design} has no array {cell} ({', '.join(module.ARRAYS)})")
     try:

@@ -41,12 +41,37 @@ list.  Only a run whose last line is `SIGNOFF PASS` is signed off.
 | signoff/integrator.toml | the sign-off configuration: cells, views, benches, faults |
 | signoff/arrays.toml | the array compiler's test list through sign-off |
 | signoff/pending | what is not met or not built yet |
-| src/fumarole/ | the sizing engine, the kit's mismatch terms, array compiler, netlister, views and own checks |
+| src/fumarole/ | the sizing engine, the kit's mismatch terms, array compiler, netlister, views and own checks (see "The engine's files") |
 | designs/ | the one description of each block; integrator.py holds the arrays and the integrator's topology, and ota.json, ota2.json, cmfb.json and cds_switches.json are the sizing engine's, copied by `make update-sizing` |
 | benches/ | ngspice benches that signoff runs; clocks.inc and start.inc hold the integrator benches' clocks, reset and starting point |
 | tests/ | tests; tests/cases own inputs (the compiler's test list among them), tests/faults planted faults |
 | docs/ | design notes: the compiler (mim_arrays.md), cfb_array, the OTA and its sizing (ota.md), the common-mode feedback (cmfb.md), the integrator, its switches, benches and crossings (cds_integrator.md) |
 | doc/design_review.rst | the review's failing cases, their fixes and the tests or runs that cover them |
+
+## The engine's files
+
+Each cell that the engine sizes has three files: what the cell is, what it
+will do, and how it is chosen.  The other files serve them all.
+
+| file | what it holds |
+|---|---|
+| ota_cell.py | the OTA's devices, topology, description (JSON) and netlist |
+| ota_prediction.py | the OTA's operating point from the device tables, its predicted figures and common-mode loop |
+| ota.py | the loop's needs from the specification, the OTA's sizing and its report |
+| cmfb_cell.py | the CMFB's switches, description and netlist |
+| cmfb_prediction.py | the CMFB switches' on-resistance and injected charge from the device tables |
+| cmfb.py | the CMFB's sizing and its report |
+| switches.py, integrator.py | the integrator's switches (description, sizing, report) and its netlist |
+| loop.py, spread.py | the loop equations, and the gain spread of the drawn arrays |
+| devices.py, models.py | the device tables (characterisation and lookups), and the kit's mismatch terms |
+| simulate.py, benches.py, measure.py | ngspice runs at the corners, the OTA's own runs, and the integrator benches' measures |
+| arrays.py, floorplan.py, layout.py, netlist.py, views.py | the array compiler: placement, drawing, SPICE, GDS and LEF |
+| kit.py, spec.py, descriptions.py | the kit's facts, the specification and the design files |
+| cli.py | the `fumarole` command |
+| checks/ | the own checks and the agreement check |
+
+A test, tests/test_imports.py, holds that no file imports another that
+imports it back.
 
 ## Sizing
 
