@@ -6,7 +6,8 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import arrays, descriptions, devices, netlist
-from .ota_cell import Transistor, check_devices, description_json, read_description, transistor_line
+from .ota_cell import (Transistor, check_devices, description_json, named, read_description,
+                       transistor_line)
 
 ROOT = Path(__file__).resolve().parents[2]
 CELL = "cmfb"
@@ -44,10 +45,7 @@ class Description:
     generator: str = GENERATOR
 
     def transistor(self, name: str) -> Transistor:
-        for t in self.transistors:
-            if t.name == name:
-                return t
-        raise SizingError(f"{self.cell}: no transistor {name}")
+        return named(self.transistors, name, f"{self.cell}: no transistor", SizingError)
 
     def gate_width(self, gate: str) -> float:
         return self.transistor(f"{gate}_nfet").w

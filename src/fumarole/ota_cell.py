@@ -66,22 +66,21 @@ class Description:
     generator: str = GENERATOR
 
     def transistor(self, name: str) -> Transistor:
-        for t in self.transistors:
-            if t.name == name:
-                return t
-        raise SizingError(f"{self.cell}: no transistor {name}")
+        return named(self.transistors, name, f"{self.cell}: no transistor", SizingError)
 
     def capacitor(self, name: str) -> Capacitor:
-        for c in self.capacitors:
-            if c.name == name:
-                return c
-        raise SizingError(f"{self.cell}: no capacitor {name}")
+        return named(self.capacitors, name, f"{self.cell}: no capacitor", SizingError)
 
     def resistor(self, name: str) -> Resistor:
-        for r in self.resistors:
-            if r.name == name:
-                return r
-        raise SizingError(f"{self.cell}: no resistor {name}")
+        return named(self.resistors, name, f"{self.cell}: no resistor", SizingError)
+
+
+def named(items, name: str, missing: str, error: type[Exception]):
+    """The item of that name, or the error 'missing name'."""
+    for item in items:
+        if item.name == name:
+            return item
+    raise error(f"{missing} {name}")
 
 
 RESISTOR = "sky130_fd_pr__res_xhigh_po_0p35"
