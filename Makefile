@@ -34,9 +34,17 @@ SIZING += build/sizing/cds_switches.json
 CASES := mim_050 mim_100 mim_150 mim_200 mim_smallest mim_pair mim_series
 CASE_VIEWS := $(foreach c,$(CASES),build/cases/spice/$(c).spice build/cases/gds/$(c).gds build/cases/lef/$(c).lef)
 
+# the MOS compiler's fixed test list, signed off by signoff/mos_arrays.toml
+MOS_CASES :=
+MOS_CASE_VIEWS := $(foreach c,$(MOS_CASES),build/cases/spice/$(c).spice build/cases/gds/$(c).gds build/cases/lef/$(c).lef)
+
+# the res_xhigh_po compiler's fixed test list, signed off by signoff/res_arrays.toml
+RES_CASES :=
+RES_CASE_VIEWS := $(foreach c,$(RES_CASES),build/cases/spice/$(c).spice build/cases/gds/$(c).gds build/cases/lef/$(c).lef)
+
 .PHONY: all views case-views update-views test checks pytest signoff signoff-arrays \
 	check-guard check-pending check-floating check-parasitics lock clean tables sizing \
-	update-sizing agree
+	update-sizing agree signoff-mos signoff-res
 
 all: views case-views
 
@@ -50,10 +58,16 @@ views: $(VIEWS) $(OTA_VIEWS) build/spice/cmfb.spice build/spice/cds_integrator.s
 $(VIEWS) &: $(COMPILER) designs/integrator.py specs/integrator.toml | $(PYTHON)
 	$(PYTHON) -m fumarole build $(ARRAYS)
 
-case-views: $(CASE_VIEWS)
+case-views: $(CASE_VIEWS) $(MOS_CASE_VIEWS) $(RES_CASE_VIEWS)
 
 $(CASE_VIEWS) &: $(COMPILER) tests/cases/mim_arrays.py | $(PYTHON)
 	$(PYTHON) -m fumarole build --design tests/cases/mim_arrays.py --out build/cases $(CASES)
+
+$(MOS_CASE_VIEWS) &: $(COMPILER) tests/cases/mos_arrays.py | $(PYTHON)
+	$(PYTHON) -m fumarole build --design tests/cases/mos_arrays.py --out build/cases $(MOS_CASES)
+
+$(RES_CASE_VIEWS) &: $(COMPILER) tests/cases/res_arrays.py | $(PYTHON)
+	$(PYTHON) -m fumarole build --design tests/cases/res_arrays.py --out build/cases $(RES_CASES)
 
 # netlist each OTA from its committed description
 build/spice/%.spice: designs/%.json src/fumarole/ota_cell.py src/fumarole/devices.py \
@@ -119,6 +133,12 @@ signoff: views sizing
 
 signoff-arrays: case-views
 	signoff run signoff/arrays.toml
+
+signoff-mos: case-views
+	signoff run signoff/mos_arrays.toml
+
+signoff-res: case-views
+	signoff run signoff/res_arrays.toml
 
 # Run the integrator's sign-off beside the tests and the other checks.  Its
 # faults run one simulation at a time for most of its length, so the rest

@@ -23,26 +23,38 @@ def array_generator(root: Path, design: str) -> str:
     return f"fumarole.arrays from {shown}"
 
 
+def compile_views(description, generator: str):
+    """(drawing, SPICE text, report line) of one array description of any unit kind."""
+    if isinstance(description, arrays.MimArray):
+        placement = arrays.place(description)
+        drawing = layout.draw_mim_array(placement)
+        x1, y1, x2, y2 = drawing.bbox()
+        line = (f"{description.cell}: {len(placement.devices)} MiM devices, {placement.rows} x "
+                f"{placement.cols} core, unit {placement.a:.2f} um, {x2 - x1:.2f} x {y2 - y1:.2f} um "
+                f"= {(x2 - x1) * (y2 - y1):.0f} um2")
+        return drawing, netlist.mim_array_spice(placement, generator), line
+
+    # take the other unit kinds from their own compilers
+    from . import mos, resistors
+    for compiler, kind in ((mos, "MosArray"), (resistors, "ResistorChain")):
+        if isinstance(description, getattr(compiler, kind)):
+            return compiler.views(description, generator)
+    raise arrays.DescriptionError(f"{description!r} is no array description")
+
+
 def build_array(root: Path, out: Path, design: str, cell: str, module=None) -> None:
     module = module or load_design(root, design)
     if cell not in module.ARRAYS:
         raise SystemExit(f"fumarole: {design} has no array {cell} ({' '.join(module.ARRAYS)})")
-    description = module.ARRAYS[cell]()
-    placement = arrays.place(description)
-    drawing = layout.draw_mim_array(placement)
-    generator = array_generator(root, design)
+    drawing, spice_text, line = compile_views(module.ARRAYS[cell](), array_generator(root, design))
 
     # write the three views
     for sub in ("spice", "gds", "lef"):
         (out / sub).mkdir(parents=True, exist_ok=True)
-    (out / "spice" / f"{cell}.spice").write_text(netlist.mim_array_spice(placement, generator))
+    (out / "spice" / f"{cell}.spice").write_text(spice_text)
     layout.write_gds(drawing, out / "gds" / f"{cell}.gds")
-    (out / "lef" / f"{cell}.lef").write_text(views.lef_text(drawing, generator))
-
-    # report the array
-    x1, y1, x2, y2 = drawing.bbox()
-    print(f"{cell}: {len(placement.devices)} MiM devices, {placement.rows} x {placement.cols} core, "
-          f"unit {placement.a:.2f} um, {x2 - x1:.2f} x {y2 - y1:.2f} um = {(x2 - x1) * (y2 - y1):.0f} um2")
+    (out / "lef" / f"{cell}.lef").write_text(views.lef_text(drawing, array_generator(root, design)))
+    print(line)
 
 
 def size(design: str, tables: Path, out: Path) -> int:
