@@ -35,11 +35,11 @@ CASES := mim_050 mim_100 mim_150 mim_200 mim_smallest mim_pair mim_series
 CASE_VIEWS := $(foreach c,$(CASES),build/cases/spice/$(c).spice build/cases/gds/$(c).gds build/cases/lef/$(c).lef)
 
 # the MOS compiler's fixed test list, signed off by signoff/mos_arrays.toml
-MOS_CASES :=
+MOS_CASES := mos_pair_p mos_load_n mos_mirror_p mos_mirror_p2 mos_switch_n
 MOS_CASE_VIEWS := $(foreach c,$(MOS_CASES),build/cases/spice/$(c).spice build/cases/gds/$(c).gds build/cases/lef/$(c).lef)
 
 # the res_xhigh_po compiler's fixed test list, signed off by signoff/res_arrays.toml
-RES_CASES :=
+RES_CASES := res_nulling res_vicm res_one_dummy
 RES_CASE_VIEWS := $(foreach c,$(RES_CASES),build/cases/spice/$(c).spice build/cases/gds/$(c).gds build/cases/lef/$(c).lef)
 
 .PHONY: all views case-views update-views test checks pytest signoff signoff-arrays \
@@ -53,7 +53,11 @@ $(PYTHON):
 	python3 -m venv $(VENV)
 	$(PYTHON) -m pip install -q -e ".[test]"
 
-views: $(VIEWS) $(OTA_VIEWS) build/spice/cmfb.spice build/spice/cds_integrator.spice
+# the drawn cells: netlist, GDS and LEF from their descriptions
+DRAWN := ota cmfb
+DRAWN_VIEWS := $(foreach c,$(DRAWN),build/spice/$(c).spice build/gds/$(c).gds build/lef/$(c).lef)
+
+views: $(VIEWS) $(OTA_VIEWS) $(DRAWN_VIEWS) build/spice/cds_integrator.spice
 
 $(VIEWS) &: $(COMPILER) designs/integrator.py specs/integrator.toml | $(PYTHON)
 	$(PYTHON) -m fumarole build $(ARRAYS)
@@ -69,14 +73,19 @@ $(MOS_CASE_VIEWS) &: $(COMPILER) tests/cases/mos_arrays.py | $(PYTHON)
 $(RES_CASE_VIEWS) &: $(COMPILER) tests/cases/res_arrays.py | $(PYTHON)
 	$(PYTHON) -m fumarole build --design tests/cases/res_arrays.py --out build/cases $(RES_CASES)
 
-# netlist each OTA from its committed description
+# netlist the second OTA from its committed description
 build/spice/%.spice: designs/%.json src/fumarole/ota_cell.py src/fumarole/devices.py \
 		src/fumarole/models.py | $(PYTHON)
 	$(PYTHON) -m fumarole netlist $< --out $@
 
-# netlist the CMFB from its description, its capacitor array from designs/integrator.py
-build/spice/cmfb.spice: designs/cmfb.json designs/integrator.py $(COMPILER) | $(PYTHON)
-	$(PYTHON) -m fumarole netlist $< --out $@
+# draw the OTA and the CMFB from their descriptions, the CMFB's capacitor
+# array from designs/integrator.py
+build/spice/ota.spice build/gds/ota.gds build/lef/ota.lef &: designs/ota.json $(COMPILER) | $(PYTHON)
+	$(PYTHON) -m fumarole layout designs/ota.json --out build
+
+build/spice/cmfb.spice build/gds/cmfb.gds build/lef/cmfb.lef &: designs/cmfb.json designs/integrator.py \
+		$(COMPILER) | $(PYTHON)
+	$(PYTHON) -m fumarole layout designs/cmfb.json --out build
 
 # netlist the integrator from designs/integrator.py and its switches' sizes
 build/spice/cds_integrator.spice: designs/cds_switches.json designs/integrator.py $(COMPILER) | $(PYTHON)
@@ -122,7 +131,7 @@ agree: sizing | $(PYTHON)
 # copy the built small views to views/, which signoff's rebuilt check compares
 update-views: views
 	mkdir -p views/lef views/spice
-	cp $(foreach c,$(ARRAYS),build/lef/$(c).lef) views/lef/
+	cp $(foreach c,$(ARRAYS) $(DRAWN),build/lef/$(c).lef) views/lef/
 	cp $(foreach c,$(ARRAYS) $(OTAS) cmfb cds_integrator,build/spice/$(c).spice) views/spice/
 
 pytest: sizing views | $(PYTHON)
@@ -148,12 +157,13 @@ test: views case-views sizing
 
 # one after another: the tests and check-floating both run signoff extract
 checks:
-	$(MAKE) -j1 pytest check-pending check-guard check-floating check-parasitics agree signoff-arrays
+	$(MAKE) -j1 pytest check-pending check-guard check-floating check-parasitics agree signoff-arrays \
+		signoff-mos signoff-res
 
 # own checks
 check-guard: views case-views
-	$(PYTHON) -m fumarole.checks.guard $(foreach c,$(ARRAYS),build/gds/$(c).gds) \
-		$(foreach c,$(CASES),build/cases/gds/$(c).gds)
+	$(PYTHON) -m fumarole.checks.guard $(foreach c,$(ARRAYS) $(DRAWN),build/gds/$(c).gds) \
+		$(foreach c,$(CASES) $(MOS_CASES) $(RES_CASES),build/cases/gds/$(c).gds)
 
 check-pending: views case-views | $(PYTHON)
 	$(PYTHON) -m fumarole.checks.pending signoff/pending

@@ -251,6 +251,86 @@ def test_pfet_with_n_ring_on_vssa_fails(tmp_path, capsys):
     assert "guard ring on net vssa, not vdda" in text
 
 
+# device kind of mos_array, region, own ring's tap and net, the other net
+MOS = {
+    "nfet": ("n", "n-device", "p", "vssa", "vdda"),
+    "pfet": ("p", "p-device", "n", "vdda", "vssa"),
+}
+
+
+def mos(path, kind: str, ringed: bool = True, tap: str | None = None, net: str | None = None,
+        **ring_options):
+    """Four fingers of `kind` in its own ring, 0.5 um clear of the gates; a
+    pfet's nwell reaches 2 um past its diff and holds the ring.  tap and net
+    replace the ring's own."""
+    device, _, own_tap, own_net, _ = MOS[kind]
+    case = cases.Case(f"{kind}_case")
+    gates = cases.mos_array(case, 0.0, 0.0, device, well_margin=2.0)
+    if ringed:
+        cases.ring(case, gates, clearance=0.5, tap=tap or own_tap, net=net or own_net, **ring_options)
+    return case.write(path)
+
+
+def show(kind: str, text: str) -> None:
+    for line in text.splitlines():
+        print(f"{kind}: {line}")
+
+
+@pytest.mark.parametrize("kind", MOS)
+def test_intact_mos_ring_passes_without_a_ring_miss(tmp_path, capsys, kind):
+    _, region, _, net, _ = MOS[kind]
+    code, text = run(capsys, mos(tmp_path / f"{kind}.gds", kind))
+    show(kind, text)
+    assert code == 0, text
+    assert "guard ring" not in text
+    lines = region_lines(text)
+    assert len(lines) == 1 and f"{region} region" in lines[0] and f"ring on {net}, contacts along" in lines[0]
+
+
+@pytest.mark.parametrize("kind", MOS)
+def test_mos_ring_with_gap_is_open(tmp_path, capsys, kind):
+    code, text = run(capsys, mos(tmp_path / f"{kind}_gap.gds", kind, gap=1.0))
+    show(kind, text)
+    assert code == 1
+    assert f"guard ring open around {MOS[kind][1]} region" in text
+    assert MISSING not in text
+
+
+@pytest.mark.parametrize("kind", MOS)
+def test_missing_mos_ring(tmp_path, capsys, kind):
+    code, text = run(capsys, mos(tmp_path / f"{kind}_bare.gds", kind, ringed=False))
+    show(kind, text)
+    assert code == 1
+    assert f"guard ring missing around {MOS[kind][1]} region" in text
+
+
+@pytest.mark.parametrize("kind", MOS)
+def test_mos_ring_on_other_net(tmp_path, capsys, kind):
+    _, region, _, net, other = MOS[kind]
+    code, text = run(capsys, mos(tmp_path / f"{kind}_{other}.gds", kind, net=other))
+    show(kind, text)
+    assert code == 1
+    assert f"guard ring on net {other}, not {net}, around {region} region" in text
+
+
+def test_nfet_with_n_ring_fails(tmp_path, capsys):
+    # n+ tap on nsdm outside any nwell: no substrate ring
+    code, text = run(capsys, mos(tmp_path / "nfet_n.gds", "nfet", tap="n"))
+    show("nfet", text)
+    assert code == 1
+    assert "guard ring missing around n-device region" in text
+    assert "not a p+ tap ring outside n-well" in text
+
+
+@pytest.mark.parametrize("side", ["left", "bottom"])
+@pytest.mark.parametrize("kind", MOS)
+def test_mos_ring_contacted_on_three_sides(tmp_path, capsys, kind, side):
+    code, text = run(capsys, mos(tmp_path / f"{kind}_bare_{side}.gds", kind, bare_side=side))
+    show(kind, text)
+    assert code == 1
+    assert f"guard ring without contacts along its whole length around {MOS[kind][1]} region" in text
+
+
 # ---- inputs ----------------------------------------------------------------------
 
 def test_missing_file(tmp_path, capsys):
@@ -357,3 +437,31 @@ def test_listed_array_without_guard_ring_fails(tmp_path, capsys, cell):
     code, text = run(capsys, path)
     assert code == 1
     assert "guard ring missing around MiM region" in text
+
+
+def _resistor_chain(path: Path, marked: bool) -> Path:
+    """tests/cases/res_arrays.py's res_vicm, vicm to vssa through its segments;
+    unmarked, the segments between the two dummies at each end are plain poly."""
+    from fumarole import cli
+    spec = importlib.util.spec_from_file_location("res_arrays", ROOT / "tests/cases/res_arrays.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    drawing, _, _ = cli.compile_views(module.res_vicm(), "tests/test_guard.py")
+    if not marked:
+        markers = sorted((s for s in drawing.shapes if s.layer == "polyres"), key=lambda s: s.x1)
+        inner = {id(s) for s in markers[2:-2]}
+        drawing.shapes = [s for s in drawing.shapes if id(s) not in inner]
+    layout.write_gds(drawing, path)
+    return path
+
+
+def test_resistor_body_joins_no_nets(tmp_path, capsys):
+    code, text = run(capsys, _resistor_chain(tmp_path / "chain.gds", marked=True))
+    assert code == 0
+    assert "resistor region" in text and "closed p+ ring on vssa" in text
+
+
+def test_plain_poly_joins_the_ring_to_its_far_end(tmp_path, capsys):
+    code, text = run(capsys, _resistor_chain(tmp_path / "poly.gds", marked=False))
+    assert code == 1
+    assert "guard ring on nets vicm, vssa (shorted)" in text

@@ -35,10 +35,11 @@ def compile_views(description, generator: str):
         return drawing, netlist.mim_array_spice(placement, generator), line
 
     # take the other unit kinds from their own compilers
-    from . import mos, resistors
-    for compiler, kind in ((mos, "MosArray"), (resistors, "ResistorChain")):
-        if isinstance(description, getattr(compiler, kind)):
-            return compiler.views(description, generator)
+    from . import mos, mos_layout, resistors
+    if isinstance(description, mos.MosArray):
+        return mos_layout.views(description, generator)
+    if isinstance(description, resistors.ResistorChain):
+        return resistors.views(description, generator)
     raise arrays.DescriptionError(f"{description!r} is no array description")
 
 
@@ -137,6 +138,34 @@ def netlist_integrator(root: Path, description: str, out: Path) -> int:
     return 0
 
 
+def draw_cell(root: Path, description: str, out: Path) -> int:
+    """The drawn netlist, GDS and LEF of the OTA or the CMFB."""
+    from . import cmfb_cell, cmfb_layout, ota_cell, ota_layout
+    cell = described_cell(description)
+    try:
+        if cell == "cmfb":
+            d = cmfb_cell.from_json(description)
+            paths = cmfb_layout.write(d, out, root)
+        else:
+            d = ota_cell.from_json(description)
+            paths = ota_layout.write(d, out)
+    except (ota_cell.SizingError, cmfb_cell.SizingError, arrays.DescriptionError,
+            layout.LayoutError) as error:
+        raise SystemExit(f"fumarole: {error}") from None
+    x1, y1, x2, y2 = layout_size(paths[1])
+    print(f"{d.cell}: {x2 - x1:.2f} x {y2 - y1:.2f} um = {(x2 - x1) * (y2 - y1):.0f} um2 -> "
+          f"{', '.join(str(p) for p in paths)}")
+    return 0
+
+
+def layout_size(path: Path) -> tuple[float, float, float, float]:
+    import klayout.db as db
+    drawn = db.Layout()
+    drawn.read(str(path))
+    box = drawn.top_cell().bbox()
+    return box.left * drawn.dbu, box.bottom * drawn.dbu, box.right * drawn.dbu, box.top * drawn.dbu
+
+
 def main(argv=None) -> int:
     # hand agree its own options
     argv = sys.argv[1:] if argv is None else list(argv)
@@ -164,7 +193,13 @@ def main(argv=None) -> int:
     n = sub.add_parser("netlist", help="write an OTA's or the CMFB's subcircuit from its description")
     n.add_argument("description")
     n.add_argument("--out", required=True)
+    d = sub.add_parser("layout", help="draw the OTA or the CMFB from its description: the drawn "
+                       "netlist, GDS and LEF under --out")
+    d.add_argument("description")
+    d.add_argument("--out", default="build")
     args = parser.parse_args(argv)
+    if args.command == "layout":
+        return draw_cell(Path(".").resolve(), args.description, Path(args.out))
     if args.command == "size" and args.design == "switches":
         from . import switches
         return size_switches_of(switches, switches, "cds_switches", Path(args.tables), Path(args.out))

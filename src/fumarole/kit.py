@@ -16,7 +16,11 @@ LAYERS = {
     "diff": (65, 20),
     "tap": (65, 44),
     "poly": (66, 20),
+    "polyres": (66, 13),
+    "urpm": (79, 20),
     "nsdm": (93, 44),
+    "lvtn": (125, 44),
+    "npc": (95, 20),
     "psdm": (94, 20),
     "licon": (66, 44),
     "li": (67, 20),
@@ -144,6 +148,20 @@ RULES = {r.name: r for r in [
     _r("li.5", 0.08, "min. li enclosure of licon of 2 adjacent edges"),
     _r("ct.1_a", 0.17, "minimum width of mcon"),
     _r("ct.2", 0.19, "min. mcon spacing"),
+    # res_xhigh_po segments: poly under urpm with the poly resistor marker
+    _r("urpm.1a", 1.27, "min. rpm width"),
+    _r("npc.2", 0.27, "min. npc spacing, should be manually merged if less than"),
+    _r("poly.9", 0.48, "Poly resistor spacing to diffusion (poly.9)", "magic"),
+    _r("licon.1b_li.5", 0.35, "poly resistor contact width (licon.1b + 2 * li.5)", "magic"),
+    _r("licon.1c_li.5", 2.16, "poly contact extends poly resistor (licon.1c + li.5)", "magic"),
+    # MOS fingers (Magic's names where its full rules are the stricter)
+    _r("difftap.10", 0.18, "N-well overlap of N-tap (diff/tap.10)", "magic"),
+    _r("poly.1b", 0.35, "LVT PMOS gate length (poly.1b)", "magic"),
+    _r("poly.2", 0.21, "min. poly spacing"),
+    _r("licon.5c", 0.06, "diffusion overlap of diffusion contact in one direction (licon.5c)", "magic"),
+    _r("licon.8", 0.05, "poly overlap of poly contact (licon.8)", "magic"),
+    _r("licon.8a", 0.08, "poly overlap of poly contact in one direction (licon.8a)", "magic"),
+    _r("licon.9_psdm.5a", 0.235, "poly contact spacing to P-diffusion (licon.9 + psdm.5a)", "magic"),
 ]}
 
 # psdm drawn around a guard ring's tap: a design choice, so that a 0.41 um
@@ -162,6 +180,32 @@ def rule(name: str) -> float:
 # ---- devices -------------------------------------------------------------
 
 MIM = "sky130_fd_pr__cap_mim_m3_1"      # top plate (capm) first, then met3
+
+# The 2 kohm/sq poly resistor at its narrowest fixed width.  Its least length
+# is lmin of sky130::sky130_fd_pr__res_xhigh_po_0p35_defaults in the kit's
+# Magic library (libs.tech/magic/sky130A.tcl); the deck states none.
+XHIGH_PO = "sky130_fd_pr__res_xhigh_po_0p35"
+XHIGH_PO_W = 0.35
+XHIGH_PO_L_MIN = 0.5
+
+
+@dataclass(frozen=True)
+class MosDevice:
+    """A kit transistor the array compiler draws, with its least finger."""
+    kind: str          # "nfet" or "pfet"
+    model: str
+    w_min: float       # um
+    l_min: float       # um
+    w_source: str      # where each least value comes from
+    l_source: str
+
+
+MOS_DEVICES = {
+    "nfet": MosDevice("nfet", "sky130_fd_pr__nfet_01v8_lvt", 0.42, 0.15,
+                      "diff/tap.2", "the model's shortest bin"),
+    "pfet": MosDevice("pfet", "sky130_fd_pr__pfet_01v8_lvt", 0.42, RULES["poly.1b"].value,
+                      "diff/tap.2", "poly.1b"),
+}
 
 
 def pdk_root() -> Path:

@@ -7,7 +7,7 @@ from dataclasses import dataclass, field
 
 from . import kit
 from .arrays import Device, Placement
-from .floorplan import (BUS_M3, PLATE_GAP, PLATE_MARGIN, VIA3, VIA3_COUNT, VIA3_EDGE, VIA3_SPACE,
+from .floorplan import (BUS_M3, MIN_SIDE, PLATE_GAP, PLATE_MARGIN, VIA3, VIA3_COUNT, VIA3_EDGE, VIA3_SPACE,
                         Pitch, cuts_that_fit)
 
 BUS_M4 = 0.5                 # channel met4 bus width
@@ -658,3 +658,59 @@ def write_gds(drawing: Drawing, path) -> None:
         top.shapes(index).clear()
         top.shapes(index).insert(region)
     layout.write(str(path))
+
+
+# ---- a single MiM capacitor ------------------------------------------------
+
+SINGLE_PAD = 0.6             # met3 landing of the top plate's via stack
+SINGLE_TAB = 0.6             # met3 tab of the bottom plate
+SINGLE_STRAP = 1.0           # met4 strap from the top plate to its landing
+
+
+def draw_mim_capacitor(cell: str, side: float, top: str, bottom: str, ring: str) -> Drawing:
+    """One square MiM of capm side `side` in a p+ ring, its plates and the
+    ring on met2 pins at the top edge: the bottom plate left of centre, the
+    top plate right of it, the ring between."""
+    if side < MIN_SIDE - 1e-9:
+        raise LayoutError(f"{cell}: capm side {side} um is under {MIN_SIDE:.2f} um")
+    d = Drawing(cell)
+    a, m = side, PLATE_MARGIN
+    q = _g(a / 4)
+
+    # draw the plates and the top plate's via3 array
+    d.box("capm", -a / 2, -a / 2, a / 2, a / 2, top)
+    d.box("met3", -a / 2 - m, -a / 2 - m, a / 2 + m, a / 2 + m, bottom)
+    vx1, vy1, vx2, vy2 = _plate_vias(d, 0.0, 0.0, a, a, top)
+    e = kit.rule("m4.3") + 0.035
+    d.box("met4", vx1 - e, vy1 - e, vx2 + e, vy2 + e, top)
+
+    # lift the top plate on met4 to a met3 landing clear of the capm
+    # Keep via2 beside via3, not under it: Magic stacks neither on the other.
+    landing = _g(a / 2 + kit.rule("capm.11_magic") + SINGLE_PAD / 2)
+    d.box("met4", -SINGLE_STRAP / 2, vy2 - e, SINGLE_STRAP / 2, landing + SINGLE_PAD / 2, top)
+    d.box("met3", -SINGLE_PAD / 2, landing - SINGLE_PAD / 2, SINGLE_PAD * 1.5,
+          landing + SINGLE_PAD / 2, top)
+    d.cut("via3", 0.0, landing, VIA3, top)
+    lift = _g(SINGLE_PAD)
+    d.cut("via2", lift, landing, VIA2, top)
+
+    # take the bottom plate up on a met3 tab
+    tab = _g(a / 2 + m + SINGLE_TAB / 2 + 0.2)
+    d.box("met3", -q - SINGLE_TAB / 2, a / 2, -q + SINGLE_TAB / 2, tab + SINGLE_TAB / 2, bottom)
+    d.cut("via2", -q, tab, VIA2, bottom)
+
+    # ring the device, then run the three nets up past the ring
+    x1, y1, x2, y2 = d.bbox()
+    c = RING_CLEARANCE
+    rx1, ry1, rx2, ry2 = x1 - c - TAP_W, y1 - c - TAP_W, x2 + c + TAP_W, y2 + c + TAP_W
+    draw_guard_ring(d, rx1, ry1, rx2, ry2, ring)
+    edge = ry2 + OUTSIDE
+    for x, y, net in ((lift, landing, top), (-q, tab, bottom)):
+        d.box("met2", x - 0.2, y - 0.2, x + 0.2, edge, net)
+        d.pin(net, "met2", x - 0.2, edge - 0.4, x + 0.2, edge)
+    ring_y = ry2 - TAP_W / 2
+    d.cut("via1", q, ring_y, kit.rule("via.1a_a"), ring)
+    d.box("met2", q - 0.2, ring_y - 0.2, q + 0.2, edge, ring)
+    d.pin(ring, "met2", q - 0.2, edge - 0.4, q + 0.2, edge)
+    d.shift_to_origin()
+    return d

@@ -44,7 +44,7 @@ class InputError(Exception):
 
 @dataclass
 class DeviceRegion:
-    kind: str                 # "MiM", "n-device" or "p-device"
+    kind: str                 # "MiM", "n-device", "p-device" or "resistor"
     shapes: db.Region         # dbu
 
     @property
@@ -137,8 +137,9 @@ def group(shapes: db.Region, distance: int, taps: db.Region) -> list[db.Region]:
     return sorted(groups, key=lambda g: (g.bbox().left, g.bbox().bottom))
 
 
-# Device regions are capm (MiM) and diff AND poly (MOS gates: n-type outside
-# nwell, p-type inside), each grouped into arrays by GROUP_DISTANCE.
+# Device regions are capm (MiM), diff AND poly (MOS gates: n-type outside
+# nwell, p-type inside) and poly under the resistor marker (res_xhigh_po
+# bodies), each grouped into arrays by GROUP_DISTANCE.
 def device_regions(layers: Layers) -> list[DeviceRegion]:
     distance = layers.to_dbu(GROUP_DISTANCE)
     taps = layers.region("tap")
@@ -149,6 +150,8 @@ def device_regions(layers: Layers) -> list[DeviceRegion]:
         for g in group(typed, distance, taps):
             # the region is the gates with their diffusions
             found.append(DeviceRegion(kind, (g + layers.region("diff").overlapping(g)).merged()))
+    bodies = layers.region("poly") & layers.region("polyres")
+    found += [DeviceRegion("resistor", g) for g in group(bodies, distance, taps)]
     return found
 
 
@@ -209,7 +212,8 @@ def flood_texts(layers: Layers, ring: db.Region) -> set[str]:
         "ntap": ((tap & nsdm) - psdm).merged(),
         "tap": (tap - psdm - nsdm).merged(),
         "sd": (layers.region("diff") - layers.region("poly")).merged(),
-        "poly": layers.region("poly"),
+        # a poly resistor's body, under its marker, joins no nets
+        "poly": layers.region("poly") - layers.region("polyres"),
         **{name: layers.region(name)
            for name in ("li", "met1", "met2", "met3", "capm", "met4", "met5")},
     }

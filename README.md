@@ -28,8 +28,9 @@ that every tool below answers.
 ngspice, Magic, Netgen, KLayout (with its Python module), OpenVAF, the SKY130
 kit under `$PDK_ROOT`, and `signoff`, the sign-off command of this machine.
 `signoff run signoff/integrator.toml` judges the design, and
-`signoff run signoff/arrays.toml` judges the array compiler on its fixed test
-list.  Only a run whose last line is `SIGNOFF PASS` is signed off.
+`signoff run signoff/arrays.toml`, `signoff/mos_arrays.toml` and
+`signoff/res_arrays.toml` judge the array compiler on its fixed test lists.
+Only a run whose last line is `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means every failing item stands on the pending list,
 `signoff/pending`, which also lists each part of the brief not built yet.
 
@@ -39,13 +40,13 @@ list.  Only a run whose last line is `SIGNOFF PASS` is signed off.
 |---|---|
 | specs/, signoff/integrator.limits.toml | the locked specification (equal copies; `make lock` refreshes them) |
 | signoff/integrator.toml | the sign-off configuration: cells, views, benches, faults |
-| signoff/arrays.toml | the array compiler's test list through sign-off |
+| signoff/arrays.toml, mos_arrays.toml, res_arrays.toml | the array compiler's test lists through sign-off |
 | signoff/pending | what is not met or not built yet |
 | src/fumarole/ | the sizing engine, the kit's mismatch terms, array compiler, netlister, views and own checks (see "The engine's files") |
 | designs/ | the one description of each block; integrator.py holds the arrays and the integrator's topology, and ota.json, ota2.json, cmfb.json and cds_switches.json are the sizing engine's, copied by `make update-sizing` |
 | benches/ | ngspice benches that signoff runs; clocks.inc and start.inc hold the integrator benches' clocks, reset and starting point |
 | tests/ | tests; tests/cases own inputs (the compiler's test list among them), tests/faults planted faults |
-| docs/ | design notes: the compiler (mim_arrays.md), cfb_array, the OTA and its sizing (ota.md), the common-mode feedback (cmfb.md), the integrator, its switches, benches and crossings (cds_integrator.md) |
+| docs/ | design notes: the compiler's MiM arrays (mim_arrays.md), MOS arrays (mos_arrays.md) and res_xhigh_po chains (res_arrays.md), cfb_array, the OTA, its sizing and layout (ota.md), the common-mode feedback and its layout (cmfb.md), the integrator, its switches, benches and crossings (cds_integrator.md) |
 | doc/design_review.rst | the review's failing cases, their fixes and the tests or runs that cover them |
 
 ## The engine's files
@@ -65,7 +66,10 @@ will do, and how it is chosen.  The other files serve them all.
 | loop.py, spread.py | the loop equations, and the gain spread of the drawn arrays |
 | devices.py, models.py | the device tables (characterisation and lookups), and the kit's mismatch terms |
 | simulate.py, benches.py, measure.py | ngspice runs at the corners, the OTA's own runs, and the integrator benches' measures |
-| arrays.py, floorplan.py, layout.py, netlist.py, views.py | the array compiler: placement, drawing, SPICE, GDS and LEF |
+| arrays.py, floorplan.py, layout.py, netlist.py, views.py | the array compiler's MiM arrays (placement, drawing, SPICE) and the LEF of every view |
+| mos.py, mos_layout.py | the compiler's MOS finger arrays: description and placement, drawing |
+| resistors.py, resistor_layout.py | the compiler's res_xhigh_po segment chains: description and value, drawing |
+| assembly.py, ota_layout.py, cmfb_layout.py | cells assembled from compiled arrays: the OTA's and the CMFB's floor plans |
 | kit.py, spec.py, descriptions.py | the kit's facts, the specification and the design files |
 | cli.py | the `fumarole` command |
 | checks/ | the own checks and the agreement check |
@@ -81,6 +85,7 @@ imports it back.
 | `make sizing` | size both OTAs, the cmfb's switches and the integrator's switches into build/sizing, each with its report |
 | `make update-sizing` | copy the sizing to designs/ after a change to the engine |
 | `make agree` | compare the engine's predictions with ngspice and print one table |
+| `fumarole layout designs/ota.json` | draw the OTA (or the CMFB, from designs/cmfb.json): its drawn netlist, GDS and LEF under build/ |
 | `fumarole predict designs/ota.json` | predict a description's figures at every corner |
 | `make check-floating` | hold that the emulator's string middle nodes are cfb_array's only nets without a DC path |
 | `make check-parasitics` | measure each middle node's parasitic and each half's drive-to-X coupling with Magic |
