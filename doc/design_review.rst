@@ -80,6 +80,10 @@ names the row of signoff/pending that keeps the part not built yet.
        ``.ci/run`` prints the wall time and CPU minutes of every run.
      - The CI run's wall time and CPU minutes, and the run tally in
        docs/cds_integrator.md, section "Runs".
+       The drawn input pair takes four sized fingers as one, so that the
+       extracted ota bench runs in 32 s at tt, not 50 s, and the drawn
+       netlists give each member one line with its finger count
+       (docs/ota.md, section "Layout").
        The noise bench is open: ``fumarole:bench:noise``.
    * - DR-7 Magic extraction of about 500 MiM units overran the budget
      - Serious
@@ -91,7 +95,9 @@ names the row of signoff/pending that keeps the part not built yet.
        18 MiM units with its dummies, signed off in signoff/integrator.toml.
        CH is hold_caps, four 0.5 pF units a side, 24 MiM units with its
        dummies, signed off there too.
-       open: ``fumarole:cell:cmfb`` and ``fumarole:cell:ota``.
+       The drawn ota, with its two Miller capacitors of one unit each, and
+       the drawn cmfb extract in 2.4 and 1.4 s (``signoff extract``,
+       docs/ota.md, section "Layout").
    * - DR-8 Sizing to tau <= T/10 misses the settling row
      - Serious
      - The engine sizes the OTA from the 2.5 us row with the real feedback

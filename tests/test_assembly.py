@@ -401,7 +401,7 @@ def test_met5_pin_comes_down_through_via4_and_via3(inside):
 # ---- the OTA and the CMFB -----------------------------------------------------------------
 
 def placed_members(text: str, cell: str) -> collections.Counter:
-    """Instances of each member in the subcircuits the top cell places."""
+    """Drawn width of each member in the subcircuits the top cell places."""
     bodies: dict[str, list[str]] = {}
     name = None
     for line in text.splitlines():
@@ -414,14 +414,15 @@ def placed_members(text: str, cell: str) -> collections.Counter:
         elif name and line.startswith("x"):
             bodies[name].append(words)
 
-    # take each top-level instance's subcircuit, the last word without a value
+    # take each top-level instance's subcircuit, the last word without a value,
+    # and count each member's width as its w times its m
     found = collections.Counter()
     for words in bodies[cell]:
         subcircuit = [w for w in words if "=" not in w][-1]
         for member in bodies.get(subcircuit, []):
-            named = re.fullmatch(r"x(\w+)_(\d+)", member[0])
-            if named:
-                found[named.group(1)] += 1
+            values = dict(w.split("=", 1) for w in member if "=" in w)
+            if "m" in values and not member[0].startswith("xdummy"):
+                found[member[0][1:]] += round(float(values["w"]) * int(values["m"]), 6)
     return found
 
 
@@ -440,11 +441,12 @@ def test_assembled_cell_pins_every_port_and_names_every_transistor(cell, sizing_
     print(f"checking {len(ports)} ports pinned at the left edge")
     assert set(ports) <= pinned, f"unpinned: {sorted(set(ports) - pinned)}"
 
-    # count each transistor's fingers among the members
+    # sum each transistor's width among the members
     members = placed_members(text, sizes.cell)
     print(f"checking {len(sizes.transistors)} transistors among the arrays' members")
     for t in sizes.transistors:
-        assert members[t.name] == t.fingers, f"{t.name}: {members[t.name]} instances, {t.fingers} fingers"
+        width = round(t.w * t.fingers, 6)
+        assert members[t.name] == width, f"{t.name}: {members[t.name]} um drawn, {width} um sized"
 
     print("checking that no two nets' metal touch")
     assert shorts(d) == []

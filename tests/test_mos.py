@@ -77,9 +77,12 @@ def spice_devices(text: str) -> list[dict]:
             continue
         params = dict(word.split("=", 1) for word in words if "=" in word)
         plain = [word for word in words if "=" not in word]
-        assert len(plain) == 6 and set(params) == {"w", "l"}, f"garbled device line {line!r}"
-        devices.append(dict(zip(("name", "d", "g", "s", "b", "model"), plain),
-                            w=float(params["w"]), l=float(params["l"])))
+        assert len(plain) == 6 and {"w", "l", "m"} <= set(params) <= {"w", "l", "m", "mult"}, \
+            f"garbled device line {line!r}"
+        assert params.get("mult", params["m"]) == params["m"] or plain[0].startswith("xdummy"), \
+            f"multiplier apart from m in {line!r}"
+        devices += [dict(zip(("name", "d", "g", "s", "b", "model"), plain),
+                         w=float(params["w"]), l=float(params["l"]))] * int(params["m"])
     assert devices, "no device lines"
     return devices
 
@@ -136,7 +139,7 @@ def test_spice_gds_and_lef_agree(built, cell):
 
     # count fingers of each member, and of each size
     for member in description.members:
-        lines = [d for d in devices if d["name"].startswith(f"x{member.name}_")]
+        lines = [d for d in devices if d["name"] == f"x{member.name}"]
         assert len(lines) == member.fingers, f"{cell}: {member.name} has {len(lines)} lines"
         assert {(d["d"], d["g"], d["s"]) for d in lines} == {(member.drain, member.gate, member.source)}
     sizes = collections.Counter((d["w"], d["l"]) for d in devices)

@@ -22,21 +22,31 @@ def cmfb():
     return cmfb_cell.from_json(ROOT / "designs/cmfb.json")
 
 
-def test_every_transistor_in_one_array_with_its_fingers(ota):
+def test_every_transistor_in_one_array_with_its_width(ota):
     found = {}
     for row, array in ota_layout.mos_arrays(ota):
         for m in array.members:
-            print(f"row {row}: {array.cell} {array.pattern} holds {m.name}, {m.fingers} fingers")
+            print(f"row {row}: {array.cell} {array.pattern} holds {m.name}, {m.fingers} fingers "
+                  f"of {array.w:g} um")
             assert m.name not in found
-            found[m.name] = (m.fingers, array.w, array.l, array.device)
-    assert found == {t.name: (t.fingers, t.w, t.l, t.kind) for t in ota.transistors}
+            found[m.name] = (round(m.fingers * array.w, 6), array.l, array.device)
+    assert found == {t.name: (round(t.fingers * t.w, 6), t.l, t.kind) for t in ota.transistors}
 
 
-def test_pair_folds_onto_four_rows(ota):
+def test_pair_draws_four_sized_fingers_as_one(ota):
     arrays = {a.cell: a for _, a in ota_layout.mos_arrays(ota)}
     pair = arrays["ota_pair"]
-    print(f"pair: {pair.members[0].fingers} fingers a member on {pair.row_count} rows")
-    assert pair.pattern == "cross_quad" and pair.row_count == 4
+    print(f"pair: {pair.members[0].fingers} fingers of {pair.w:g} um a member on {pair.row_count} rows")
+    assert pair.pattern == "cross_quad" and pair.w == 8.0 and pair.members[0].fingers == 24
+
+
+@pytest.mark.parametrize("fingers, fold, rows", [([96, 96], 4, 0), ([12, 12], 1, 0), ([128, 128], 4, 4),
+                                                 ([5, 5], 1, 0)])
+def test_fold_and_rows_of_a_cross_quad(fingers, fold, rows):
+    found = ota_layout._fold("cross_quad", fingers)
+    print(f"{fingers}: fold {found}, rows {ota_layout._rows('cross_quad', fingers[0] // found)}")
+    assert found == fold
+    assert ota_layout._rows("cross_quad", fingers[0] // found) == rows
 
 
 def test_a_transistor_outside_the_floor_plan_fails(ota):

@@ -36,6 +36,11 @@ RESISTOR_ROW = 2
 # arrays have taps in their ring only, and eight rows would leave the middle
 # fingers more than 15 um from the n+ ring (LU.3).
 LONG_PAIR = 32
+# Draw up to this many sized fingers of a long cross-quad as one finger of
+# their summed width.  A simulation of the drawn cell pays for every finger,
+# and the input pair's 192 made the extracted ota bench ten times slower than
+# the schematic's.
+FOLD = 4
 # Cut a long resistor into segments near this length.
 SEGMENT_L = 25.0
 
@@ -50,6 +55,17 @@ class Plan:
 
 def _rail(kind: str) -> str:
     return "vssa" if kind == "nfet" else "vdda"
+
+
+def _fold(pattern: str, fingers: list[int]) -> int:
+    """Sized fingers drawn as one, for a cross-quad of many: the most, up to
+    FOLD, that leaves each member a finger count the pattern takes."""
+    if pattern != "cross_quad":
+        return 1
+    for fold in range(FOLD, 1, -1):
+        if all(n % fold == 0 and (n // fold) % 4 == 0 and n // fold >= LONG_PAIR // FOLD for n in fingers):
+            return fold
+    return 1
 
 
 def _rows(pattern: str, fingers: int) -> int:
@@ -71,10 +87,12 @@ def mos_arrays(d: Description) -> list[tuple[int, mos.MosArray]]:
         for t in transistors:
             if t.body != _rail(kind):
                 raise SizingError(f"{d.cell}: {t.name} has its body on {t.body}, not {_rail(kind)}")
+        fold = _fold(pattern, [t.fingers for t in transistors])
         found.append((row, mos.MosArray(
-            cell=f"{d.cell}_{name}", device=kind, w=w, l=l, pattern=pattern, centred=centred,
-            rows=_rows(pattern, transistors[0].fingers),
-            members=tuple(mos.Member(t.name, t.fingers, t.drain, t.gate, t.source) for t in transistors),
+            cell=f"{d.cell}_{name}", device=kind, w=round(w * fold, 6), l=l, pattern=pattern,
+            centred=centred, rows=_rows(pattern, transistors[0].fingers // fold),
+            members=tuple(mos.Member(t.name, t.fingers // fold, t.drain, t.gate, t.source)
+                          for t in transistors),
             source=f"designs/{d.cell}.json")))
         placed |= set(members)
     left = [t.name for t in d.transistors if t.name not in placed]

@@ -8,8 +8,10 @@ output is held.  You size its switches with `make sizing`, which writes
 `build/sizing/cmfb.json` and the report `build/sizing/cmfb.txt`.  The
 committed description `designs/cmfb.json` is a copy made by
 `make update-sizing`, and signoff's rebuilt check holds it equal to the
-sizing of every run.  `make views` writes the netlist
-`build/spice/cmfb.spice`, committed as `views/spice/cmfb.spice`.
+sizing of every run.  `make views` draws the cell with `fumarole layout
+designs/cmfb.json` and writes its drawn netlist `build/spice/cmfb.spice`
+(committed as `views/spice/cmfb.spice`), its GDS and its LEF (committed as
+`views/lef/cmfb.lef`).
 
 ## Ports
 
@@ -52,8 +54,29 @@ two point-symmetric direct pairs in a ring of dummies with a p+ guard ring
 on vssa.  The sense pair's top plates are on vcmfb and the switched pair's
 on switched_top, the nodes that the outputs do not drive.  The array has 18
 MiM units and covers 69.85 by 47.86 um.  It passes drc, lvs and pex in
-signoff and the own guard-ring check.  The switches are not drawn yet, so
-the cell cmfb stands in signoff/pending as `fumarole:cell:cmfb`.
+signoff and the own guard-ring check.
+
+## Layout
+
+`fumarole layout designs/cmfb.json` (src/fumarole/cmfb_layout.py) puts the
+twelve switch devices into four interdigitated arrays of the MOS compiler,
+one for each kind and width, and places them in a row under cmfb_caps.  In
+each array every device's drain is on its own net, as the compiler asks.  A
+transmission gate's two sides are alike, so the plan takes outp, outn,
+switched_p, switched_n, vcmfb and vcmfb_ref as the drains and the other side
+as the source.  Each device has one finger, so the arrays are not centred.
+
+| array | devices | W / L um | fingers (dummies) | size um |
+|---|---|---|---|---|
+| cmfb_nfet_wide | phase1_outp, phase1_outn, phase2_vcm_p, phase2_vcm_n | 1.14 / 0.5 | 4 (5) | 10.8 x 8.7 |
+| cmfb_nfet_narrow | phase1_top, phase2_top | 0.42 / 0.5 | 2 (3) | 7.7 x 6.8 |
+| cmfb_pfet_wide | phase1_outp, phase1_outn, phase2_vcm_p, phase2_vcm_n | 1.14 / 0.35 | 4 (5) | 9.6 x 8.8 |
+| cmfb_pfet_narrow | phase1_top, phase2_top | 0.42 / 0.35 | 2 (3) | 7.0 x 6.9 |
+
+The channels between the rows take the arrays' pins and cmfb_caps' met2
+pins.  The capacitors' top plates, vcmfb and switched_top, leave the array on
+met5 and come down to their tracks through via4 and via3.  The cell is 82.65
+x 85.56 um, 7,071 um2, as `fumarole layout` reports it.
 
 ## How the engine sizes the switches
 

@@ -152,11 +152,66 @@ The second OTA (`fumarole size ota2`) follows the same steps for a plain SC
 integrator with specs/ota2.toml.  Its 0.5 V steps make it slew, so it may
 spend up to half of its settling time slewing.
 
+## Layout
+
+`fumarole layout designs/ota.json` (src/fumarole/ota_layout.py) draws the
+OTA from its sized description.  It groups the transistors into arrays of
+one kind, W and L, compiles each with the MOS compiler (docs/mos_arrays.md),
+draws the three resistors as res_xhigh_po chains (docs/res_arrays.md) and the
+two Miller capacitors as single MiM devices in their own p+ rings.  It then
+places them in three rows and routes each pin into the channel beside its
+row (src/fumarole/assembly.py).  The command writes the drawn netlist
+build/spice/ota.spice, build/gds/ota.gds and build/lef/ota.lef.  The drawn
+netlist lists every finger, every dummy and every resistor segment, and it
+is the netlist that the benches and signoff's lvs take.  `fumarole netlist`
+still writes the sizing's netlist, which `make agree` simulates.
+
+| row | array | devices | pattern | fingers (dummies) | size um |
+|---|---|---|---|---|---|
+| 0 | ota_loads | load_p, load_n | interdigitated | 10 (4) | 63.8 x 7.8 |
+| 0 | ota_stage2 | stage2_p, stage2_n | cross-quad, 2 rows | 24 (4) | 24.6 x 14.8 |
+| 0 | ota_mirrors | bias_n, bias_mirror, cm_diode, replica_load, replica_mirror | interdigitated, not centred | 5 (6) | 53.0 x 10.8 |
+| 0 | ota_controls | cm_control, replica_control | interdigitated, not centred | 2 (3) | 25.9 x 8.4 |
+| 1 | ota_pair | pair_p, pair_n | cross-quad, 2 rows, 8 um fingers | 48 (4) | 66.8 x 26.9 |
+| 1 | ota_sources | tail, source_p, source_n | interdigitated | 26 (2) | 67.9 x 8.5 |
+| 1 | ota_biases | bias_p, cm_source, replica_tail, replica_source, vicm_source | interdigitated, not centred | 5 (6) | 29.7 x 9.7 |
+| 1 | ota_replica | replica_pair | interdigitated | 19 (3) | 54.2 x 7.3 |
+| 1 | ota_feeds | cm_feed, replica_feed | interdigitated, not centred | 2 (3) | 25.2 x 6.9 |
+| 2 | ota_null_p, ota_null_n | null_p, null_n | one 2.79 um segment each | 1 (4) | 5.7 x 10.7 |
+| 2 | ota_vicm_resistor | vicm_resistor | ten 22.6 um segments | 10 (4) | 13.2 x 29.7 |
+| 2 | ota_miller_p, ota_miller_n | miller_p, miller_n | one MiM each, 34.2 um | 1 | 37.6 x 40.2 |
+
+The arrays lie turned by a quarter, their pins at the bottom.  The sizes in
+the table are the arrays' own, before the turn.  The cell is 124.07 x
+202.33 um, 25,103 um2, as `fumarole layout` reports it.
+
+Three choices depart from the plain plan.
+- The first-stage loads are interdigitated, not a cross-quad.  The sizing
+  gives them five fingers each and a cross-quad needs a multiple of four, so
+  their odd fingers stand side by side at the middle.
+- The bias devices of one finger share arrays that are not centred.  Their
+  centroids move off the centre by a few pitches, which costs a mirror
+  ratio a fraction of a percent from a gradient and nothing from mismatch.
+- The pair draws four sized fingers as one 8 um finger, 24 a member where
+  the sizing has 96 of 2 um.  The total width is the same and lvs merges
+  parallel fingers, but a simulation pays for every drawn finger: with 192
+  of them the extracted ota bench ran 50 s at tt against 5 s on the
+  schematic, and with 48 it runs 32 s.  The extracted figures move little
+  (68.97 to 69.44 dB of gain at tt, the noise within 0.1 %).  A pair of many
+  fingers that does not fold would take four rows.  Eight rows would leave
+  its middle fingers more than 15 um from the n+ ring (LU.3), so four is the
+  most.
+
+A channel holds one met3 track for each net that leaves a row there.  A pin
+comes into the channel on met2 and meets its track through a via2.  A net
+that leaves in two channels joins its tracks on a met4 spine right of the
+rows.  Each port has a met3 pin at the cell's left edge.
+
 ## Figures at each corner
 
 The predicted figures come from `fumarole size integrator` (build/sizing/ota.txt)
 for this commit.  The simulated ones come from benches/ota.sp on the
-schematic, in the signoff run of this commit (`signoff run
+extracted ota and cmfb, in the signoff run of this commit (`signoff run
 signoff/integrator.toml`, its runs under `build/signoff/integrator/spec/ota/`).
 The bench sets the inputs about the OTA's own vicm, loads each output with
 the 3.01 pF that it drives in the integrating phase, and holds the output
@@ -164,30 +219,35 @@ common mode at 0.65 V with an ideal loop of the block's sign, referred to the
 OTA's vcmfb_ref.  A servo that acts only at DC nulls the differential offset
 of a mismatch sample.
 
-| corner | gain dB, predicted | gain dB, bench | noise nV/sqrt(Hz), predicted | noise nV/sqrt(Hz), bench | UGF MHz, bench | phase margin, bench | current uA, predicted |
-|---|---|---|---|---|---|---|---|
-| tt | 68.8 | 69.0 | 55.3 | 54.5 | 1.463 | 59.1 | 8.38 |
-| ss_hot | 69.2 | 69.3 | 63.4 | 62.9 | 1.199 | 59.6 | 8.29 |
-| ss_cold | 68.0 | 68.0 | 48.4 | 48.4 | 1.307 | 69.7 | 7.90 |
-| ff_hot | 68.1 | 68.5 | 61.0 | 59.6 | 1.596 | 48.8 | 8.74 |
-| ff_cold | 68.0 | 68.2 | 45.4 | 44.5 | 1.852 | 57.9 | 8.44 |
-| sf_cold | 67.9 | 67.9 | 48.2 | 48.3 | 1.426 | 63.5 | 7.93 |
-| fs_hot | 65.9 | 66.6 | 61.9 | 60.9 | 1.402 | 55.0 | 8.69 |
+| corner | gain dB, predicted | gain dB, schematic | gain dB, extracted | noise nV/sqrt(Hz), predicted | noise, schematic | noise, extracted | UGF MHz, extracted | phase margin, extracted | current uA, predicted |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 68.8 | 69.0 | 69.4 | 55.3 | 54.5 | 54.5 | 1.417 | 53.4 | 8.38 |
+| ss_hot | 69.2 | 69.3 | 69.8 | 63.4 | 62.9 | 62.9 | 1.165 | 54.2 | 8.29 |
+| ss_cold | 68.0 | 68.0 | 68.2 | 48.4 | 48.4 | 48.9 | 1.258 | 64.8 | 7.90 |
+| ff_hot | 68.1 | 68.5 | 69.5 | 61.0 | 59.6 | 59.7 | 1.521 | 43.1 | 8.74 |
+| ff_cold | 68.0 | 68.2 | 68.5 | 45.4 | 44.5 | 44.9 | 1.765 | 52.3 | 8.44 |
+| sf_cold | 67.9 | 67.9 | 68.1 | 48.2 | 48.3 | 48.7 | 1.366 | 58.4 | 7.93 |
+| fs_hot | 65.9 | 66.6 | 68.7 | 61.9 | 60.9 | 61.1 | 1.343 | 48.9 | 8.69 |
+
+The schematic columns come from the signoff run of the commit before the
+layout, on the sizing's netlist.  The extracted phase margin lies 4.9 to 6.1
+degrees under the schematic's at every corner, which no row judges; the
+integrator's settling row holds it (docs/cds_integrator.md).
 
 The predicted current counts ibias, every mirror branch, the replica and
 vicm.  The bench adds nothing, since ibias comes from the same supply.
 
 The common-mode loop, broken at vcmfb with the cmfb in place (docs/cmfb.md):
 
-| corner | vicm V | window V | loop dB, predicted | loop dB, bench | UGF kHz, predicted | UGF kHz, bench | margin deg, predicted | margin deg, bench | recovery mV, predicted | recovery mV, bench |
+| corner | vicm V | window V | loop dB, predicted | loop dB, extracted | UGF kHz, predicted | UGF kHz, extracted | margin deg, predicted | margin deg, extracted | recovery mV, predicted | recovery mV, extracted |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0.442 | 0.107 to 0.817 | 67.3 | 68.5 | 479 | 553 | 64.5 | 62.6 | 4.14 | 0.15 |
-| ss_hot | 0.501 | 0.162 to 0.743 | 67.5 | 68.2 | 392 | 432 | 66.4 | 65.3 | 4.46 | 1.71 |
-| ss_cold | 0.489 | 0.000 to 0.591 | 68.7 | 69.2 | 572 | 613 | 64.2 | 63.1 | 2.72 | 0.52 |
-| ff_hot | 0.391 | 0.202 to 1.029 | 66.3 | 67.7 | 454 | 549 | 62.6 | 59.6 | 5.34 | 0.31 |
-| ff_cold | 0.382 | 0.037 to 0.875 | 66.5 | 68.2 | 602 | 734 | 62.1 | 58.9 | 3.83 | 1.63 |
-| sf_cold | 0.429 | -0.112 to 0.535 | 68.6 | 69.0 | 644 | 673 | 59.4 | 58.4 | 2.79 | 0.79 |
-| fs_hot | 0.455 | 0.353 to 0.924 | 66.4 | 67.8 | 399 | 480 | 66.4 | 63.7 | 5.24 | 2.95 |
+| tt | 0.442 | 0.107 to 0.817 | 67.3 | 68.5 | 479 | 507 | 64.5 | 60.0 | 4.14 | 1.23 |
+| ss_hot | 0.501 | 0.162 to 0.743 | 67.5 | 68.3 | 392 | 401 | 66.4 | 62.5 | 4.46 | 1.66 |
+| ss_cold | 0.489 | 0.000 to 0.591 | 68.7 | 69.6 | 572 | 579 | 64.2 | 58.4 | 2.72 | 1.19 |
+| ff_hot | 0.391 | 0.202 to 1.029 | 66.3 | 67.9 | 454 | 503 | 62.6 | 56.9 | 5.34 | 0.33 |
+| ff_cold | 0.382 | 0.037 to 0.875 | 66.5 | 68.2 | 602 | 665 | 62.1 | 56.5 | 3.83 | 0.19 |
+| sf_cold | 0.429 | -0.112 to 0.535 | 68.6 | 69.3 | 644 | 628 | 59.4 | 54.3 | 2.79 | 1.12 |
+| fs_hot | 0.455 | 0.353 to 0.924 | 66.4 | 68.4 | 399 | 458 | 66.4 | 59.7 | 5.24 | 1.02 |
 
 vicm and the window are the engine's.  vicm keeps at least 102 mV from the
 nearer edge at every corner, 52 mV more than the engine's margin.  The
@@ -198,25 +258,27 @@ leaves the outputs at vcm plus the offset: -3.70 mV from the engine against
 -3.02 mV in the bench at tt (tests/test_hand_checks.py,
 test_replica_offset_against_the_bench).  The prediction leaves out the charge
 that the cmfb's switches inject, which in the clocked bench partly cancels
-the offset, so the bench's recovery reads 0.2 to 3.0 mV.  The loop's gain,
+the offset, so the extracted cells' recovery reads 0.2 to 1.7 mV.  The loop's gain,
 crossover and margin are held to the bench at tt by
 test_common_mode_loop_gain_against_the_bench in the same file.
 
 The rows ota_dc_gain (at least 60 dB) and ota_noise (at most 80 nV/sqrt(Hz))
 and the own rows cm_loop_pm (at least 45 degrees) and cm_recover (at most
-10 mV) are met on the schematic at every corner.  They stay open in
-signoff/pending until ota and cmfb are drawn and judged after extraction.
+10 mV) are met after extraction at every corner.
 
-The stretch rows psrr and cmrr are measured on 40 mismatch samples at tt.
-The kit's mismatch terms divide by the device's multiplier `mult`, so the
-netlister writes it beside `m` on every many-finger device, and a sample
-draws the whole device's mismatch.  tests/test_hand_checks.py holds the input
+The stretch rows psrr and cmrr are measured on 40 mismatch samples at tt,
+on the extracted cells, where every drawn finger draws its own mismatch.
+On the schematic the kit's mismatch terms divide by the device's multiplier
+`mult`, so the netlisters write it beside `m` on every many-finger device,
+and a sample draws the whole device's mismatch.  tests/test_hand_checks.py holds the input
 pair's threshold difference over 40 samples to the kit's term over
 sqrt(w l mult) (test_input_pair_threshold_mismatch_against_the_kit).  In
-signoff's run of this commit psrr spans 76.0 to 130.5 dB (none under 70) and
-cmrr 75.6 to 121.7 dB (8 samples under 80).  Before `mult` was written, each
-sample gave a many-finger device one finger's mismatch, and the same rows
-read 69.0 to 116.6 dB and 68.0 to 109.6 dB.  The same 40 samples, run with
+signoff's run of this commit psrr spans 76.0 to 128.4 dB (none under 70) and
+cmrr 76.0 to 119.6 dB (9 samples under 80).  On the schematic, before the
+layout, they spanned 76.0 to 130.5 dB and 75.6 to 121.7 dB (8 under 80).
+Before `mult` was written, each sample gave a many-finger device one
+finger's mismatch, and the same rows read 69.0 to 116.6 dB and 68.0 to
+109.6 dB.  The same 40 samples, run with
 `signoff sim signoff/integrator.toml ota --samples 40`, move the output common
 mode after recovery by up to 26.4 mV, 33.4 mV before (cm_recover has no
 mismatch samples).  The feed's fraction of a unit makes vcmfb_ref sensitive
