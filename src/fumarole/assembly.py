@@ -3,8 +3,9 @@
 from __future__ import annotations
 
 from dataclasses import dataclass, field
+from pathlib import Path
 
-from . import kit
+from . import kit, layout, views
 from .layout import Drawing, LayoutError, Pin, Shape
 
 # Arrays sit in rows with a routing channel below each row and above the
@@ -311,3 +312,14 @@ def assemble(cell: str, rows: list[list[Part]], ports: tuple[str, ...]) -> Drawi
         d.pin(net, "met3", left, y - TRACK_W / 2, left + PORT_REACH, y + TRACK_W / 2)
     d.shift_to_origin()
     return d
+
+
+def write(cell: str, drawing: Drawing, text: str, out: Path, generator: str) -> tuple[Path, Path, Path]:
+    """Write an assembled cell's drawn netlist, GDS and LEF under out."""
+    paths = (out / "spice" / f"{cell}.spice", out / "gds" / f"{cell}.gds", out / "lef" / f"{cell}.lef")
+    for path in paths:
+        path.parent.mkdir(parents=True, exist_ok=True)
+    paths[0].write_text(text)
+    layout.write_gds(drawing, paths[1])
+    paths[2].write_text(views.lef_text(drawing, generator))
+    return paths

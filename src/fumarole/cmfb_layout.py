@@ -4,7 +4,7 @@ from __future__ import annotations
 
 from pathlib import Path
 
-from . import arrays, assembly, descriptions, layout, mos, mos_layout, netlist, views
+from . import arrays, assembly, descriptions, layout, mos, mos_layout, netlist
 from .cmfb_cell import CAPS_GENERATOR, PORTS, Description, SizingError
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -75,11 +75,4 @@ def build(d: Description, root: Path = ROOT):
 def write(d: Description, out: Path, root: Path = ROOT) -> tuple[Path, Path, Path]:
     """Write the CMFB's drawn netlist, GDS and LEF under out."""
     drawing, text = build(d, root)
-    paths = (out / "spice" / f"{d.cell}.spice", out / "gds" / f"{d.cell}.gds",
-             out / "lef" / f"{d.cell}.lef")
-    for path in paths:
-        path.parent.mkdir(parents=True, exist_ok=True)
-    paths[0].write_text(text)
-    layout.write_gds(drawing, paths[1])
-    paths[2].write_text(views.lef_text(drawing, GENERATOR))
-    return paths
+    return assembly.write(d.cell, drawing, text, out, GENERATOR)

@@ -593,15 +593,16 @@ def draw_metal_ring(d: Drawing, x1, y1, x2, y2, net):
         d.box("met1", a1 + mw, b1 + mw, a2 - mw, b2 - mw, net)
 
 
-def draw_guard_ring(d: Drawing, x1, y1, x2, y2, net):
-    """A closed p+ tap ring whose outer edge is (x1, y1, x2, y2), TAP_W wide,
-    with licon, li, mcon and met1 along its whole length."""
+def draw_guard_ring(d: Drawing, x1, y1, x2, y2, net, implant: str = "psdm"):
+    """A closed tap ring whose outer edge is (x1, y1, x2, y2), TAP_W wide,
+    with licon, li, mcon and met1 along its whole length: p+ (psdm) on the
+    substrate, or n+ (nsdm) for a ring that an n-well holds."""
     w = TAP_W
     sides = [(x1, y1, x2, y1 + w), (x1, y2 - w, x2, y2), (x1, y1, x1 + w, y2), (x2 - w, y1, x2, y2)]
     e = kit.PSDM_ENCLOSURE_OF_TAP
     for (a1, b1, a2, b2) in sides:
         d.box("tap", a1, b1, a2, b2, net)
-        d.box("psdm", a1 - e, b1 - e, a2 + e, b2 + e, net)
+        d.box(implant, a1 - e, b1 - e, a2 + e, b2 + e, net)
         lw = (w - LI_W) / 2
         d.box("li", a1 + lw, b1 + lw, a2 - lw, b2 - lw, net)
     draw_metal_ring(d, x1, y1, x2, y2, net)

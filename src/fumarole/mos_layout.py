@@ -5,7 +5,7 @@ from __future__ import annotations
 import math
 
 from . import kit
-from .layout import LI_W, LICON_PITCH, M1_W, MCON_PITCH, OUTSIDE, TAP_W, Drawing, _g
+from .layout import LICON_PITCH, M1_W, MCON_PITCH, OUTSIDE, TAP_W, Drawing, _g, draw_guard_ring
 from . import mos
 from .mos import Finger, MosArray, Placement
 
@@ -227,32 +227,12 @@ class MosArrayDrawer:
 
     def ring(self, box):
         """A closed tap ring, p+ on the substrate or n+ in the n-well, contacted along its length."""
-        d = self.d
         x1, y1, x2, y2 = box
-        net = self.rail
-        w = TAP_W
         implant = "psdm" if self.array.device == "nfet" else "nsdm"
-        e = kit.PSDM_ENCLOSURE_OF_TAP
-        sides = [(x1, y1, x2, y1 + w), (x1, y2 - w, x2, y2), (x1, y1, x1 + w, y2), (x2 - w, y1, x2, y2)]
-        for (a1, b1, a2, b2) in sides:
-            d.box("tap", a1, b1, a2, b2, net)
-            d.box(implant, a1 - e, b1 - e, a2 + e, b2 + e, net)
-            lw = (w - LI_W) / 2
-            d.box("li", a1 + lw, b1 + lw, a2 - lw, b2 - lw, net)
-            mw = (w - M1_W) / 2
-            d.box("met1", a1 + mw, b1 + mw, a2 - mw, b2 - mw, net)
+        draw_guard_ring(self.d, x1, y1, x2, y2, self.rail, implant)
         if self.array.device == "pfet":
             n = kit.rule("difftap.10")
-            d.box("nwell", x1 - n, y1 - n, x2 + n, y2 + n, net)
-
-        # place contacts end to end on horizontal sides, between them on vertical ones
-        for size, pitch, layer in ((LICON, LICON_PITCH, "licon"), (MCON, MCON_PITCH, "mcon")):
-            n = math.floor((x2 - x1 - w) / pitch + 1e-9)
-            for yc in (y1 + w / 2, y2 - w / 2):
-                d.cut_array(layer, (x1 + x2) / 2, yc, n, 1, size, pitch - size, net)
-            n = math.floor((y2 - y1 - w - 2 * pitch) / pitch + 1e-9) + 1
-            for xc in (x1 + w / 2, x2 - w / 2):
-                d.cut_array(layer, xc, (y1 + y2) / 2, 1, n, size, pitch - size, net)
+            self.d.box("nwell", x1 - n, y1 - n, x2 + n, y2 + n, self.rail)
 
 
 def draw(placement: Placement) -> Drawing:

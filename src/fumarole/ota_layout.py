@@ -6,8 +6,7 @@ import math
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import assembly, kit, layout, mos, mos_layout, resistors, views
-from .arrays import DescriptionError
+from . import assembly, kit, layout, mos, mos_layout, resistors
 from .ota_cell import PORTS, Description, SizingError
 
 GENERATOR = "fumarole layout (src/fumarole/ota_layout.py)"
@@ -162,11 +161,4 @@ def build(d: Description):
 def write(d: Description, out: Path) -> tuple[Path, Path, Path]:
     """Write the OTA's drawn netlist, GDS and LEF under out."""
     drawing, text = build(d)
-    paths = (out / "spice" / f"{d.cell}.spice", out / "gds" / f"{d.cell}.gds",
-             out / "lef" / f"{d.cell}.lef")
-    for path in paths:
-        path.parent.mkdir(parents=True, exist_ok=True)
-    paths[0].write_text(text)
-    layout.write_gds(drawing, paths[1])
-    paths[2].write_text(views.lef_text(drawing, GENERATOR))
-    return paths
+    return assembly.write(d.cell, drawing, text, out, GENERATOR)
