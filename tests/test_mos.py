@@ -142,10 +142,14 @@ def test_spice_gds_and_lef_agree(built, cell):
         lines = [d for d in devices if d["name"] == f"x{member.name}"]
         assert len(lines) == member.fingers, f"{cell}: {member.name} has {len(lines)} lines"
         assert {(d["d"], d["g"], d["s"]) for d in lines} == {(member.drain, member.gate, member.source)}
+    # add the dummies with every terminal on the rail, which the SPICE leaves out
+    shorted = [f for f in mos.place(description).by_member(mos.DUMMY)
+               if f.left == f.gate == f.right == description.rail]
     sizes = collections.Counter((d["w"], d["l"]) for d in devices)
+    sizes[(description.w, description.l)] += len(shorted)
     drawn = collections.Counter((round(b.height() * dbu, 3), round(b.width() * dbu, 3)) for b in boxes)
-    print(f"{cell}: SPICE {dict(sizes)}, GDS {dict(drawn)}")
-    assert sizes == drawn == {(description.w, description.l): len(devices)}
+    print(f"{cell}: SPICE {dict(sizes)} with {len(shorted)} shorted dummies, GDS {dict(drawn)}")
+    assert sizes == drawn == {(description.w, description.l): len(devices) + len(shorted)}
     assert {d["model"] for d in devices} == {description.kit_device.model}
     assert {d["b"] for d in devices} == {description.rail}
 

@@ -227,18 +227,19 @@ def test_model_of_the_unedited_text_reads(nominal_text):
 
 # ---- 2. SPICE, GDS and LEF agree ---------------------------------------------
 
-def test_spice_holds_every_segment_and_dummy(listed):
+def test_spice_holds_every_segment_and_leaves_out_the_shorted_dummies(listed):
     chain = listed.chain
     ports, devices = read_spice(listed.spice_text, listed.cell)
-    print(f"{listed.cell}: {len(devices)} device lines")
+    print(f"{listed.cell}: {len(devices)} device lines, {2 * chain.dummies} dummies drawn")
     assert ports == resistors.ports(chain)
-    assert len(devices) == chain.segments + 2 * chain.dummies
+    assert len(devices) == chain.segments
     assert all(abs(l - chain.segment_l) < 1e-9 for *_, l in devices)
     assert all(body == chain.body for _, _, _, body, _ in devices)
     assert kit.XHIGH_PO.endswith("_0p35") and chain.w == 0.35
-    dummies = [d for d in devices if d[0].startswith("xdummy")]
-    assert len(dummies) == 2 * chain.dummies
-    assert all(bottom == top == chain.body for _, bottom, top, _, _ in dummies)
+    assert not [d for d in devices if d[0].startswith("xdummy")]
+    drawn = [s for s in resistors.chain_segments(chain) if s.dummy]
+    assert len(drawn) == 2 * chain.dummies
+    assert all(s.bottom == s.top == chain.body for s in drawn)
 
 
 def test_spice_chain_runs_from_a_to_b(listed):

@@ -314,9 +314,13 @@ def spice(placement: Placement, generator: str) -> str:
         lines.append(with_multiplier(f"x{m.name} {m.drain} {m.gate} {m.source} {array.rail} {model} "
                                      f"w={array.w:g} l={array.l:g} m={len(placement.by_member(m.name))}"))
 
-    # gather the dummies by their nets, left to right
+    # Gather the dummies by their nets, left to right.  Leave out a dummy with
+    # every terminal on the rail: lvs drops such a shorted dummy from the
+    # layout too, and it would cost the simulations a device.
     sets: dict[tuple[str, str, str], int] = {}
     for f in dummies:
+        if f.left == f.gate == f.right == array.rail:
+            continue
         sets[(f.left, f.gate, f.right)] = sets.get((f.left, f.gate, f.right), 0) + 1
     for k, ((left, gate, right), count) in enumerate(sets.items()):
         lines.append(f"x{DUMMY}_{k} {left} {gate} {right} {array.rail} {model} "

@@ -7,7 +7,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import assembly, kit, layout, mos, mos_layout, resistors
-from .ota_cell import PORTS, Description, SizingError
+from .ota_cell import PORTS, RESISTOR, Description, SizingError
 
 GENERATOR = "fumarole layout (src/fumarole/ota_layout.py)"
 
@@ -142,6 +142,14 @@ def build(d: Description):
     for row, description in p.arrays:
         drawing, text = _drawing_and_spice(description, GENERATOR)
         rows.setdefault(row, []).append(assembly.Part(description.cell, drawing))
+
+        # Write a resistor as the sizing has it, one device: lvs merges the
+        # drawn segments in series and drops the shorted dummies, and each
+        # segment costs a simulation as much as a transistor.
+        if isinstance(description, resistors.ResistorChain):
+            r = d.resistor(description.cell[len(d.cell) + 1:])
+            instances.append(f"x{r.name} {r.a} {r.b} {r.body} {RESISTOR} l={r.l:g}")
+            continue
         subcircuits.append(text)
         instances.append(f"x{description.cell} {' '.join(_ports(text))} {description.cell}")
     for row, name, side, top, bottom in p.capacitors:

@@ -288,7 +288,11 @@ def spice(chain: ResistorChain, generator: str) -> str:
     if chain.source:
         lines.append(f"* Sizes from {chain.source}.")
     lines.append(f".subckt {chain.cell} {' '.join(ports(chain))}")
+    # Leave out a dummy with both ends on the body: lvs drops such a shorted
+    # dummy from the layout too, and each kit resistor is costly to simulate.
     for s in chain_segments(chain):
+        if s.dummy and s.bottom == s.top == chain.body:
+            continue
         lines.append(f"x{s.name} {s.bottom} {s.top} {chain.body} {kit.XHIGH_PO} l={chain.segment_l:g}")
     lines.append(f".ends {chain.cell}")
     return "\n".join(lines) + "\n"

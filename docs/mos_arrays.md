@@ -86,8 +86,14 @@ diffusion joins its inner one, so both its diffusions are on one net and it
 joins no two nets.  Where two neighbouring diffusions carry different nets,
 as between two switches, a dummy finger separates them.  Its gate is on the
 rail, so it is off, but it leaks between the two nets as any off finger does
-and adds one gate overlap to each.  The SPICE subcircuit lists every dummy
-with the nets that the layout gives it, so LVS matches.
+and adds one gate overlap to each.
+
+The SPICE subcircuit gives each member one line, its finger count as `m`
+and the model's multiplier beside it, and each set of dummies on the same
+nets one line.  It leaves out the dummies with every terminal on the rail,
+which LVS drops from the layout as shorted dummies.  LVS merges the drawn
+fingers in parallel and matches these lines, and a simulation pays for a
+line, not for each finger.
 
 ## The finger
 

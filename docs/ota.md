@@ -162,9 +162,16 @@ two Miller capacitors as single MiM devices in their own p+ rings.  It then
 places them in three rows and routes each pin into the channel beside its
 row (src/fumarole/assembly.py).  The command writes the drawn netlist
 build/spice/ota.spice, build/gds/ota.gds and build/lef/ota.lef.  The drawn
-netlist lists every finger, every dummy and every resistor segment, and it
-is the netlist that the benches and signoff's lvs take.  `fumarole netlist`
-still writes the sizing's netlist, which `make agree` simulates.
+netlist is the one that signoff's lvs and the benches on the schematic take.
+It gives each array's members one line each, with the finger count as `m`,
+and each set of dummies on the same nets one line.  It leaves out the dummies
+with every terminal on the rail and writes each resistor as the sizing's one
+device, since lvs drops shorted dummies and merges the drawn segments in
+series.  Each dummy or segment left in costs the simulations as much as a
+transistor: with the vicm resistor's ten segments and the shorted dummies,
+an mc_gain run took 18.9 s alone at tt against 12.5 s without them.
+`fumarole netlist` still writes the sizing's netlist, which `make agree`
+simulates.
 
 | row | array | devices | pattern | fingers (dummies) | size um |
 |---|---|---|---|---|---|

@@ -91,9 +91,11 @@ the body net 0.48 um from the poly.  psdm covers the ring and all inside it.
 
 An end on the body net runs to the ring instead and has no pin of its own.
 
-The SPICE view holds every segment and every dummy as its own device line,
-left to right, each with its body terminal on the body net.  A dummy has both
-ends on the body net.  The device name carries the width, so a line gives l
+The SPICE view holds every segment as its own device line, left to right,
+each with its body terminal on the body net.  It leaves out the dummies: a
+dummy has both ends on the body net, signoff's lvs drops such a shorted
+dummy from the layout too, and each kit resistor costs a simulation as much
+as a transistor.  The device name carries the width, so a line gives l
 alone, as Magic extracts it.
 
 ## The test list
