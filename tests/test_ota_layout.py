@@ -87,3 +87,22 @@ def test_a_cmfb_gate_on_other_nets_fails(cmfb):
                     for t in cmfb.transistors)
     with pytest.raises(cmfb_cell.SizingError, match="phase1_top_nfet joins"):
         cmfb_layout.switch_arrays(dataclasses.replace(cmfb, transistors=changed))
+
+
+def test_layout_command_draws_both_cells(tmp_path, capsys):
+    from fumarole import cli
+    for cell in ("ota", "cmfb"):
+        assert cli.main(["layout", str(ROOT / "designs" / f"{cell}.json"), "--out", str(tmp_path)]) == 0
+        print(capsys.readouterr().out.strip())
+        for sub, suffix in (("spice", "spice"), ("gds", "gds"), ("lef", "lef")):
+            assert (tmp_path / sub / f"{cell}.{suffix}").is_file()
+    drawn = (tmp_path / "spice" / "ota.spice").read_text()
+    assert drawn == (ROOT / "views/spice/ota.spice").read_text()
+
+
+def test_layout_command_refuses_a_garbled_description(tmp_path):
+    from fumarole import cli
+    broken = tmp_path / "ota.json"
+    broken.write_text("{\"cell\": \"ota\", \"ports\": []}")
+    with pytest.raises(SystemExit, match="fumarole: "):
+        cli.main(["layout", str(broken), "--out", str(tmp_path / "out")])

@@ -17,7 +17,7 @@ builds every view from source into build/.  `make test` builds the device
 tables, sizes both OTAs, the CMFB's and the integrator's switches, runs the
 tests and the own checks (guard rings,
 floating nets, the emulator's middle-node parasitics, the pending list),
-compares the sizing engine with ngspice (`make agree`), and runs both
+compares the sizing engine with ngspice (`make agree`), and runs the four
 sign-off configurations whole.  The integrator's sign-off runs beside the
 rest, so each part's output appears whole when that part ends.  CI runs
 `bash .ci/run`, which first installs the Debian packages it uses and checks

@@ -136,9 +136,11 @@ within 50 mV of vcm at every settled sample, at every corner.
 
 ## Figures at each corner
 
-The figures come from signoff's run on the schematic in the CI run of
-commit c8af128 (`signoff run signoff/integrator.toml`, its runs under
-`build/signoff/integrator/spec/`).  The predicted settling is the engine's
+The figures come from signoff's run in the CI run of commit 06f4798
+(`signoff run signoff/integrator.toml`, its runs under
+`build/signoff/integrator/spec/`).  The integrator is not drawn, so its
+benches take the schematic: the integrator's netlist with the drawn
+netlists of ota and cmfb (docs/ota.md, section "Layout").  The predicted settling is the engine's
 (build/sizing/cds_switches.txt): the OTA's slew and two poles with the
 integrate switch's pole as a third, and no CMFB kick in phase 2, since the
 CMFB's switched capacitors meet the outputs only in phase 1.  The window is
@@ -146,13 +148,13 @@ the engine's input window of the OTA's pair (build/sizing/ota.txt).
 
 | corner | settling us, predicted | settling us, first edge | settling us, second edge | supply uA | full scale Vpp | INL % | vocm error mV | OTA input common mode V | window V |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 1.151 | 1.232 | 1.254 | 8.693 | 1.9345 | 0.0092 | 3.51 | 0.437 to 0.485 | 0.107 to 0.817 |
-| ss_hot | 1.404 | 1.469 | 1.530 | 8.467 | 1.9345 | 0.0040 | 3.57 | 0.477 to 0.536 | 0.162 to 0.743 |
-| ss_cold | 0.938 | 1.370 | 1.421 | 7.895 | 1.9345 | 0.0032 | 2.23 | 0.462 to 0.516 | 0.000 to 0.591 |
-| ff_hot | 1.437 | 1.070 | 1.094 | 9.295 | 1.9341 | 0.0293 | 4.24 | 0.385 to 0.434 | 0.202 to 1.029 |
-| ff_cold | 0.946 | 0.994 | 1.007 | 8.925 | 1.9342 | 0.0447 | 5.01 | 0.373 to 0.422 | 0.037 to 0.875 |
-| sf_cold | 0.880 | 1.287 | 1.331 | 7.853 | 1.9344 | 0.0077 | 3.06 | 0.407 to 0.453 | -0.112 to 0.535 |
-| fs_hot | 1.267 | 1.240 | 1.250 | 9.080 | 1.9303 | 0.0079 | 4.85 | 0.459 to 0.504 | 0.353 to 0.924 |
+| tt | 1.151 | 1.228 | 1.249 | 8.682 | 1.9345 | 0.0090 | 2.59 | 0.439 to 0.488 | 0.107 to 0.817 |
+| ss_hot | 1.404 | 1.462 | 1.527 | 8.453 | 1.9345 | 0.0038 | 2.48 | 0.483 to 0.539 | 0.162 to 0.743 |
+| ss_cold | 0.938 | 1.379 | 1.430 | 7.841 | 1.9345 | 0.0032 | 1.11 | 0.469 to 0.520 | 0.000 to 0.591 |
+| ff_hot | 1.437 | 1.060 | 1.083 | 9.256 | 1.9342 | 0.0290 | 3.98 | 0.386 to 0.433 | 0.202 to 1.029 |
+| ff_cold | 0.946 | 0.999 | 1.009 | 8.913 | 1.9342 | 0.0436 | 2.42 | 0.384 to 0.429 | 0.037 to 0.875 |
+| sf_cold | 0.880 | 1.294 | 1.340 | 7.807 | 1.9344 | 0.0073 | 1.61 | 0.407 to 0.453 | -0.112 to 0.535 |
+| fs_hot | 1.267 | 1.249 | 1.257 | 8.967 | 1.9305 | 0.0060 | 0.64 | 0.451 to 0.496 | 0.353 to 0.924 |
 
 Every binding row of the integrator and the own row vocm_err are met on the
 schematic at every corner.  They stay open in signoff/pending until the
@@ -163,7 +165,7 @@ and the OTA input common mode keeps 75 mV from the window's upper edge.
 
 The engine's settling prediction is within 9 % of the bench at tt, ss_hot,
 ff_cold and fs_hot, and tests/test_integrator_decks.py holds it to 25 % at
-tt.  At ss_cold and sf_cold it reads 34 % short and at ff_hot 31 % long, so
+tt.  At ss_cold and sf_cold it reads 34 % short and at ff_hot 33 % long, so
 at the cold corners it gives no margin to size against.
 
 ### Gain spread
@@ -175,13 +177,13 @@ spread are these.
 
 | corner | worse half, mean % | sigma % | mean - 3 sigma % | mean + 3 sigma % | half p sigma % | half n sigma % |
 |---|---|---|---|---|---|---|
-| tt | -0.078 | 0.017 | -0.129 | -0.027 | 0.024 | 0.021 |
-| ss_hot | -0.076 | 0.017 | -0.126 | -0.027 | 0.024 | 0.021 |
-| ff_cold | -0.078 | 0.016 | -0.126 | -0.029 | 0.025 | 0.021 |
+| tt | -0.074 | 0.018 | -0.127 | -0.020 | 0.026 | 0.018 |
+| ss_hot | -0.072 | 0.019 | -0.128 | -0.015 | 0.026 | 0.021 |
+| ff_cold | -0.076 | 0.017 | -0.126 | -0.026 | 0.027 | 0.017 |
 
 `fumarole size integrator` predicts a half's sigma of 0.0245 % at the
 combined set and a worse-half 3 sigma of 0.094 % (build/sizing/ota.txt).
-The bench's halves agree within 15 %.  Its mean of -0.08 % is the
+The bench's halves agree within 30 %.  Its mean of -0.07 % is the
 schematic's own error, finite gain and the switches' charge among it.  The
 ngspice set's larger term, 0.406 % a unit, is never sampled by signoff
 (signoff/pending, `fumarole:check:gain_spread_ngspice_set`).
@@ -189,9 +191,11 @@ ngspice set's larger term, 0.406 % a unit, is never sampled by signoff
 ### Offset
 
 offset ran 40 mismatch samples at tt in the same run.  The drift reads from
--71.1 to +69.0 aF, sigma 35.9 aF, and 34 samples fall outside the stretch
-row's 10 aF.  With no mismatch the cell reads -0.00001 aF at tt (the cell
-runs of tests/test_integrator_decks.py in that CI run).  The engine predicts
+-71.8 to +100.7 aF, sigma 38.0 aF, and 35 samples fall outside the stretch
+row's 10 aF.  On the sizing's netlists, in the CI run of commit c8af128, it
+read -71.1 to +69.0 aF, sigma 35.9 aF.  With no mismatch the cell reads
+-0.00001 aF at tt (the cell runs of tests/test_integrator_decks.py in that
+CI run).  The engine predicts
 the switches' share from their threshold mismatch, with both halves' gates
 equal so that nothing is left nominally.
 
@@ -199,7 +203,7 @@ equal so that nothing is left nominally.
 |---|---|
 | engine, half of each channel's charge on its sealed node | 72 |
 | engine, weighted by where each charge goes in the network | 206 |
-| bench, 40 samples at tt | 108 |
+| bench, 40 samples at tt | 114 |
 
 At vicm the pfets of sample, hold and integrate hold no channel, so the
 nfets' charge goes uncompensated, and hold's charge on the OTA input
@@ -214,41 +218,50 @@ unit from cfb_p.  `fumarole size integrator` predicts half p's error at
 prediction counts the drawn middle-node parasitic (-0.100 %), which the
 schematic does not have, and the bench's own -0.08 % then takes its place.
 
-signoff's fault run in CI (commit c8af128) gives half p's error on the
-schematic as follows.
+signoff's fault run in the CI run of commit 06f4798 gives half p's error on
+the schematic, with the drawn netlists of ota and cmfb, as follows.
 
 | corner | mean % | sigma % | mean + 3 sigma % |
 |---|---|---|---|
-| tt | +0.919 | 0.026 | 0.996 |
-| ss_hot | +0.924 | 0.028 | 1.007 |
-| ff_cold | +0.919 | 0.027 | 1.000 |
+| tt | +0.922 | 0.024 | 0.993 |
+| ss_hot | +0.927 | 0.024 | 1.000 |
+| ff_cold | +0.918 | 0.026 | 0.995 |
 
-The row fails at ss_hot and ff_cold, so the fault is caught, by 0.007 % at
-ss_hot; at tt alone it would pass.  The engine's mean is 0.04 % high.  With
-one half driven, the beam nodes move together, so the other half's CFB takes
-a part of the packet, and the engine's model of a half leaves that out.
+The row fails at ss_hot only, at 1.000357 % against at most 1 %, so the fault
+is caught by 0.0004 %.  On the sizing's netlists, in the CI run of commit
+c8af128, it was caught at ss_hot by 0.007 % (1.007 %).  A catch this narrow
+holds only while the bench's own error stays where it is, and the drawn
+integrator will move it again.  The engine's mean is 0.04 % high.  With one
+half driven, the beam nodes move together, so the other half's CFB takes a
+part of the packet, and the engine's model of a half leaves that out.
 
 ## Runs
 
-The CI run of commit c8af128 (`bash .ci/run` on a clean clone, an empty
-HOME) took 39 min 24 s and 127.1 CPU minutes.  `make test` runs the
+The CI run of commit 06f4798 (`bash .ci/run` on a clean clone, an empty
+HOME) took 38 min 17 s and 130.1 CPU minutes.  `make test` runs the
 integrator's sign-off beside the tests and the other checks.  Its spec check
-took 554 s and its faults 1517 s, since signoff runs each fault's
+took 650 s and its faults 1522 s, since signoff runs each fault's
 simulations one at a time and dropped_cfb_unit has 120 of them.  The ngspice
 runs of that CI run were these.
 
 | part | runs |
 |---|---|
-| bench ota, 7 corners and 40 samples at tt | 47 |
+| bench ota, 7 corners and 40 samples at tt, on the extracted ota and cmfb | 47 |
 | bench integ, 7 corners | 7 |
 | bench mc_gain, 40 samples at each of tt, ss_hot and ff_cold | 120 |
 | bench offset, 40 samples at tt | 40 |
 | faults: the input pair twice and the common-mode sign at 7 corners each, dropped_cfb_unit at 120 samples | 141 |
-| signoff/arrays.toml | 3 |
+| signoff/arrays.toml, mos_arrays.toml and res_arrays.toml, 3 each | 9 |
 | `make agree` | 14 |
 | device tables | 14 |
-| decks written under pytest's temporary folders | 74 |
-| total | 460 |
+| decks written under pytest's temporary folders | 77 |
+| total | 469 |
+
+An extracted ota bench run took 31.7 s alone at tt, where the sizing's
+netlist took 5.2 s a run on average in the spec check of commit c8af128's CI
+run.  Two mc_gain runs at tt, one after the other on an idle machine, took
+14.6 and 18.0 s with the drawn netlists and 11.9 and 12.5 s with the
+sizing's.
 
 ## Crossings
 

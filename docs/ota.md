@@ -169,7 +169,8 @@ with every terminal on the rail and writes each resistor as the sizing's one
 device, since lvs drops shorted dummies and merges the drawn segments in
 series.  Each dummy or segment left in costs the simulations as much as a
 transistor: with the vicm resistor's ten segments and the shorted dummies,
-an mc_gain run took 18.9 s alone at tt against 12.5 s without them.
+an mc_gain run took 18.9 s alone at tt, and 12.5 s with one resistor in
+their place.
 `fumarole netlist` still writes the sizing's netlist, which `make agree`
 simulates.
 
@@ -202,8 +203,9 @@ Three choices depart from the plain plan.
 - The pair draws four sized fingers as one 8 um finger, 24 a member where
   the sizing has 96 of 2 um.  The total width is the same and lvs merges
   parallel fingers, but a simulation pays for every drawn finger: with 192
-  of them the extracted ota bench ran 50 s at tt against 5 s on the
-  schematic, and with 48 it runs 32 s.  The extracted figures move little
+  of them one extracted ota bench run took 50 s alone at tt, and with 48 it
+  takes 32 s.  The sizing's netlist took 5.2 s a run on average in the spec
+  check of commit c8af128's CI run.  The extracted figures move little
   (68.97 to 69.44 dB of gain at tt, the noise within 0.1 %).  A pair of many
   fingers that does not fold would take four rows.  Eight rows would leave
   its middle fingers more than 15 um from the n+ ring (LU.3), so four is the
@@ -330,18 +332,23 @@ lands within 25 % where the other three quantities land within 10 %.
 
 tests/faults/input_pair_eighth.patch sets both input devices to 12 fingers,
 an eighth of 96.  Before it was planted, the engine predicted its figures
-with `fumarole predict designs/ota.json --pair-fingers 12`.  The measured
-figures come from signoff's fault runs in the signoff run of this commit.
+with `fumarole predict designs/ota.json --pair-fingers 12`.  The fault's
+build draws the faulted OTA again, so signoff's fault runs measure it after
+extraction.  The extracted figures come from the CI run of commit 06f4798,
+the schematic's from the CI run of the commit before the layout.
 
-| corner | gain dB, predicted | gain dB, measured | noise nV/sqrt(Hz), predicted | noise nV/sqrt(Hz), measured |
-|---|---|---|---|---|
-| tt | 69.6 | 69.7 | 71.2 | 70.5 |
-| ss_hot | 69.7 | 69.7 | 82.4 | 81.9 |
-| ss_cold | 69.2 | 69.2 | 60.9 | 61.0 |
-| ff_hot | 68.9 | 69.2 | 79.5 | 78.2 |
-| ff_cold | 69.5 | 69.6 | 56.2 | 55.5 |
-| sf_cold | 69.0 | 69.0 | 60.2 | 60.3 |
-| fs_hot | 67.6 | 68.0 | 81.8 | 80.9 |
+| corner | gain dB, predicted | gain dB, schematic | gain dB, extracted | noise nV/sqrt(Hz), predicted | noise, schematic | noise, extracted |
+|---|---|---|---|---|---|---|
+| tt | 69.6 | 69.7 | 69.7 | 71.2 | 70.5 | 70.5 |
+| ss_hot | 69.7 | 69.7 | 69.7 | 82.4 | 81.9 | 81.9 |
+| ss_cold | 69.2 | 69.2 | 69.2 | 60.9 | 61.0 | 61.0 |
+| ff_hot | 68.9 | 69.2 | 69.2 | 79.5 | 78.2 | 78.3 |
+| ff_cold | 69.5 | 69.6 | 69.6 | 56.2 | 55.5 | 55.5 |
+| sf_cold | 69.0 | 69.0 | 69.0 | 60.2 | 60.3 | 60.3 |
+| fs_hot | 67.6 | 68.0 | 67.9 | 81.8 | 80.9 | 81.2 |
+
+The faulted pair has 12 fingers a member, too few to fold, so it is drawn
+in 2 um fingers on two rows.
 
 The noise row fails at ss_hot and fs_hot, so the entry
 input_pair_eighth_noise is caught.  The gain does not fall.  The denser pair
@@ -359,7 +366,8 @@ copy of designs/ota.json traced the sign through the devices and predicted
 positive feedback at every corner, a margin between -113.6 and -120.6
 degrees, and outputs that do not return to vcm.  The engine keeps the
 mirror's gain in that prediction and traces only the sign.  In signoff's
-fault run of this commit the outputs latch, so the loop has no gain left at
-1 Hz and the bench gives a margin of -180 degrees.  cm_recover_mv reads
-635 to 850 mV at the seven corners, against at most 10, so the entry
-cm_sign_reversed (fails = "spec:cm_recover") is caught.
+fault run on the extracted faulted OTA (CI run of commit 06f4798) the
+outputs latch, so the loop has no gain left at 1 Hz and the bench gives a
+margin of -180 degrees.  cm_recover_mv reads 624 to 850 mV at the seven
+corners, against at most 10, so the entry cm_sign_reversed
+(fails = "spec:cm_recover") is caught.
