@@ -20,7 +20,7 @@ SIDE = 5.0
 # ---- parts ---------------------------------------------------------------------
 
 def block(cell: str, width: float, height: float, pins=()) -> Drawing:
-    """A part drawn by hand: its outline on the boundary layer and each pin
+    """A part built in the test: its outline on the boundary layer and each pin
     (net, layer, x1, y1, x2, y2) over metal of its own."""
     d = Drawing(cell)
     d.box("boundary", 0.0, 0.0, width, height)

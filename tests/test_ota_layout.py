@@ -106,3 +106,10 @@ def test_layout_command_refuses_a_garbled_description(tmp_path):
     broken.write_text("{\"cell\": \"ota\", \"ports\": []}")
     with pytest.raises(SystemExit, match="fumarole: "):
         cli.main(["layout", str(broken), "--out", str(tmp_path / "out")])
+
+
+def test_cmfb_switches_of_three_widths_fail(cmfb):
+    changed = tuple(dataclasses.replace(t, w=0.8) if t.name == "phase1_outp_nfet" else t
+                    for t in cmfb.transistors)
+    with pytest.raises(cmfb_cell.SizingError, match="3 widths"):
+        cmfb_layout.switch_arrays(dataclasses.replace(cmfb, transistors=changed))

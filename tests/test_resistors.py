@@ -179,7 +179,7 @@ def test_segment_value_by_hand():
     # (models_resistors.spice)
     width = 0.35 - 0.056 - 0.0672 * (0.69 - 0.35)
     by_hand = 2000 * (2.79 - 0.0592) / width + 2 * 188.2 / (width + 1.41)
-    print(f"res_xhigh_po_0p35 of 2.79 um: {by_hand:.2f} ohm by hand")
+    print(f"res_xhigh_po_0p35 of 2.79 um: {by_hand:.2f} ohm from the model card's terms")
     assert resistors.segment_value(2.79, "nom", temp=25.0) == pytest.approx(by_hand, rel=1e-12)
     assert by_hand == pytest.approx(20366.1, abs=0.1)
 

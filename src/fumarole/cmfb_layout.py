@@ -24,21 +24,22 @@ SIDES = {
 
 
 def switch_arrays(d: Description) -> list[mos.MosArray]:
-    """The gates' devices in one array for each kind and width."""
+    """The gates' devices in one array for each kind and width, the wider
+    array of a kind named wide and the other narrow."""
     groups: dict[tuple[str, float, float], list] = {}
     for t in d.transistors:
-        gate = t.name.rsplit("_", 1)[0]
-        if gate not in SIDES or {t.drain, t.source} != set(SIDES[gate]):
+        sides = SIDES.get(t.name.rsplit("_", 1)[0])
+        if sides is None or {t.drain, t.source} != set(sides):
             raise SizingError(f"{d.cell}: {t.name} joins {t.drain} and {t.source}, not a gate of the plan")
-        groups.setdefault((t.kind, t.w, t.l), []).append(t)
+        groups.setdefault((t.kind, t.w, t.l), []).append(mos.Member(t.name, t.fingers, sides[0], t.gate,
+                                                                    sides[1]))
     found = []
-    for (kind, w, l), devices in sorted(groups.items(), key=lambda item: (item[0][0], -item[0][1])):
-        narrowest = min(k[1] for k in groups if k[0] == kind)
-        name = f"{d.cell}_{kind}_{'wide' if w > narrowest else 'narrow'}"
-        members = []
-        for t in devices:
-            drain, source = SIDES[t.name.rsplit("_", 1)[0]]
-            members.append(mos.Member(t.name, t.fingers, drain, t.gate, source))
+    for (kind, w, l), members in sorted(groups.items(), key=lambda item: (item[0][0], -item[0][1])):
+        widths = sorted({k[1] for k in groups if k[0] == kind})
+        if len(widths) > 2:
+            raise SizingError(f"{d.cell}: {kind} switches of {len(widths)} widths {widths}; the plan "
+                              f"draws a wide and a narrow array")
+        name = f"{d.cell}_{kind}_{'wide' if w > widths[0] else 'narrow'}"
         found.append(mos.MosArray(cell=name, device=kind, w=w, l=l, pattern="interdigitated",
                                   members=tuple(members), centred=False, source=f"designs/{d.cell}.json"))
     return found

@@ -150,7 +150,7 @@ RULES = {r.name: r for r in [
     _r("ct.2", 0.19, "min. mcon spacing"),
     # res_xhigh_po segments: poly under urpm with the poly resistor marker
     _r("urpm.1a", 1.27, "min. rpm width"),
-    _r("npc.2", 0.27, "min. npc spacing, should be manually merged if less than"),
+    _r("npc.2", 0.27, "min. npc spacing; npc closer than this is drawn as one"),
     _r("poly.9", 0.48, "Poly resistor spacing to diffusion (poly.9)", "magic"),
     _r("licon.1b_li.5", 0.35, "poly resistor contact width (licon.1b + 2 * li.5)", "magic"),
     _r("licon.1c_li.5", 2.16, "poly contact extends poly resistor (licon.1c + li.5)", "magic"),

@@ -139,6 +139,7 @@ def build(d: Description):
     p = plan(d)
     rows: dict[int, list[assembly.Part]] = {}
     subcircuits, instances = [], []
+    chains = {f"{d.cell}_{r.name}": r for r in d.resistors}
     for row, description in p.arrays:
         drawing, text = _drawing_and_spice(description, GENERATOR)
         rows.setdefault(row, []).append(assembly.Part(description.cell, drawing))
@@ -147,7 +148,7 @@ def build(d: Description):
         # drawn segments in series and drops the shorted dummies, and each
         # segment costs a simulation as much as a transistor.
         if isinstance(description, resistors.ResistorChain):
-            r = d.resistor(description.cell[len(d.cell) + 1:])
+            r = chains[description.cell]
             instances.append(f"x{r.name} {r.a} {r.b} {r.body} {RESISTOR} l={r.l:g}")
             continue
         subcircuits.append(text)
