@@ -137,21 +137,36 @@ update-views: views
 pytest: sizing views | $(PYTHON)
 	$(PYTHON) -m pytest -q
 
+# Give each of the integrator's faults every core.  signoff hands a fault
+# -j // faults cores, so the dropped-unit fault's 120 mc_gain runs would
+# otherwise go one after another; the spec phase then runs up to this many
+# simulations at once, each well inside its bench's time-out.
+# nproc obeys OMP_NUM_THREADS, which this file sets to 1, so it runs without it.
+INTEGRATOR_FAULTS := $(shell grep -c '^\[\[fault\]\]' signoff/integrator.toml)
+INTEGRATOR_CORES := $(shell echo $$(( $(INTEGRATOR_FAULTS) * $$(env -u OMP_NUM_THREADS nproc) )))
+
+# Run a sign-off and keep its wall time in build/times/NAME.seconds
+define timed_signoff
+	@mkdir -p build/times
+	@echo "signoff run $(2) signoff/$(1).toml"
+	@start=$$(date +%s); signoff run $(2) signoff/$(1).toml; status=$$?; \
+		echo $$(( $$(date +%s) - start )) > build/times/$(1).seconds; exit $$status
+endef
+
 signoff: views sizing
-	signoff run signoff/integrator.toml
+	$(call timed_signoff,integrator,-j $(INTEGRATOR_CORES))
 
 signoff-arrays: case-views
-	signoff run signoff/arrays.toml
+	$(call timed_signoff,arrays)
 
 signoff-mos: case-views
-	signoff run signoff/mos_arrays.toml
+	$(call timed_signoff,mos_arrays)
 
 signoff-res: case-views
-	signoff run signoff/res_arrays.toml
+	$(call timed_signoff,res_arrays)
 
-# Run the integrator's sign-off beside the tests and the other checks.  Its
-# faults run one simulation at a time for most of its length, so the rest
-# fits beside it; each target's output is printed whole when it ends.
+# Run the integrator's sign-off beside the tests and the other checks, each
+# target's output printed whole when it ends.
 test: views case-views sizing
 	$(MAKE) -j2 --output-sync=target checks signoff
 

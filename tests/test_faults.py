@@ -1,5 +1,7 @@
 """Planted faults."""
 
+import os
+import re
 import shutil
 import subprocess
 import tomllib
@@ -13,10 +15,10 @@ CONFIGS = {name: tomllib.loads((ROOT / f"signoff/{name}.toml").read_text())
            for name in ("integrator", "arrays")}
 CONFIG = CONFIGS["integrator"]
 
-# the entries that plant each patch, by configuration: the compiler's on both,
-# the input pair's once for each row it must fail
-PLANTED = {"mim_spacing_cut": {"integrator": ["mim_spacing_cut"], "arrays": ["mim_spacing_cut"]},
-           "guard_ring_removed": {"integrator": ["guard_ring_removed"]},
+# the entries that plant each patch, by configuration: the compiler's on the
+# test list, the input pair's once for each row it must fail
+PLANTED = {"mim_spacing_cut": {"arrays": ["mim_spacing_cut"]},
+           "guard_ring_removed": {"arrays": ["guard_ring_removed"]},
            "case_guard_ring_removed": {"arrays": ["case_guard_ring_removed"]},
            "input_pair_eighth": {"integrator": ["input_pair_eighth_gain", "input_pair_eighth_noise"]},
            "cm_sign_reversed": {"integrator": ["cm_sign_reversed"]},
@@ -55,7 +57,18 @@ def test_patch_is_an_entry_of_its_configurations(patch):
             f"{patch.name}: {len(entries)} [[fault]] in signoff/{name}.toml"
 
 
-@pytest.mark.parametrize("name", sorted(CONFIGS))
-def test_guard_faults_look_for_the_miss_phrase(name):
-    guard = [f for f in CONFIGS[name]["fault"] if f.get("command") == "make check-guard"]
-    assert len(guard) == 1 and guard[0]["says"] == "guard ring missing"
+def test_guard_faults_look_for_the_miss_phrase():
+    guard = [f for config in CONFIGS.values() for f in config["fault"] if f.get("command") == "make check-guard"]
+    print(f"{len(guard)} guard-ring faults")
+    assert len(guard) == 2 and all(f["says"] == "guard ring missing" for f in guard)
+
+
+def test_integrator_signoff_gives_each_fault_every_core():
+    faults = len(CONFIG["fault"])
+    cores = len(os.sched_getaffinity(0))
+    dry = subprocess.run(["make", "-s", "-n", "signoff"], cwd=ROOT, capture_output=True, text=True,
+                         env={k: v for k, v in os.environ.items() if k != "MAKEFLAGS"})
+    given = set(re.findall(r"signoff run (.*?) ?signoff/integrator\.toml", dry.stdout))
+    print(f"{faults} faults on {cores} cores: signoff run {given}")
+    assert dry.returncode == 0, dry.stderr
+    assert given == {f"-j {faults * cores}"}
