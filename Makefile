@@ -43,7 +43,7 @@ RES_CASES := res_nulling res_vicm res_one_dummy
 RES_CASE_VIEWS := $(foreach c,$(RES_CASES),build/cases/spice/$(c).spice build/cases/gds/$(c).gds build/cases/lef/$(c).lef)
 
 .PHONY: all views case-views update-views test checks pytest signoff signoff-arrays \
-	check-guard check-pending check-floating check-parasitics lock clean tables sizing \
+	check-guard check-pending check-floating check-parasitics check-family lock clean tables sizing \
 	update-sizing agree signoff-mos signoff-res
 
 all: views case-views
@@ -124,9 +124,17 @@ build/sizing/cds_switches.json: build/devices/stamp $(SWITCH_ENGINE) designs/ota
 update-sizing: sizing
 	cp $(SIZING) designs/
 
+# the family of OTA specifications, each sized or refused on its binding limit
+FAMILY := $(wildcard tests/cases/ota_family/*.toml)
+# three sized members of the family that also go through the agreement
+AGREE_FAMILY := fastest_clock large_caps low_noise
+
+check-family: build/devices/stamp | $(PYTHON)
+	$(PYTHON) -m fumarole.checks.family $(FAMILY) --out build/family --jobs 2
+
 # the sizing engine's predictions against ngspice at each corner
-agree: sizing | $(PYTHON)
-	$(PYTHON) -m fumarole agree
+agree: sizing check-family | $(PYTHON)
+	$(PYTHON) -m fumarole agree --also $(AGREE_FAMILY:%=tests/cases/ota_family/%.toml)
 
 # copy the built small views to views/, which signoff's rebuilt check compares
 update-views: views
@@ -172,8 +180,8 @@ test: views case-views sizing
 
 # one after another: the tests and check-floating both run signoff extract
 checks:
-	$(MAKE) -j1 pytest check-pending check-guard check-floating check-parasitics agree signoff-arrays \
-		signoff-mos signoff-res
+	$(MAKE) -j1 pytest check-pending check-guard check-floating check-parasitics check-family agree \
+		signoff-arrays signoff-mos signoff-res
 
 # own checks
 check-guard: views case-views

@@ -318,3 +318,27 @@ def test_main_exits_2_on_a_bad_spec(tmp_path, capsys):
                        "--out", str(tmp_path / "agree"), "--jobs", "1"], size=FakeSize())
     assert code == 2
     assert "spec not found" in capsys.readouterr().err
+
+
+def test_main_compares_further_specifications_under_their_stems(tmp_path, capsys):
+    size = FakeSize(low_noise={"factors": {("tt", "settling_time_0p1pct"): 1.3}})
+    code = agree.main(["--pending", str(pending(tmp_path, "")), "--spec", str(SPEC),
+                       "--out", str(tmp_path / "agree"), "--jobs", "1",
+                       "--also", str(ROOT / "tests/cases/ota_family/low_noise.toml")], size=size)
+    out = capsys.readouterr().out
+    print(out[-1500:])
+    assert code == 1
+    assert "agree: 84 rows within 25 %: 83 ok, 0 MISS listed, 1 MISS, 0 FAIL" in out
+    assert "agree: FAIL: low_noise/tt/settling_time_0p1pct: misses by +30.0 % and is not listed" in out
+
+
+@pytest.mark.parametrize("also, phrase", [
+    ("specs/ota2.toml", "a locked one: ota2"),
+    ("tests/cases/ota_family/low_noise.txt", "unknown design"),
+])
+def test_main_refuses_a_bad_further_specification(tmp_path, capsys, also, phrase):
+    code = agree.main(["--pending", str(pending(tmp_path, "")), "--spec", str(SPEC),
+                       "--out", str(tmp_path / "agree"), "--jobs", "1", "--also", also],
+                      size=FakeSize())
+    assert code == 2
+    assert phrase in capsys.readouterr().err

@@ -139,22 +139,41 @@ def test_resistor_follows_its_corner():
     assert value(5.0, "high") > value(5.0, "nom") > value(5.0, "low")
 
 
-@pytest.mark.sizes
-@pytest.mark.parametrize("factor, refused", [(0.99, True), (1.01, False)])
-def test_current_share_just_past_and_inside(sized, corners, monkeypatch, factor, refused):
+@pytest.mark.parametrize("factor, missed", [(0.99, True), (1.01, False)])
+def test_current_share_just_past_and_inside(sized, corners, factor, missed):
     # the same sizing against a share just under and just over its current
-    worst = max(sized.prediction(c).current_a for c in corners)
-    original = ota.need
+    worst = max(corners, key=lambda c: sized.prediction(c).current_a)
+    share = factor * sized.prediction(worst).current_a
+    tight = dataclasses.replace(sized, need=dataclasses.replace(sized.need, current_max_a=share))
+    found = [m for m in ota.misses(tight, corners) if m.limit == "supply current"]
+    print(f"share {share * 1e6:.3f} uA: {[m.text for m in found]}")
+    assert bool(found) is missed
+    if missed:
+        assert found[0].corner == worst.name or len(found) > 1
 
-    def tight(design, root=ota.ROOT):
-        return dataclasses.replace(original(design, root), current_max_a=factor * worst)
 
-    monkeypatch.setattr(ota, "need", tight)
-    if refused:
-        with pytest.raises(ota_cell.SizingError, match="over its share"):
-            ota.size("integrator")
-    else:
-        assert ota.size("integrator").description == sized.description
+# Each limit of misses() just past and just inside: the predicted figure
+# against a bound 1 % to either side of it, read at the sizing's worst corner.
+LIMITS = [
+    ("gain", "gain_db_min", lambda pr: pr.op.gain_db, min),
+    ("noise", "noise_max", lambda pr: pr.op.noise, max),
+    ("settling", "settle_s", lambda pr: pr.settling.total_s, max),
+    ("swing", "swing_vpp", lambda pr: pr.op.swing_vpp, min),
+]
+
+
+@pytest.mark.parametrize("limit, key, figure, worst", LIMITS, ids=[x[0] for x in LIMITS])
+@pytest.mark.parametrize("side", ["past", "inside"])
+def test_each_limit_just_past_and_inside(sized, corners, limit, key, figure, worst, side):
+    value = worst(figure(sized.prediction(c)) for c in corners)
+    # a lower bound is past when above the figure, an upper one when below it
+    lower = worst is min
+    factor = {("past", True): 1.01, ("past", False): 0.99,
+              ("inside", True): 0.99, ("inside", False): 1.01}[(side, lower)]
+    tight = dataclasses.replace(sized, need=dataclasses.replace(sized.need, **{key: factor * value}))
+    found = [m for m in ota.misses(tight, corners) if m.limit == limit]
+    print(f"{limit} bound {factor * value:.4g} against {value:.4g}: {[m.text for m in found]}")
+    assert bool(found) is (side == "past")
 
 
 @pytest.mark.sizes
@@ -165,8 +184,10 @@ def test_a_gain_limit_out_of_reach_is_refused(monkeypatch):
         return dataclasses.replace(original(design, root), gain_db_min=90.0)
 
     monkeypatch.setattr(ota, "need", greedy)
-    with pytest.raises(ota_cell.SizingError, match="predicted gain .* misses its limit"):
+    with pytest.raises(ota.Refused, match=r"gain binds at \w+: best .* dB against at least 90 dB; "
+                                          r"pair length: at most 4 um") as refused:
         ota.size("integrator")
+    assert refused.value.limit == "gain"
 
 
 def _reversed(d: ota_cell.Description) -> ota_cell.Description:
@@ -280,9 +301,13 @@ def _stub_op() -> ota_prediction.Operating:
 
 @pytest.mark.sizes
 def test_common_mode_margin_out_of_reach_is_refused(monkeypatch):
+    # three candidates keep the test short; each stops at the same margin
     monkeypatch.setattr(ota, "CM_PM_TARGET", 85.0)
-    with pytest.raises(ota_cell.SizingError, match="no common-mode path keeps 85 degrees"):
+    monkeypatch.setattr(ota, "MAX_CANDIDATES", 3)
+    with pytest.raises(ota.Refused, match="common-mode margin binds at all: best no path keeps "
+                                          "85 degrees") as refused:
         ota.size("integrator")
+    assert refused.value.corner == "all"
 
 
 def test_feed_is_the_widest_that_keeps_the_margin(sized, corners):
@@ -322,3 +347,155 @@ def test_vcmfb_within_the_cmfb_switches_range(sized, corners):
         op = sized.prediction(c).op
         print(f"{c.name}: vcmfb {op.vcmfb:.3f} V, vcmfb_ref {op.vcmfb_ref:.3f} V in {low:.2f} to {high:.2f} V")
         assert low <= op.vcmfb <= high and low <= op.vcmfb_ref <= high
+
+
+@pytest.mark.parametrize("side", ["past", "inside"])
+def test_common_mode_recovery_just_past_and_inside(sized, corners, monkeypatch, side):
+    worst = max(sized.prediction(c).cm.recover_v for c in corners)
+    monkeypatch.setattr(ota, "CM_RECOVER_MAX_V", (0.99 if side == "past" else 1.01) * worst)
+    found = [m for m in ota.misses(sized, corners) if m.limit == "common-mode recovery"]
+    print(f"recovery bound {ota.CM_RECOVER_MAX_V * 1e3:.3f} mV against {worst * 1e3:.3f} mV")
+    assert bool(found) is (side == "past")
+
+
+@pytest.mark.parametrize("side", ["past", "inside"])
+def test_vicm_window_just_past_and_inside_in_misses(sized, corners, monkeypatch, side):
+    ops = [sized.prediction(c).op for c in corners]
+    room = min(min(op.vicm - op.window[0], op.window[1] - op.vicm) for op in ops)
+    monkeypatch.setattr(ota, "VICM_MARGIN", (1.01 if side == "past" else 0.99) * room)
+    found = [m for m in ota.misses(sized, corners) if m.limit == "vicm window"]
+    assert bool(found) is (side == "past")
+
+
+# ---- the search -------------------------------------------------------------
+
+def _attempt(choices, *misses, sizing=None):
+    return ota.Attempt(choices, sizing, [ota.Miss(limit, corner, "text", excess)
+                                         for limit, corner, excess in misses])
+
+
+@pytest.mark.parametrize("limit, moved", [
+    ("noise", {"pair_l", "thermal_share"}),
+    ("gain", {"pair_l"}),
+    ("settling", {"stage2_inversion", "settle_share", "slew_share"}),
+    ("common-mode recovery", {"cm_rank"}),
+    ("vicm window", {"vicm", "stage2_fingers_max", "stage2_inversion"}),
+    ("swing", set()),
+    ("device tables", set()),
+])
+def test_each_miss_moves_the_choices_that_act_on_it(sized_second, limit, moved):
+    n = sized_second.need
+    start = ota.Choices.first(n)
+    moves = ota._moves(n, start, _attempt(start, (limit, "tt", 0.1)))
+    changed = {f.name for m in moves for f in dataclasses.fields(m)
+               if getattr(m, f.name) != getattr(start, f.name)}
+    print(f"{limit}: moves {sorted(changed)}")
+    assert changed == moved
+    # each move changes one choice
+    assert all(sum(getattr(m, f.name) != getattr(start, f.name) for f in dataclasses.fields(m)) == 1
+               for m in moves)
+
+
+def test_current_moves_follow_what_sets_the_current(sized_second):
+    n = sized_second.need
+    start = ota.Choices.first(n)
+    worst = max(simulate.corners(), key=lambda c: sized_second.prediction(c).current_a)
+    attempt = _attempt(start, ("supply current", worst.name, 0.1), sizing=sized_second)
+    currents = sized_second.prediction(worst).op.currents
+    changed = {f.name for m in ota._moves(n, start, attempt) for f in dataclasses.fields(m)
+               if getattr(m, f.name) != getattr(start, f.name)}
+    print(f"tail {currents['tail'] * 1e6:.2f} uA, stage 2 {currents['stage2'] * 1e6:.2f} uA: {sorted(changed)}")
+    if currents["tail"] >= currents["stage2"]:
+        assert changed == {"ibias_a"}
+    else:
+        assert changed == {"ibias_a", "settle_share", "slew_share", "stage2_inversion", "p2_ratio"}
+
+
+def test_a_common_mode_stop_without_a_figure_moves_nothing(sized_second):
+    n = sized_second.need
+    start = ota.Choices.first(n)
+    assert ota._moves(n, start, _attempt(start, ("common-mode recovery", "all", 1.0))) == []
+
+
+def test_choices_stop_at_their_bounds(sized_second):
+    n = sized_second.need
+    end = dataclasses.replace(ota.Choices.first(n), pair_l=ota.PAIR_LENGTHS[-1],
+                              thermal_share=ota.LEAST_THERMAL_SHARE)
+    assert ota._moves(n, end, _attempt(end, ("noise", "tt", 0.1))) == []
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_refusal_names_the_least_severe_whole_candidate(sized_second, order):
+    n = sized_second.need
+    start = ota.Choices.first(n)
+    slight = _attempt(start, ("gain", "ss_hot", 0.01), sizing=sized_second)
+    heavy = _attempt(dataclasses.replace(start, pair_l=2.0), ("noise", "tt", 0.5), sizing=sized_second)
+    stopped = _attempt(dataclasses.replace(start, pair_l=4.0), ("device tables", "all", 0.001))
+    text, miss = ota.refusal(n, [slight, heavy, stopped][::order], False)
+    print(text)
+    assert (miss.limit, miss.corner) == ("gain", "ss_hot")
+    assert text.startswith("ota2: gain binds at ss_hot: best text; pair length: at most 1 um")
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_refusal_prefers_a_candidate_within_the_current(sized_second, order):
+    n = sized_second.need
+    start = ota.Choices.first(n)
+    over = _attempt(start, ("supply current", "ff_hot", 0.01), sizing=sized_second)
+    within = _attempt(dataclasses.replace(start, pair_l=2.0), ("gain", "tt", 0.3), sizing=sized_second)
+    assert ota.refusal(n, [over, within][::order], False)[1].limit == "gain"
+
+
+def test_refusal_over_the_current_names_the_limit_that_sets_it(sized_second, corners):
+    # ota2 at a tenth of its current: no share gives the pair or the second stage room
+    n = dataclasses.replace(sized_second.need, current_max_a=0.1 * sized_second.need.current_max_a)
+    worst = max(corners, key=lambda c: sized_second.prediction(c).current_a)
+    attempt = _attempt(ota.Choices.first(n), ("supply current", worst.name, 9.0), sizing=sized_second)
+    text, miss = ota.refusal(n, [attempt], True)
+    print(text)
+    currents = sized_second.prediction(worst).op.currents
+    assert miss.limit == ("noise" if currents["tail"] >= currents["stage2"] else "settling")
+    assert re.search(r"supply current: 0\.36 uA gives (gm1|a crossover of) at most", text)
+    assert text.endswith("(1 candidates tried, the search stopped at 24)")
+
+
+def test_plain_sizing_is_kept_where_it_meets_every_limit(sized, sized_second, corners):
+    for sizing in (sized, sized_second):
+        assert ota.misses(sizing, corners) == []
+    assert json.loads(ota_cell.to_json(sized_second.description)) == \
+        json.loads((ROOT / "designs/ota2.json").read_text())
+
+
+@pytest.mark.parametrize("design, phrase", [
+    ("specs/ota2.txt", "unknown design"),
+    ("tests/cases/nokit.toml", "not found"),
+    ("tests/cases/9bad.toml", "no cell name"),
+])
+def test_a_bad_specification_path_fails(design, phrase):
+    with pytest.raises(ota_cell.SizingError, match=phrase):
+        ota.need(design)
+
+
+def test_a_garbled_specification_fails(tmp_path):
+    path = tmp_path / "garbled.toml"
+    path.write_text((ROOT / "specs/ota2.toml").read_text().replace("settle_pct = 0.1\n", ""))
+    with pytest.raises(ota_cell.SizingError, match="missing or garbled key"):
+        ota.need(str(path))
+    path.write_text("[clock\n")
+    with pytest.raises(ota_cell.SizingError, match="not readable as TOML"):
+        ota.need(str(path))
+
+
+def test_a_specification_path_sizes_under_its_stem(tmp_path):
+    path = tmp_path / "third.toml"
+    path.write_text((ROOT / "specs/ota2.toml").read_text())
+    n = ota.need(str(path))
+    assert (n.design, n.cell) == ("third", "third")
+    assert dataclasses.replace(n, design="ota2", cell="ota2", sources={}) == \
+        dataclasses.replace(ota.need("ota2"), sources={})
+
+
+def test_predicting_under_another_specification_fails(corners):
+    d = ota_cell.from_json(ROOT / "designs/ota2.json")
+    with pytest.raises(ota_cell.SizingError, match="the specification of low_noise, not of ota2"):
+        ota.predictions(d, corners, spec="tests/cases/ota_family/low_noise.toml")

@@ -182,7 +182,8 @@ def main(argv=None) -> int:
                    help="a design of designs/, or a description file (*.py)")
     b.add_argument("cells", nargs="*", help="cells to build (default: all of the design)")
     s = sub.add_parser("size", help="size an OTA or the CMFB and print its report")
-    s.add_argument("design", choices=["integrator", "ota2", "cmfb", "switches"])
+    s.add_argument("design", help="integrator, ota2, cmfb, switches, or an OTA specification "
+                   "(*.toml) of specs/ota2.toml's form")
     s.add_argument("--tables", default="build/devices")
     s.add_argument("--out", default="build/sizing")
     sub.add_parser("agree", help="the engine's predictions against ngspice, as one table "
@@ -190,6 +191,7 @@ def main(argv=None) -> int:
     p = sub.add_parser("predict", help="predict an OTA's figures at every corner from its description")
     p.add_argument("description")
     p.add_argument("--pair-fingers", type=int, help="predict with the input pair at this finger count")
+    p.add_argument("--spec", help="the OTA specification (*.toml) of a description sized from a file")
     n = sub.add_parser("netlist", help="write an OTA's or the CMFB's subcircuit from its description")
     n.add_argument("description")
     n.add_argument("--out", required=True)
@@ -216,7 +218,7 @@ def main(argv=None) -> int:
                 description = ota_cell.with_pair_fingers(description, args.pair_fingers)
                 ota_cell.validate(description)
             print(f"{description.cell}: input pair at {description.transistor('pair_p').fingers} fingers")
-            found = ota.predictions(description, simulate.corners())
+            found = ota.predictions(description, simulate.corners(), spec=args.spec)
             print(ota_prediction.prediction_table(description, found), end="")
         except (ota_cell.SizingError, devices.DeviceError, simulate.SimulationError) as error:
             raise SystemExit(f"fumarole: {error}") from None

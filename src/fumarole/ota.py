@@ -2,6 +2,7 @@
 
 from __future__ import annotations
 
+import heapq
 import math
 from dataclasses import dataclass, field, replace
 from pathlib import Path
@@ -54,6 +55,20 @@ FEED_WIDTHS = (2.0, 1.5, 1.0, 0.5)
 # Take the pair's linear range as 0.1 V differential until it is sized: the
 # tail current over gm1, 2 / (gm/ID), near gm/ID = 20.
 LINEAR_RANGE_V = 0.1
+
+# Bounds of the search over the choices above, where the plain sizing misses
+# a limit.  Each step moves one choice; the count bounds the search.
+MAX_CANDIDATES = 24
+PAIR_LENGTHS = (0.5, 1.0, 2.0, 4.0)
+LEAST_THERMAL_SHARE = 0.1
+LEAST_SETTLE_SHARE, MOST_SETTLE_SHARE = 0.4, 0.8
+LEAST_SLEW_SHARE, MOST_SLEW_SHARE = 0.2, 0.8
+UNIT_STEPS_DOWN = 4          # the unit current down to a quarter of its first value
+MAX_CM_RANK = 7
+MOST_VICM = 0.6
+MOST_STAGE2_FINGERS = 256
+LEAST_STAGE2_INVERSION, MOST_STAGE2_INVERSION = 0.35, 0.9
+LEAST_P2_RATIO = 2.0         # about 63 degrees of phase margin
 
 # Choices of the integrator's network and bias that no specification sets.
 HOLD_CAP_F = 2e-12           # CH, several times the pair's input capacitance
@@ -110,31 +125,55 @@ def need(design: str, root: Path = ROOT) -> Need:
             # a long pair for its 1/f noise, the unit current that the mirrors share
             ibias_a=0.25e-6, pair_l=2.0,
             sources={"spec": "specs/integrator.toml", "limits": "signoff/integrator.limits.toml"})
-    if design == "ota2":
-        path = root / "specs/ota2.toml"
-        data = _toml(path)
-        try:
-            network, limits = data["network"], data["limits"]
-            return Need(
-                design="ota2", cell="ota2", network="sc", fclk_hz=float(data["clock"]["fclk_hz"]),
-                step_v=float(network["largest_output_step_v"]),
-                settle_s=float(limits["settle_time_s_max"]),
-                accuracy=float(limits["settle_pct"]) / 100.0,
-                gain_db_min=float(limits["dc_gain_db_min"]),
-                noise_max=float(limits["noise_10k_v_per_rthz_max"]),
-                # the whole limit is the OTA's: keep a tenth of it as margin
-                current_max_a=0.9 * float(limits["supply_current_a_max"]),
-                swing_vpp=float(limits["output_swing_vpp_min"]),
-                cfb_f=float(network["integrating_cap_f"]), cs_f=float(network["sampling_cap_f"]),
-                cp_f=float(network["input_node_parasitic_f"]), ch_f=None,
-                cl_f=float(network["output_cap_f"]), extra_load_f=CMFB_SENSE_F / 2,
-                cmfb_switched_f=CMFB_SWITCHED_F / 2,
-                vcm=OUTPUT_CM_V, vicm=INPUT_CM_V,
-                # a shorter pair: its noise limit is 2.5 times looser
-                ibias_a=0.125e-6, pair_l=1.0, sources={"spec": "specs/ota2.toml"})
-        except (KeyError, TypeError, ValueError) as error:
-            raise SizingError(f"{path}: missing or garbled key: {error}") from None
-    raise SizingError(f"unknown design {design!r} (integrator or ota2)")
+    path, label = spec_file(design, root)
+    return sc_need(path, label, root)
+
+
+def spec_file(design: str | Path, root: Path = ROOT) -> tuple[Path, str]:
+    """The specification file of an OTA of the ota2 form, and its name:
+    ota2 for specs/ota2.toml, else the file's stem."""
+    if str(design) == "ota2":
+        return root / "specs/ota2.toml", "ota2"
+    path = Path(design)
+    if path.suffix != ".toml":
+        raise SizingError(f"unknown design {str(design)!r} (integrator, ota2 or an OTA "
+                          f"specification *.toml)")
+    if not path.is_absolute():
+        path = root / path
+    label = path.stem
+    if not label.replace("_", "").isalnum() or not label[0].isalpha():
+        raise SizingError(f"{path}: the file's stem {label!r} is no cell name (letters, digits, _)")
+    return path, label
+
+
+def sc_need(path: Path, label: str, root: Path = ROOT) -> Need:
+    """What a plain SC integrator of the ota2 form asks of its OTA."""
+    data = _toml(path)
+    try:
+        source = str(path.relative_to(root))
+    except ValueError:
+        source = str(path)
+    try:
+        network, limits = data["network"], data["limits"]
+        return Need(
+            design=label, cell=label, network="sc", fclk_hz=float(data["clock"]["fclk_hz"]),
+            step_v=float(network["largest_output_step_v"]),
+            settle_s=float(limits["settle_time_s_max"]),
+            accuracy=float(limits["settle_pct"]) / 100.0,
+            gain_db_min=float(limits["dc_gain_db_min"]),
+            noise_max=float(limits["noise_10k_v_per_rthz_max"]),
+            # the whole limit is the OTA's: keep a tenth of it as margin
+            current_max_a=0.9 * float(limits["supply_current_a_max"]),
+            swing_vpp=float(limits["output_swing_vpp_min"]),
+            cfb_f=float(network["integrating_cap_f"]), cs_f=float(network["sampling_cap_f"]),
+            cp_f=float(network["input_node_parasitic_f"]), ch_f=None,
+            cl_f=float(network["output_cap_f"]), extra_load_f=CMFB_SENSE_F / 2,
+            cmfb_switched_f=CMFB_SWITCHED_F / 2,
+            vcm=OUTPUT_CM_V, vicm=INPUT_CM_V,
+            # a shorter pair: its noise limit is 2.5 times looser
+            ibias_a=0.125e-6, pair_l=1.0, sources={"spec": source})
+    except (KeyError, TypeError, ValueError) as error:
+        raise SizingError(f"{path}: missing or garbled key: {error}") from None
 
 
 # ---- sizing ----------------------------------------------------------------
@@ -200,13 +239,299 @@ def _gm_per_current(table, l: float, vds: float, vsb: float = 0.0, share: float 
     raise SizingError(f"{table.device} at {table.corner}: gm/ID never falls to {target:.1f} above its peak")
 
 
+@dataclass(frozen=True)
+class Choices:
+    """What the search moves.  Choices.first gives the plain sizing, which the
+    search keeps whenever it meets every limit."""
+    ibias_a: float
+    pair_l: float
+    vicm: float
+    settle_share: float = SETTLE_SHARE
+    slew_share: float = SLEW_SHARE
+    thermal_share: float = THERMAL_SHARE
+    stage2_fingers_max: int = MAX_STAGE2_FINGERS
+    stage2_inversion: float = STAGE2_INVERSION
+    p2_ratio: float = P2_RATIO
+    cm_rank: int = 0             # which of the common-mode paths that keep the margin
+
+    @classmethod
+    def first(cls, n: Need) -> "Choices":
+        return cls(n.ibias_a, n.pair_l, n.vicm)
+
+
+@dataclass(frozen=True)
+class Miss:
+    """A limit that a candidate misses at one corner."""
+    limit: str
+    corner: str
+    text: str                    # the figure against its bound
+    excess: float                # how far past the bound, relative
+
+
+class Refused(SizingError):
+    """No candidate meets every limit.  The text names the binding limit, its
+    corner, the best figure reached and what ran out."""
+
+    def __init__(self, text: str, miss: Miss):
+        super().__init__(text)
+        self.limit, self.corner = miss.limit, miss.corner
+
+
+class Missed(SizingError):
+    """A candidate that stops short of a whole sizing, with the limit that
+    stopped it, and the draft so far with its other misses where there is one."""
+
+    def __init__(self, miss: Miss, sizing: "Sizing | None" = None, others: tuple = ()):
+        super().__init__(f"{miss.corner}: {miss.limit}: {miss.text}")
+        self.miss, self.sizing, self.others = miss, sizing, list(others)
+
+
 def size(design: str, folder: str | Path = "build/devices", root: Path = ROOT) -> Sizing:
-    """Size one OTA for its loop at every corner."""
+    """Size one OTA for its loop at every corner, or refuse it with the
+    limit that binds.
+
+    The plain sizing comes first.  Where it misses a limit, the search moves
+    the choices that act on that limit and tries again, starting from the
+    candidate that missed least, for at most MAX_CANDIDATES candidates.
+    """
     n = need(design, root)
     folder = Path(folder)
     if not folder.is_absolute():
         folder = root / folder
     corners = simulate.corners(root / "signoff/integrator.limits.toml")
+    start = Choices.first(n)
+    queue = [(0.0, 0, start)]
+    seen = {start}
+    tried: list[Attempt] = []
+    while queue and len(tried) < MAX_CANDIDATES:
+        _, _, choices = heapq.heappop(queue)
+        attempt = _attempt(n, choices, corners, folder)
+        tried.append(attempt)
+        if not attempt.misses:
+            return attempt.sizing
+        for moved in _moves(n, choices, attempt):
+            if moved not in seen:
+                seen.add(moved)
+                heapq.heappush(queue, (attempt.severity, len(seen), moved))
+    text, binding = refusal(n, tried, bool(queue))
+    raise Refused(text, binding)
+
+
+@dataclass
+class Attempt:
+    choices: Choices
+    sizing: Sizing | None
+    misses: list                 # worst first
+    stopped: bool = False        # the procedure stopped at misses[0]
+
+    @property
+    def severity(self) -> float:
+        return sum(m.excess for m in self.misses)
+
+    @property
+    def within_current(self) -> bool:
+        return not any(m.limit == "supply current" for m in self.misses)
+
+
+def _attempt(n: Need, choices: Choices, corners: list[simulate.Corner], folder: Path) -> Attempt:
+    """One candidate: the plain sizing procedure under these choices."""
+    try:
+        sizing = _size_with(n, choices, corners, folder)
+    except Missed as stopped:
+        others = sorted(stopped.others, key=lambda m: -m.excess)
+        return Attempt(choices, stopped.sizing, [stopped.miss] + others, stopped=True)
+    except devices.DeviceError as error:
+        # a choice that takes a device off its table's grid is out of reach
+        return Attempt(choices, None, [Miss("device tables", "all", str(error), 1.0)])
+    found = misses(sizing, corners)
+    return Attempt(choices, sizing, sorted(found, key=lambda m: -m.excess))
+
+
+def _moves(n: Need, c: Choices, attempt: Attempt) -> list[Choices]:
+    """The candidates one step away that act on each missed limit, the
+    worst limit's first."""
+    missed = attempt.misses
+    moves = []
+
+    def move(**changes):
+        moved = replace(c, **changes)
+        if moved not in moves:
+            moves.append(moved)
+
+    for limit in dict.fromkeys(m.limit for m in missed):
+        longer = [length for length in PAIR_LENGTHS if length > c.pair_l]
+        if limit in ("noise", "gain") and longer:
+            move(pair_l=longer[0])
+        if limit == "noise" and c.thermal_share > LEAST_THERMAL_SHARE:
+            move(thermal_share=round(max(LEAST_THERMAL_SHARE, c.thermal_share * 0.7), 4))
+        if limit in ("settling", "iterations") and c.stage2_inversion > LEAST_STAGE2_INVERSION:
+            move(stage2_inversion=round(c.stage2_inversion - 0.15, 3))
+        if limit == "settling":
+            if c.settle_share > LEAST_SETTLE_SHARE:
+                move(settle_share=round(c.settle_share - 0.1, 3))
+            if c.slew_share > LEAST_SLEW_SHARE:
+                move(slew_share=round(c.slew_share - 0.15, 3))
+        if limit == "supply current":
+            if c.ibias_a > n.ibias_a / UNIT_STEPS_DOWN * 1.001:
+                move(ibias_a=c.ibias_a / 2)
+            if _noise_sets_current(attempt):
+                # only a larger white-noise share shrinks a tail set by the noise
+                if c.thermal_share < THERMAL_SHARE:
+                    move(thermal_share=round(min(THERMAL_SHARE, c.thermal_share / 0.7), 4))
+                continue
+
+            # The integrator's switches are sized in the share its OTA leaves.
+            # A longer slew asks a faster crossover and a shorter one a faster
+            # output, so the slew share moves both ways.
+            if n.network == "sc" and c.settle_share < MOST_SETTLE_SHARE:
+                move(settle_share=round(c.settle_share + 0.1, 3))
+            if c.slew_share < MOST_SLEW_SHARE:
+                move(slew_share=round(c.slew_share + 0.15, 3))
+            if c.slew_share > LEAST_SLEW_SHARE:
+                move(slew_share=round(c.slew_share - 0.15, 3))
+            if c.stage2_inversion < MOST_STAGE2_INVERSION:
+                move(stage2_inversion=round(c.stage2_inversion + 0.05, 3))
+            if c.p2_ratio > LEAST_P2_RATIO:
+                move(p2_ratio=round(c.p2_ratio - 0.25, 3))
+        recovered = any(m.limit == limit and m.corner != "all" for m in missed)
+        if limit == "common-mode recovery" and recovered and c.cm_rank < MAX_CM_RANK:
+            move(cm_rank=c.cm_rank + 1)
+        if limit == "vicm window":
+            if c.vicm < MOST_VICM:
+                move(vicm=round(c.vicm + 0.05, 3))
+            if c.stage2_fingers_max < MOST_STAGE2_FINGERS:
+                move(stage2_fingers_max=2 * c.stage2_fingers_max)
+            if c.stage2_inversion < MOST_STAGE2_INVERSION:
+                move(stage2_inversion=round(c.stage2_inversion + 0.05, 3))
+    return moves
+
+
+def _noise_sets_current(attempt: Attempt) -> bool:
+    """Whether the pair's tail, which its noise sets, takes more current
+    than the second stage, which the settling sets."""
+    if attempt.sizing is None:
+        return False
+    over = _current_miss(attempt)
+    currents = attempt.sizing.prediction(
+        next(c for c in simulate.corners() if c.name == over.corner)).op.currents
+    return currents["tail"] >= currents["stage2"]
+
+
+def misses(sizing: Sizing, corners: list[simulate.Corner]) -> list[Miss]:
+    """Every limit that the sizing's predictions miss, at each corner."""
+    n = sizing.need
+    found = []
+    for c in corners:
+        pr = sizing.prediction(c)
+        op = pr.op
+        for limit, value, bound, high, text in (
+                ("gain", op.gain_db, n.gain_db_min, False, f"{op.gain_db:.1f} dB against at least {n.gain_db_min:g} dB"),
+                ("noise", op.noise, n.noise_max, True,
+                 f"{op.noise * 1e9:.1f} nV/sqrt(Hz) against at most {n.noise_max * 1e9:g}"),
+                ("settling", pr.settling.total_s, n.settle_s, True,
+                 f"{pr.settling.total_s * 1e6:.2f} us against at most {n.settle_s * 1e6:g} us"),
+                ("swing", op.swing_vpp, n.swing_vpp, False,
+                 f"{op.swing_vpp:.2f} Vpp against at least {n.swing_vpp:g} Vpp"),
+                ("common-mode recovery", pr.cm.recover_v, CM_RECOVER_MAX_V, True,
+                 f"{pr.cm.recover_v * 1e3:.2f} mV against at most {CM_RECOVER_MAX_V * 1e3:g} mV"),
+                ("supply current", pr.current_a, n.current_max_a, True,
+                 f"{pr.current_a * 1e6:.2f} uA against its share of {n.current_max_a * 1e6:.2f} uA")):
+            excess = (value - bound) / abs(bound) if high else (bound - value) / abs(bound)
+            if excess > 0:
+                found.append(Miss(limit, c.name, text, excess))
+        if not vicm_inside(op, VICM_MARGIN):
+            room = min(op.vicm - op.window[0], op.window[1] - op.vicm)
+            found.append(Miss("vicm window", c.name,
+                              f"vicm {op.vicm:.3f} V is not {VICM_MARGIN} V inside the window "
+                              f"{op.window[0]:.3f} to {op.window[1]:.3f} V",
+                              (VICM_MARGIN - room) / VICM_MARGIN))
+    return found
+
+
+def refusal(n: Need, tried: list[Attempt], more: bool) -> tuple[str, Miss]:
+    """Why no candidate sizes: the binding limit at its corner, the best figure
+    reached, and what ran out."""
+    # prefer a whole sizing within the current share, then the least severe
+    whole = [a for a in tried if a.sizing is not None and not a.stopped]
+    within = [a for a in whole if a.within_current]
+    if within or not whole:
+        best = min(within or tried, key=lambda a: a.severity)
+        miss = best.misses[0]
+        ran_out = _ran_out(n, best, miss)
+    else:
+        # every whole sizing is over the share: the limit that set its current binds
+        best = min(whole, key=lambda a: _current_miss(a).excess)
+        miss, ran_out = _over_current(n, best, _current_miss(best))
+    searched = (f"{len(tried)} candidates tried" + (f", the search stopped at {MAX_CANDIDATES}" if more else ""))
+    return (f"{n.cell}: {miss.limit} binds at {miss.corner}: best {miss.text}; {ran_out} "
+            f"({searched})"), miss
+
+
+def _current_miss(attempt: Attempt) -> Miss:
+    return next(m for m in attempt.misses if m.limit == "supply current")
+
+
+def _over_current(n: Need, best: Attempt, over: Miss) -> tuple[Miss, str]:
+    """The limit that asks more current than the share, and what the share
+    would give.
+
+    The pair's tail is set by its noise and the second stage by the
+    settling; the larger of the two names the limit.  gm1 and the crossover
+    scale with the current they are given.  Where the scaled figure would
+    still meet its limit, the current itself binds and the search ran out.
+    """
+    corners = {c.name: c for c in simulate.corners()}
+    sizing = best.sizing
+    pr = sizing.prediction(corners[over.corner])
+    currents = pr.op.currents
+    moving = currents["tail"] + currents["stage2"]
+    ratio = max(0.0, 1.0 - (pr.current_a - n.current_max_a) / moving)
+    asked = f"{pr.current_a * 1e6:.2f} uA against a share of {n.current_max_a * 1e6:.2f} uA"
+    share = f"supply current: {n.current_max_a * 1e6:.2f} uA"
+    searched = (f"the search's choices: unit current down to {best.choices.ibias_a * 1e9:.1f} nA, "
+                f"settling share {best.choices.settle_share:g}, slew share {best.choices.slew_share:g}")
+    if currents["tail"] >= currents["stage2"]:
+        noisy = max((sizing.prediction(c) for c in corners.values()), key=lambda p: p.op.noise)
+        needed = noisy.op.gm1 * (noisy.op.noise / n.noise_max) ** 2
+        if noisy.op.gm1 * ratio >= needed:
+            return over, searched
+        miss = Miss("noise", noisy.corner, f"{noisy.op.noise * 1e9:.1f} nV/sqrt(Hz) against at most "
+                    f"{n.noise_max * 1e9:g} on {asked}", over.excess)
+        return miss, (f"{share} gives gm1 at most {noisy.op.gm1 * ratio * 1e6:.1f} uS at "
+                      f"{noisy.corner}; noise needs {needed * 1e6:.1f} uS")
+    slow = max((sizing.prediction(c) for c in corners.values()), key=lambda p: p.settling.total_s)
+    needed = slow.crossover_hz * slow.settling.total_s / n.settle_s
+    if slow.crossover_hz * ratio >= needed:
+        return over, searched
+    miss = Miss("settling", slow.corner, f"{slow.settling.total_s * 1e6:.2f} us against at most "
+                f"{n.settle_s * 1e6:g} us on {asked}", over.excess)
+    return miss, (f"{share} gives a crossover of at most {slow.crossover_hz * ratio / 1e3:.0f} kHz "
+                  f"at {slow.corner}; settling needs {needed / 1e3:.0f} kHz")
+
+
+def _ran_out(n: Need, best: Attempt, miss: Miss) -> str:
+    """The choice that ran out before the missed limit was met."""
+    c = best.choices
+    return {
+        "gain": f"pair length: at most {c.pair_l:g} um (of {', '.join(f'{x:g}' for x in PAIR_LENGTHS)})",
+        "noise": f"pair length {c.pair_l:g} um and white-noise share {c.thermal_share:.2f} at their ends",
+        "settling": f"settling share {c.settle_share:g} and slew share {c.slew_share:g} at their ends",
+        "swing": f"supply: vcm {n.vcm:g} V leaves at most that swing",
+        "common-mode recovery": f"common-mode paths: none of the first {c.cm_rank + 1} that keep "
+                                f"{CM_PM_TARGET:g} degrees recovers",
+        "common-mode margin": f"common-mode paths: {MAX_CM_DIODE} diode units and feeds of "
+                              f"{', '.join(f'{w:g}' for w in FEED_WIDTHS)} um",
+        "vicm window": f"second stage: {c.stage2_fingers_max} fingers and vicm up to {c.vicm:g} V",
+        "supply current": f"unit current down to {c.ibias_a * 1e9:.1f} nA and settling share "
+                          f"{c.settle_share:g}",
+        "iterations": "the iteration count",
+        "device tables": "the device tables' grid",
+    }[miss.limit]
+
+
+def _size_with(n: Need, choices: Choices, corners: list[simulate.Corner], folder: Path) -> Sizing:
+    """The sizing procedure under one set of choices."""
+    n = replace(n, ibias_a=choices.ibias_a, pair_l=choices.pair_l, vicm=choices.vicm)
     sizing = Sizing(n, _draft(n, 2, PAIR_FINGER_STEP, 1, 1, 10.0, 1.0), folder)
     typical = next(c for c in corners if c.process == "tt")
     t_typ = sizing.tables(typical.name)
@@ -215,6 +540,7 @@ def size(design: str, folder: str | Path = "build/devices", root: Path = ROOT) -
     cin = 0.0
     pair_fingers = PAIR_FINGER_STEP
     speed = 1.0
+    sped_up, last_slowest = False, math.inf
     least_stage2 = 1
     log: list = []
     for _ in range(MAX_ITERATIONS):
@@ -222,17 +548,21 @@ def size(design: str, folder: str | Path = "build/devices", root: Path = ROOT) -
         beta = feedback(n, cin)
         c2 = load(n, cin)
 
-        # crossover and slew rate that settle in SETTLE_SHARE of the limit
+        # crossover and slew rate that settle in the share of the limit
         start, at_input = kick(n, cin, n.cl_f + n.extra_load_f)
-        fc, sr = loop.settling_requirements(SETTLE_SHARE * n.settle_s, n.step_v, beta, LINEAR_RANGE_V,
-                                            P2_RATIO, n.accuracy, SLEW_SHARE, start_error=start,
-                                            input_step_v=at_input)
+        try:
+            fc, sr = loop.settling_requirements(choices.settle_share * n.settle_s, n.step_v, beta,
+                                                LINEAR_RANGE_V, choices.p2_ratio, n.accuracy,
+                                                choices.slew_share, start_error=start,
+                                                input_step_v=at_input)
+        except ValueError as error:
+            raise Missed(Miss("settling", "all", str(error), 1.0)) from None
         fc *= speed
         ugf = fc / beta
         log.append(("beta", "feedback factor of the phase-2 network (loop.feedback_factor)", beta))
         log.append(("kick", "output error at the phase's start over the step, the packet shared on the summing node", start))
         log.append(("crossover_hz", "slew plus two-pole settling in "
-                    f"{SETTLE_SHARE:g} x {n.settle_s * 1e6:g} us (loop.settling_requirements), "
+                    f"{choices.settle_share:g} x {n.settle_s * 1e6:g} us (loop.settling_requirements), "
                     f"times {speed:.3f} for the corners' spread", fc))
         log.append(("ugf_hz", "crossover / beta", ugf))
         log.append(("slew_v_per_s", "slew rate of the same split", sr))
@@ -240,10 +570,10 @@ def size(design: str, folder: str | Path = "build/devices", root: Path = ROOT) -
         # pair current from its white noise share: 2 (2 n kT / gm1) (1 + gm3/gm1)
         pair_point = _gm_per_current(t_typ.p, n.pair_l, 0.3, 0.4, PAIR_INVERSION)
         gm_id = pair_point.gm_id
-        en_white = math.sqrt(THERMAL_SHARE) * NOISE_MARGIN * n.noise_max
+        en_white = math.sqrt(choices.thermal_share) * NOISE_MARGIN * n.noise_max
         gm1_noise = 2 * 2 * SLOPE_FACTOR * KT_300 * LOAD_NOISE_SHARE / en_white ** 2
         log.append(("gm1_noise_s", "2 (2 n kT / gm1)(1 + gm3/gm1) within "
-                    f"{THERMAL_SHARE:g} of ({NOISE_MARGIN:g} x noise limit)^2", gm1_noise))
+                    f"{choices.thermal_share:g} of ({NOISE_MARGIN:g} x noise limit)^2", gm1_noise))
         # slew rate I_tail / Cc = 4 pi UGF / (gm/ID) at the chosen density
         if 4 * math.pi * ugf / gm_id < sr:
             gm_id = 4 * math.pi * ugf / sr
@@ -263,25 +593,31 @@ def size(design: str, folder: str | Path = "build/devices", root: Path = ROOT) -
         log.append(("cc_f", "least gm1 over the corners / (2 pi UGF), on a square MiM", mim_value(cc_side)))
 
         # second stage from the second pole, and the output slew
-        stage2_point = _gm_per_current(t_typ.n, 1.0, n.vcm, 0.0, STAGE2_INVERSION)
-        gm6 = 2 * math.pi * P2_RATIO * fc * c2
+        stage2_point = _gm_per_current(t_typ.n, 1.0, n.vcm, 0.0, choices.stage2_inversion)
+        gm6 = 2 * math.pi * choices.p2_ratio * fc * c2
         i6 = max(gm6 / stage2_point.gm_id, sr * c2, unit)
         stage2_units = math.ceil(i6 / unit - 1e-9)
         stage2_fingers = max(least_stage2, round(stage2_units * unit / (stage2_point.id * devices.FINGER_W)))
-        log.append(("gm6_s", f"2 pi {P2_RATIO:g} fc C_load", gm6))
+        log.append(("gm6_s", f"2 pi {choices.p2_ratio:g} fc C_load", gm6))
         log.append(("stage2_a", "gm6 / (gm/ID), the output slew, in whole units", stage2_units * unit))
 
-        # widen the second stage until vicm sits inside the pair's window:
-        # its gate-source voltage is the pair's drain
-        while True:
-            draft = _draft(n, tail_units, pair_fingers, stage2_units, stage2_fingers, cc_side, 1.0)
-            low = max(sizing.operating(draft, c).window[0] for c in corners)
-            if low <= n.vicm - VICM_MARGIN:
-                break
-            if stage2_fingers >= MAX_STAGE2_FINGERS:
-                raise SizingError(f"vicm {n.vicm} V is not {VICM_MARGIN} V above the window's "
-                                  f"lower edge ({low:.3f} V) with {stage2_fingers} second-stage fingers")
-            stage2_fingers += 1
+        # Widen the second stage until vicm sits inside the pair's window:
+        # its gate-source voltage is the pair's drain.  Try the widest first,
+        # so that a window out of reach is found in one step.
+        def lower_edge(fingers: int) -> float:
+            trial = _draft(n, tail_units, pair_fingers, stage2_units, fingers, cc_side, 1.0)
+            return max(sizing.operating(trial, c).window[0] for c in corners)
+
+        widest = max(stage2_fingers, choices.stage2_fingers_max)
+        if lower_edge(stage2_fingers) > n.vicm - VICM_MARGIN:
+            if lower_edge(widest) > n.vicm - VICM_MARGIN:
+                raise Missed(Miss("vicm window", "all",
+                                  f"vicm {n.vicm:g} V is not {VICM_MARGIN} V above the window's lower "
+                                  f"edge ({lower_edge(widest):.3f} V) with {widest} second-stage fingers",
+                                  (lower_edge(widest) - (n.vicm - VICM_MARGIN)) / VICM_MARGIN))
+            while lower_edge(stage2_fingers) > n.vicm - VICM_MARGIN:
+                stage2_fingers += 1
+        draft = _draft(n, tail_units, pair_fingers, stage2_units, stage2_fingers, cc_side, 1.0)
         log.append(("stage2_fingers", f"least count that puts vicm {VICM_MARGIN:g} V above the window", stage2_fingers))
         least_stage2 = stage2_fingers
 
@@ -299,19 +635,40 @@ def size(design: str, folder: str | Path = "build/devices", root: Path = ROOT) -
         sizing.description = replace(draft, cload_f=round(c2, 14))
 
         # check every corner: widen the pair for noise, speed up for settling
-        predictions = [predict(sizing.description, n, c, sizing.tables(c.name)) for c in corners]
+        predictions = [sizing.prediction(c) for c in corners]
         new_cin = max(pr.op.cin_f for pr in predictions)
         noisy = max(pr.op.noise for pr in predictions) > NOISE_MARGIN * n.noise_max
-        slowest = max(pr.settling.total_s for pr in predictions) / (SETTLE_SHARE * n.settle_s)
+        slow = max(predictions, key=lambda pr: pr.settling.total_s)
+        slowest = slow.settling.total_s / (choices.settle_share * n.settle_s)
         if noisy and pair_fingers + PAIR_FINGER_STEP <= MAX_PAIR_FINGERS:
             pair_fingers += PAIR_FINGER_STEP
         elif slowest > 1.0:
+            # A faster crossover asks a wider second stage, whose own
+            # capacitance pulls its pole down; past the device's speed each
+            # step settles slower.  Go back to the fastest sizing there and
+            # let the limit itself judge it.
+            if sped_up and slowest > last_slowest:
+                tail_units, pair_fingers, stage2_units, stage2_fingers, cc_side, rz_l, \
+                    sizing.description, log = fastest
+                if last_slowest * choices.settle_share > 1.0:
+                    raise Missed(Miss("settling", last_corner,
+                                      f"{last_slowest * choices.settle_share * n.settle_s * 1e6:.2f} us "
+                                      f"at best against at most {n.settle_s * 1e6:g} us; a faster "
+                                      f"crossover pulls the second pole down",
+                                      last_slowest * choices.settle_share - 1.0))
+                break
             speed *= min(slowest, 1.5) * 1.02
+            sped_up, last_slowest, last_corner = True, slowest, slow.corner
+            fastest = (tail_units, pair_fingers, stage2_units, stage2_fingers, cc_side, rz_l,
+                       sizing.description, log)
+            cin = new_cin
+            continue
         elif abs(new_cin - cin) < 0.02 * max(cin, 1e-15):
             break
+        sped_up = False
         cin = new_cin
     else:
-        raise SizingError(f"{n.cell}: no sizing settles after {MAX_ITERATIONS} iterations")
+        raise Missed(Miss("iterations", "all", f"no sizing settles after {MAX_ITERATIONS} iterations", 1.0))
     sizes = dict(tail_units=tail_units, pair_fingers=pair_fingers, stage2_units=stage2_units,
                  stage2_fingers=stage2_fingers, cc_side=cc_side, rz_l=rz_l)
 
@@ -322,8 +679,10 @@ def size(design: str, folder: str | Path = "build/devices", root: Path = ROOT) -
                        cload_f=load_cap)
 
     # Common-mode path: the fewest diode units, then the widest feed, that
-    # keep the loop's margin.  A narrower feed lowers the loop's gain.
+    # keep the loop's margin; the search may take a later one.  A narrower
+    # feed lowers the loop's gain.
     margin = -math.inf
+    keeping = -1
     for path in [(units, width) for units in range(1, MAX_CM_DIODE + 1) for width in FEED_WIDTHS]:
         sizing.description = draft_with(path)
         if cm_sign(sizing.description) != -1:
@@ -333,10 +692,24 @@ def size(design: str, folder: str | Path = "build/devices", root: Path = ROOT) -
         except SizingError:
             continue
         if margin >= CM_PM_TARGET:
-            break
+            keeping += 1
+            if keeping == choices.cm_rank:
+                break
     else:
-        raise SizingError(f"{n.cell}: no common-mode path keeps {CM_PM_TARGET:g} degrees "
-                          f"(last {margin:.1f})")
+        # Name the draft's other misses with the last path: a pair sized past
+        # the current share loads the common-mode loop too.
+        if keeping >= 0:
+            raise Missed(Miss("common-mode recovery", "all",
+                              f"each of the {keeping + 1} paths that keep {CM_PM_TARGET:g} degrees "
+                              f"tried", 1.0))
+        try:
+            others = [m for m in misses(sizing, corners)
+                      if m.limit not in ("common-mode recovery", "vicm window")]
+        except SizingError:
+            others = []
+        raise Missed(Miss("common-mode margin", "all",
+                          f"no path keeps {CM_PM_TARGET:g} degrees (last margin {margin:.1f} degrees)",
+                          1.0), sizing if others else None, others)
     log.append(("cm_diode_units", "fewest diode units, with the widest feed, that keep the common-mode "
                 f"loop's margin at {CM_PM_TARGET:g} degrees at every corner", path[0]))
     log.append(("cm_feed_w_um", f"width of the {FEED_L:g} um feed of vcmfb's device", path[1]))
@@ -349,25 +722,6 @@ def size(design: str, folder: str | Path = "build/devices", root: Path = ROOT) -
     log.append(("vicm_ohm", "one unit into res_xhigh_po, centred in the pair's window with "
                 f"{VICM_MARGIN:g} V margin over the corners", resistor_value(vicm_l)))
     sizing.requirements = log
-
-    # refuse a sizing that misses a limit, its current share or the window anywhere
-    for c in corners:
-        pr = sizing.prediction(c)
-        op = pr.op
-        for name, value, bad in (
-                ("gain", f"{op.gain_db:.1f} dB", op.gain_db < n.gain_db_min),
-                ("noise", f"{op.noise * 1e9:.1f} nV/sqrt(Hz)", op.noise > n.noise_max),
-                ("settling", f"{pr.settling.total_s * 1e6:.2f} us", pr.settling.total_s > n.settle_s),
-                ("swing", f"{op.swing_vpp:.2f} Vpp", op.swing_vpp < n.swing_vpp),
-                ("common-mode recovery", f"{pr.cm.recover_v * 1e3:.2f} mV", pr.cm.recover_v > CM_RECOVER_MAX_V)):
-            if bad:
-                raise SizingError(f"{c.name}: predicted {name} {value} misses its limit")
-        if op.currents["total"] > n.current_max_a:
-            raise SizingError(f"{c.name}: OTA current {op.currents['total'] * 1e6:.2f} uA is over "
-                              f"its share {n.current_max_a * 1e6:.2f} uA")
-        if not vicm_inside(op, VICM_MARGIN):
-            raise SizingError(f"{c.name}: vicm {op.vicm:.3f} V is not {VICM_MARGIN} V inside the "
-                              f"window {op.window[0]:.3f} to {op.window[1]:.3f} V")
     return sizing
 
 
@@ -416,8 +770,8 @@ def sized(design: str, folder: str | Path = "build/sizing", tables: str | Path =
     if not tables.is_absolute():
         tables = root / tables
     d = from_json(folder / f"{n.cell}.json")
-    if d.design != design:
-        raise SizingError(f"{folder / (n.cell + '.json')}: sized for {d.design}, not {design}")
+    if d.design != n.design:
+        raise SizingError(f"{folder / (n.cell + '.json')}: sized for {d.design}, not {n.design}")
     return Sizing(n, d, tables)
 
 
@@ -426,9 +780,12 @@ def operating_gm1(d: Description, c: simulate.Corner, sizing: Sizing) -> float:
 
 
 def predictions(d: Description, corners: list[simulate.Corner], folder: str | Path = "build/devices",
-                root: Path = ROOT) -> list[Prediction]:
-    """Predict a given description at each corner, without sizing it again."""
-    n = need(d.design, root)
+                root: Path = ROOT, spec: str | None = None) -> list[Prediction]:
+    """Predict a given description at each corner, without sizing it again;
+    spec names the specification file of one sized from a file."""
+    n = need(spec or d.design, root)
+    if n.design != d.design:
+        raise SizingError(f"{spec}: the specification of {n.design}, not of {d.design}")
     folder = Path(folder)
     if not folder.is_absolute():
         folder = root / folder

@@ -3,6 +3,7 @@
 from __future__ import annotations
 
 import argparse
+import dataclasses
 import functools
 import math
 import os
@@ -335,7 +336,10 @@ class Agreement:
         return benches.agreement(s.description, s.need, corner, folder, s.prediction(corner).op)
 
 
-def sized(design: str, folder: str | Path) -> Agreement:
+def sized(design: str, folder: str | Path, also: dict | None = None,
+          also_folder: str | Path = "build/family") -> Agreement:
+    if also and design in also:
+        return Agreement(ota.sized(also[design], folder=also_folder))
     return Agreement(ota.sized(design, folder=folder))
 
 
@@ -414,6 +418,11 @@ def main(argv=None, size=None) -> int:
     parser.add_argument("--out", default="build/agree", help="the run folders and table.md")
     parser.add_argument("--sized", default="build/sizing",
                         help="the folder of descriptions that `fumarole size` wrote")
+    parser.add_argument("--also", nargs="*", default=[], metavar="SPEC",
+                        help="OTA specifications (*.toml) whose sizings are compared as well, "
+                             "each under its file's stem")
+    parser.add_argument("--also-sized", default="build/family",
+                        help="the folder of their descriptions (python -m fumarole.checks.family)")
     parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1,
                         help="simulations at once (default: the number of cores)")
     args = parser.parse_args(argv)
@@ -427,8 +436,20 @@ def main(argv=None, size=None) -> int:
     except InputError as error:
         print(f"agree: ERROR: {error}", file=sys.stderr)
         return 2
+    # add the further specifications under their stems
+    try:
+        also = {ota.spec_file(path)[1]: path for path in args.also}
+    except ota.SizingError as error:
+        print(f"agree: ERROR: {error}", file=sys.stderr)
+        return 2
+    taken = [label for label in also if label in spec.designs]
+    if taken or len(also) < len(args.also):
+        print(f"agree: ERROR: --also names a design twice or a locked one: "
+              f"{' '.join(taken) or ' '.join(args.also)}", file=sys.stderr)
+        return 2
+    spec = dataclasses.replace(spec, designs=spec.designs + tuple(also))
     if size is None:
-        size = functools.partial(sized, folder=args.sized)
+        size = functools.partial(sized, folder=args.sized, also=also, also_folder=args.also_sized)
 
     # measure, compare and judge
     out = Path(args.out)

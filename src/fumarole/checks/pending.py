@@ -15,7 +15,7 @@ from string import Template
 OWNER = "fumarole"
 
 OWN_KINDS = ("cell", "bench", "fault", "engine", "array", "view", "check", "block", "agree",
-             "case", "doc")
+             "case", "doc", "family")
 
 KEY_PART = re.compile(r"[A-Za-z0-9_.*/+-]+")
 ROW = re.compile(r"(\S+)\s+(\S.*)")

@@ -1,0 +1,26 @@
+# Slow clock with a wide current limit
+
+[case]
+expect = "sized"
+
+[clock]
+fclk_hz = 50e3
+
+[network]
+sampling_cap_f = 1.0e-12
+integrating_cap_f = 2.0e-12
+input_node_parasitic_f = 0.4e-12
+output_cap_f = 1.0e-12
+largest_output_step_v = 0.5
+
+[limits]
+dc_gain_db_min = 48.0
+settle_pct = 0.1
+settle_time_s_max = 3.0e-6
+supply_current_a_max = 20e-6
+noise_10k_v_per_rthz_max = 250e-9
+output_swing_vpp_min = 1.1
+
+[supply]
+vdd_v = [1.3, 1.4, 1.5]
+temp_c = [-40.0, 27.0, 85.0]

@@ -1,0 +1,56 @@
+"""Settling study."""
+
+from __future__ import annotations
+
+import math
+
+import numpy as np
+import pytest
+
+from fumarole import settling_study, simulate
+
+
+def test_last_outside_of_an_exponential():
+    # e^(-t / tau) leaves 0.1 % at tau ln(1000)
+    tau = 1e-7
+    t = np.linspace(0.0, 2e-6, 200001)
+    found = settling_study.last_outside(t, np.exp(-t / tau), 1e-3)
+    print(f"last outside 0.1 %: {found * 1e9:.3f} ns against {tau * math.log(1000) * 1e9:.3f} ns")
+    assert found == pytest.approx(tau * math.log(1000), abs=2e-11)
+
+
+def test_last_outside_takes_either_sign():
+    t = np.linspace(0.0, 1.0, 11)
+    errors = np.zeros(11)
+    errors[3], errors[6] = 0.5, -0.5
+    assert settling_study.last_outside(t, errors, 0.1) == pytest.approx(0.6)
+    assert settling_study.last_outside(t, -errors, 0.1) == pytest.approx(0.6)
+
+
+@pytest.mark.parametrize("times, errors, phrase", [
+    ([0.0, 1.0, 2.0], [1.0, 0.5], "ragged"),
+    ([0.0], [1.0], "too short"),
+    ([0.0, 1.0, 2.0], [1.0, 0.5, 0.2], "still outside"),
+])
+def test_a_short_ragged_or_unsettled_waveform_fails(times, errors, phrase):
+    with pytest.raises(ValueError, match=phrase):
+        settling_study.last_outside(times, errors, 0.1)
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss_hot"])
+def test_the_kicked_model_ends_where_the_prediction_does(second_ota, corner):
+    # the waveform of model_error against loop.settling_time's own figure
+    c = next(c for c in simulate.corners() if c.name == corner)
+    pr = second_ota.prediction(c)
+    grid = np.linspace(0.0, 3 * pr.settling.total_s, 60001)
+    found = settling_study.last_outside(grid, settling_study.model_error(pr, second_ota.need, grid),
+                                        second_ota.need.accuracy)
+    print(f"{corner}: waveform {found * 1e6:.4f} us, prediction {pr.settling.total_s * 1e6:.4f} us")
+    assert found == pytest.approx(pr.settling.total_s, rel=2e-3)
+
+
+def test_main_refuses_an_unknown_corner_or_a_missing_sizing(tmp_path, capsys):
+    assert settling_study.main(["ota2", "nokit_hot", "--sized", "designs"]) == 2
+    assert "unknown corner nokit_hot" in capsys.readouterr().err
+    assert settling_study.main(["ota2", "tt", "--sized", str(tmp_path)]) == 2
+    print(capsys.readouterr().err)

@@ -15,10 +15,11 @@ The whole set-up on a fresh machine, from the project's root:
 `make` makes the virtual environment `.venv` from PyPI (pyproject.toml) and
 builds every view from source into build/.  `make test` builds the device
 tables, sizes both OTAs, the CMFB's and the integrator's switches, runs the
-tests and the own checks (guard rings,
-floating nets, the emulator's middle-node parasitics, the pending list),
-compares the sizing engine with ngspice (`make agree`), and runs the four
-sign-off configurations whole.  The integrator's sign-off runs beside the
+tests and the own checks (guard rings, floating nets, the emulator's
+middle-node parasitics, the pending list), sizes the family of OTA
+specifications in tests/cases/ota_family (`make check-family`), compares the
+sizing engine with ngspice (`make agree`), and runs the four sign-off
+configurations whole.  The integrator's sign-off runs beside the
 rest, so each part's output appears whole when that part ends.  CI runs
 `bash .ci/run`, which first installs the Debian packages it uses and checks
 that every tool below answers.
@@ -58,7 +59,7 @@ will do, and how it is chosen.  The other files serve them all.
 |---|---|
 | ota_cell.py | the OTA's devices, topology, description (JSON) and netlist |
 | ota_prediction.py | the OTA's operating point from the device tables, its predicted figures and common-mode loop |
-| ota.py | the loop's needs from the specification, the OTA's sizing and its report |
+| ota.py | the loop's needs from the specification, the OTA's sizing, its search where a limit is missed, and its report |
 | cmfb_cell.py | the CMFB's switches, description and netlist |
 | cmfb_prediction.py | the CMFB switches' on-resistance and injected charge from the device tables |
 | cmfb.py | the CMFB's sizing and its report |
@@ -72,7 +73,8 @@ will do, and how it is chosen.  The other files serve them all.
 | assembly.py, ota_layout.py, cmfb_layout.py | cells assembled from compiled arrays: the OTA's and the CMFB's floor plans |
 | kit.py, spec.py, descriptions.py | the kit's facts, the specification and the design files |
 | cli.py | the `fumarole` command |
-| checks/ | the own checks and the agreement check |
+| checks/ | the own checks, the agreement check and the family check |
+| settling_study.py | the settling waveform of the agreement bench beside the model's parts |
 
 A test, tests/test_imports.py, holds that no file imports another that
 imports it back.
@@ -84,7 +86,10 @@ imports it back.
 | `make tables` | characterise the kit's lvt devices at every corner into build/devices |
 | `make sizing` | size both OTAs, the cmfb's switches and the integrator's switches into build/sizing, each with its report |
 | `make update-sizing` | copy the sizing to designs/ after a change to the engine |
+| `fumarole size path/to/spec.toml` | size an OTA from a specification in the form of specs/ota2.toml, or name the limit that binds |
+| `make check-family` | size or refuse each OTA specification of tests/cases/ota_family against its expectation |
 | `make agree` | compare the engine's predictions with ngspice and print one table |
+| `python -m fumarole.settling_study ota2 ff_hot` | set the agreement bench's settling waveform beside the model's parts |
 | `fumarole layout designs/ota.json` | draw the OTA (or the CMFB, from designs/cmfb.json): its drawn netlist, GDS and LEF under build/ |
 | `fumarole predict designs/ota.json` | predict a description's figures at every corner |
 | `make check-floating` | hold that the emulator's string middle nodes are cfb_array's only nets without a DC path |

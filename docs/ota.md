@@ -144,13 +144,86 @@ are these.
 10. vicm_resistor takes the length that leaves vicm the most room in the
    pair's window over the corners, and vicm must stay 50 mV inside it at
    every corner.
-11. The sizing fails if the OTA, its replica and vicm draw more than 80 % of
-   the 12 uA row at any corner.  The cmfb draws only its switching charge,
-   and the rest is margin.
+11. The OTA, its replica and vicm may draw at most 80 % of the 12 uA row at
+   any corner.  The cmfb draws only its switching charge, and the rest is
+   margin.
 
 The second OTA (`fumarole size ota2`) follows the same steps for a plain SC
 integrator with specs/ota2.toml.  Its 0.5 V steps make it slew, so it may
-spend up to half of its settling time slewing.
+spend up to half of its settling time slewing.  Its whole current limit is
+the OTA's, less a tenth as margin.
+
+### Where the plain sizing misses a limit
+
+The steps above are the plain sizing, and the engine keeps it whenever its
+predictions meet every limit at every corner.  Both committed OTAs are plain
+sizings.  Where the plain sizing misses a limit, the engine moves the choices
+that act on that limit and sizes again, the candidate whose parent missed
+least first, for at most 24 candidates (`ota.size`).
+
+| missed limit | choices moved |
+|---|---|
+| noise | the pair's length (0.5, 1, 2, 4 um), the white noise's share of the budget down to 0.1 |
+| gain | the pair's length |
+| settling | the settling share down to 0.4, the slew share down to 0.2, the second stage's inversion |
+| supply current | the unit current down to a quarter; where the second stage takes most of it, also the settling share, the slew share both ways, the second stage's inversion and the second pole's ratio down to 2 |
+| common-mode recovery | the next common-mode path that keeps the margin |
+| vicm window | vicm up to 0.6 V, the second stage's largest finger count, its inversion |
+
+A faster crossover asks a wider second stage, whose own capacitance pulls
+its pole down.  When one more speed-up settles slower, the engine returns to
+the fastest sizing it had and lets the limit itself judge it.
+
+When no candidate meets every limit, `fumarole size` stops with the binding
+limit, its corner, the best figure reached and what ran out.  Where every
+whole candidate draws more than its share, the limit that sets the current
+binds: the noise where the pair's tail takes more than the second stage,
+the settling otherwise.  An example is the family's case
+infeasible_noise_at_3ua:
+
+    infeasible_noise_at_3ua: noise binds at ss_hot: best 31.6 nV/sqrt(Hz) against at most 40
+    on 16.29 uA against a share of 2.70 uA; supply current: 2.70 uA gives gm1 at most 11.8 uS
+    at ss_hot; noise needs 62.7 uS (5 candidates tried)
+
+### Sizing a new OTA
+
+You size an OTA for your own switched-capacitor integrator without editing
+the code.  Write its specification in the form of specs/ota2.toml and give
+the file to the engine.
+
+    make tables
+    .venv/bin/python -m fumarole size path/to/third.toml --out build/sizing
+
+The cell takes the file's stem as its name, so the stem must be a cell name
+of letters, digits and underscores.  The engine writes third.json and the
+report third.txt.  `fumarole netlist build/sizing/third.json --out
+build/spice/third.spice` writes its subcircuit.
+
+### The family of specifications
+
+tests/cases/ota_family/ holds fourteen specifications in the form of
+specs/ota2.toml.  Their clocks run from 50 to 250 kHz, their capacitors from
+half to twice ota2's, their settling limits from 1 to 3 us and their current
+limits from 3 to 20 uA.  Each file's [case] table says whether the engine must
+size it or refuse it, and for a refusal the binding limit and the reason.
+Two are infeasible on purpose.  infeasible_noise_at_3ua asks 40 nV/sqrt(Hz)
+on 3 uA, and infeasible_swing_past_supply asks 2.5 Vpp of differential swing
+from a 1.3 V supply.
+
+`make check-family` (`python -m fumarole.checks.family`) sizes every case
+into build/family/ and prints a table.  A sizing must meet every predicted
+limit at every corner again when the check reads it back.  A feasible case
+that is refused, an infeasible one that sizes, or a refusal on another limit
+is a miss.  A miss stands in signoff/pending as `fumarole:family:CASE`, and a
+listed case that meets its expectation fails the check.  In the check's run
+of this commit 13 of the 14 cases meet their expectation in 2 min 10 s on
+three cores.  slow_clock is refused at 2.83 uA against its 2.70 uA share and
+stands listed.  Its second stage takes whole units of the 125 nA bias, and
+half the unit current takes the pair's source 1.02 V below its body at
+ff_hot, past the pfet tables' 1 V.
+
+`make agree` compares three of the sized cases, fastest_clock, large_caps
+and low_noise, with ngspice as it compares the two OTAs.
 
 ## Layout
 
@@ -327,6 +400,53 @@ settling times: ota2's at ff_hot (+24.5 %) and ss_hot (+23.6 %), and this
 OTA's at ss_hot (-14.2 %).  The settling model holds two poles and the
 Miller zero, and the first microseconds ring with the kick, so its time
 lands within 25 % where the other three quantities land within 10 %.
+
+### The settling model against the waveform
+
+`python -m fumarole.settling_study DESIGN CORNER...` runs the agreement bench
+at each corner and prints the last instant the settling waveform lies
+outside each error level.  Beside it stand the model's own waveform and the
+same waveform started without the kick.  Its runs on this commit's sizings,
+at the corners where each OTA misses most and at tt, gave these times to
+0.1 %.
+
+| OTA | corner | ngspice us | model us | model without the kick us | kicked start, steps | farthest in ngspice, steps |
+|---|---|---|---|---|---|---|
+| ota2 | ff_hot | 1.190 | 1.481 | 1.216 | 1.503 | 1.123 |
+| ota2 | ss_hot | 1.198 | 1.482 | 1.201 | 1.501 | 1.051 |
+| ota2 | tt | 1.193 | 1.325 | 1.047 | 1.502 | 1.084 |
+| ota | ss_hot | 1.267 | 1.089 | 1.025 | 3.492 | 1.298 |
+| ota | tt | 1.066 | 1.120 | 0.827 | 3.512 | 1.344 |
+
+The model counts the kick on the wrong mode.  It starts the whole two-pole
+response at the kicked error, 1.5 steps for ota2 and 3.5 for this OTA.  The
+Miller capacitor holds the difference between the output and the first
+stage's output through the step, so the packet's feedthrough moves both, and
+the second stage pulls the output back at the rate of the second pole.  In
+ngspice the output never lies more than 1.12 steps (ota2) and 1.34 steps
+(this OTA) from its final value.  For ota2 the kick adds 0.25 V of slewing at
+0.95 V/us, 0.26 us, which is the whole of its overshoot at ff_hot and
+ss_hot.  Started without the kick, the model lands within 2.4 % of ngspice
+at both corners.
+
+This OTA settles more slowly than the linear model between 50 % and 10 % of
+its step (0.18 to 0.61 us at ss_hot, against 0.18 to 0.36 us).  Its input
+starts 96 mV from balance, near the pair's 109 mV linear range, so the
+pair's current compresses well before the model's switch between slewing
+and linear settling says it slews.  The kick on the wrong mode hides part of
+this, so the model is 14 % short at ss_hot with the kick and 19 % short
+without it.
+
+The nulling zero is no part of these errors.  It sits at 40 MHz and above at
+these corners, thirty times the crossover or more.
+
+The mend puts the kick on the second stage's mode and replaces the switch
+with the pair's large-signal current, a tanh of the input over its linear
+range, integrated on the slow mode.  The integrator's OTA is sized from this
+model, since the engine raises its crossover until every corner settles in
+its share.  A mended model therefore resizes the OTA, and with it the drawn
+OTA, the integrator's switches and its figures.  The model stands as it is,
+and signoff/pending lists it as `fumarole:engine:settling_model`.
 
 ## The input-pair fault
 
