@@ -147,8 +147,9 @@ pytest: sizing views | $(PYTHON)
 
 # Give each of the integrator's faults every core.  signoff hands a fault
 # -j // faults cores, so the dropped-unit fault's 120 mc_gain runs would
-# otherwise go one after another; the spec phase then runs up to this many
-# simulations at once, each well inside its bench's time-out.
+# otherwise go one after another.  The spec phase then runs up to this many
+# simulations at once, as many to a core as there are faults, which stretches
+# each run that many times within its bench's 30 min time-out (docs/cds_integrator.md).
 # nproc obeys OMP_NUM_THREADS, which this file sets to 1, so it runs without it.
 INTEGRATOR_FAULTS := $(shell grep -c '^\[\[fault\]\]' signoff/integrator.toml)
 INTEGRATOR_CORES := $(shell echo $$(( $(INTEGRATOR_FAULTS) * $$(env -u OMP_NUM_THREADS nproc) )))

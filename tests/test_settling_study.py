@@ -7,7 +7,7 @@ import math
 import numpy as np
 import pytest
 
-from fumarole import settling_study, simulate
+from fumarole import benches, settling_study, simulate
 
 
 def test_last_outside_of_an_exponential():
@@ -54,3 +54,18 @@ def test_main_refuses_an_unknown_corner_or_a_missing_sizing(tmp_path, capsys):
     assert "unknown corner nokit_hot" in capsys.readouterr().err
     assert settling_study.main(["ota2", "tt", "--sized", str(tmp_path)]) == 2
     print(capsys.readouterr().err)
+
+
+def test_the_common_mode_gain_reaches_the_deck(second_ota, tmp_path):
+    c = simulate.corners()[0]
+    deck = benches.agreement_deck(second_ota.description, second_ota.need, c, tmp_path / "ota2.spice")
+    assert "alterparam cmgain = 0.3\n" in deck
+    deck = benches.agreement_deck(second_ota.description, second_ota.need, c, tmp_path / "ota2.spice",
+                                  cm_gain=3.0)
+    assert "alterparam cmgain = 3\n" in deck and "cmgain = 0.3" not in deck
+
+
+def test_main_refuses_a_common_mode_gain_of_zero(capsys):
+    with pytest.raises(SystemExit):
+        settling_study.main(["ota2", "tt", "--cm-gain", "0"])
+    assert "must be positive" in capsys.readouterr().err

@@ -92,6 +92,8 @@ def read_wrdata(path: Path) -> tuple[list[float], list[float]]:
 PHASE1_S = 2e-6
 GAP_S = 20e-9
 EDGE_S = 1e-9
+# gain of the ideal common-mode loop in the settling transient, in V/V
+CM_GAIN = 0.3
 
 
 def _clock(name: str, high_from: float, high_to: float, end: float) -> str:
@@ -174,7 +176,8 @@ def nodesets(op: ota_prediction.Operating, instance: str, ports: dict[str, str])
 
 
 def agreement_deck(d: ota_cell.Description, n: ota_prediction.Need, corner: simulate.Corner,
-                   netlist: Path, op: ota_prediction.Operating | None = None) -> str:
+                   netlist: Path, op: ota_prediction.Operating | None = None,
+                   cm_gain: float = CM_GAIN) -> str:
     """One run: operating point, open-loop AC and noise of one instance, and
     the transient of a second instance in its network."""
     pair = d.transistor("pair_p")
@@ -220,7 +223,7 @@ def agreement_deck(d: ota_cell.Description, n: ota_prediction.Need, corner: simu
         "let vn = inoise_spectrum[0]",
         'echo "input_noise_10k = $&vn"',
         "alterparam cmzero = $zero",
-        "alterparam cmgain = 0.3",
+        f"alterparam cmgain = {cm_gain:g}",
         "reset",
         f"tran 2n {end:.6g}",
         "let vdiff = v(coutp) - v(coutn)",
@@ -232,13 +235,14 @@ def agreement_deck(d: ota_cell.Description, n: ota_prediction.Need, corner: simu
 
 
 def agreement(d: ota_cell.Description, n: ota_prediction.Need, corner: simulate.Corner,
-              folder: Path, op: ota_prediction.Operating | None = None) -> dict[str, float]:
+              folder: Path, op: ota_prediction.Operating | None = None,
+              cm_gain: float = CM_GAIN) -> dict[str, float]:
     """The four agreement quantities from ngspice."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     netlist = folder / f"{d.cell}.spice"
     netlist.write_text(ota_cell.spice(d))
-    output = simulate.run(agreement_deck(d, n, corner, netlist, op), folder, "agree")
+    output = simulate.run(agreement_deck(d, n, corner, netlist, op, cm_gain), folder, "agree")
     found = simulate.figures(output, ("input_pair_gm", "unity_gain_frequency", "input_noise_10k"))
     times, values = read_wrdata(folder / "settle.txt")
     phase2 = PHASE1_S + GAP_S

@@ -102,7 +102,7 @@ def _row(rows: dict, name: str, bound: str, path: Path) -> float:
 
 def need(design: str, root: Path = ROOT) -> Need:
     """The integrator's OTA from specs/integrator.toml and the binding rows,
-    or the second OTA from specs/ota2.toml."""
+    or an OTA of the ota2 form from its specification file."""
     if design == "integrator":
         limits = root / "signoff/integrator.limits.toml"
         s = spec.read_integrator(root / "specs/integrator.toml")

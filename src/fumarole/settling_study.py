@@ -39,10 +39,11 @@ def model_error(pr: ota_prediction.Prediction, n: ota_prediction.Need, times, ki
     return np.where(times < slewing, (error - pr.slew_rate * times) / n.step_v, tail)
 
 
-def study(sizing: ota.Sizing, corner: simulate.Corner, folder: Path) -> str:
+def study(sizing: ota.Sizing, corner: simulate.Corner, folder: Path,
+          cm_gain: float = benches.CM_GAIN) -> str:
     """The agreement run's waveform at one corner beside the model's parts."""
     n, pr = sizing.need, sizing.prediction(corner)
-    figures = benches.agreement(sizing.description, n, corner, folder, pr.op)
+    figures = benches.agreement(sizing.description, n, corner, folder, pr.op, cm_gain)
     times, values = benches.read_wrdata(Path(folder) / "settle.txt")
     times, values = np.asarray(times), np.asarray(values)
 
@@ -58,7 +59,8 @@ def study(sizing: ota.Sizing, corner: simulate.Corner, folder: Path) -> str:
     kick_start, _ = ota_prediction.kick(n, pr.op.cin_f, n.cl_f + n.extra_load_f + pr.op.c1_f)
     zero = ota_prediction.zero_hz(sizing.description, pr.op, pr.cc_f, corner)
     lines = [
-        f"{n.cell} at {corner.name}: ngspice {figures['settling_time_0p1pct'] * 1e6:.3f} us, model "
+        f"{n.cell} at {corner.name}, common-mode loop {cm_gain:g} V/V: ngspice "
+        f"{figures['settling_time_0p1pct'] * 1e6:.3f} us, model "
         f"{pr.settling.total_s * 1e6:.3f} us (slew {pr.settling.slew_s * 1e6:.3f} us, linear "
         f"{pr.settling.linear_s * 1e6:.3f} us)",
         f"  kicked start {kick_start:.3f} steps, ngspice's farthest {1 + max(error.max(), 0.0):.3f}; "
@@ -82,7 +84,11 @@ def main(argv=None) -> int:
     parser.add_argument("corners", nargs="+")
     parser.add_argument("--sized", default="build/sizing", help="the folder of the description")
     parser.add_argument("--out", default="build/settling_study", help="one run folder a corner")
+    parser.add_argument("--cm-gain", type=float, default=benches.CM_GAIN,
+                        help="gain of the bench's ideal common-mode loop in the transient, V/V")
     args = parser.parse_args(argv)
+    if not args.cm_gain > 0:
+        parser.error(f"--cm-gain must be positive, not {args.cm_gain}")
 
     # read the sizing and the corners
     try:
@@ -100,7 +106,8 @@ def main(argv=None) -> int:
     for name in args.corners:
         print(f"settling study: running {sizing.need.cell} at {name}", flush=True)
         try:
-            print(study(sizing, known[name], Path(args.out) / sizing.need.cell / name), end="")
+            print(study(sizing, known[name], Path(args.out) / sizing.need.cell / name, args.cm_gain),
+                  end="")
         except (simulate.SimulationError, ValueError) as error:
             print(f"settling study: ERROR: {error}", file=sys.stderr)
             return 1

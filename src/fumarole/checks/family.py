@@ -4,7 +4,6 @@ from __future__ import annotations
 
 import argparse
 import os
-import re
 import sys
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
@@ -12,14 +11,11 @@ from pathlib import Path
 
 from fumarole import devices, ota, ota_cell, simulate, spec
 from fumarole.checks import pending
+from fumarole.checks.agree import FAIL, LISTED, MISS, OK, ROW
 
 OWNER_KIND = "fumarole:family"
 
 SIZED, REFUSED = "sized", "refused"
-
-ROW = re.compile(r"(\S+)\s+(\S.*)")
-
-OK, MISS, LISTED, FAIL = "ok", "MISS", "MISS listed", "FAIL"
 
 
 class InputError(Exception):

@@ -385,9 +385,9 @@ few percent low.
 
 ## Agreement with ngspice
 
-`make agree` (`fumarole agree`) compares, for this OTA and ota2 at every
-corner, the engine's input-pair gm, UGF, 0.1 % settling time and input noise
-at 10 kHz with ngspice on the sized netlist.  The settling run places the OTA
+`make agree` (`fumarole agree`) compares, for this OTA, ota2 and three sized
+cases of the family at every corner, the engine's input-pair gm, UGF, 0.1 %
+settling time and input noise at 10 kHz with ngspice on the sized netlist.  The settling run places the OTA
 in its switched-capacitor network with ideal switches, and ideal sources
 hold vicm at its typical value and the common mode.  ngspice starts its
 operating point at the engine's (`benches.nodesets`), since with the replica
@@ -395,11 +395,14 @@ and vicm it otherwise wandered into gmin stepping at some corners.  The
 tolerance is the 25 % of specs/agreement.toml.  A miss must stand in
 signoff/pending as `fumarole:agree:DESIGN/CORNER/QUANTITY`, and a listed row
 that agrees fails the check.  CI prints the whole table.  In the
-`make agree` run of this commit all 56 quantities agree.  The worst are
-settling times: ota2's at ff_hot (+24.5 %) and ss_hot (+23.6 %), and this
-OTA's at ss_hot (-14.2 %).  The settling model holds two poles and the
-Miller zero, and the first microseconds ring with the kick, so its time
-lands within 25 % where the other three quantities land within 10 %.
+`make agree` run of this commit's CI, 137 of the 140 quantities agree.  The
+three misses are settling times of the family, large_caps at tt (+32.9 %)
+and ff_hot (+27.0 %) and fastest_clock at ff_cold (+25.9 %), and they stand
+listed.  The worst of the two OTAs are settling times too, ota2's at ff_hot
+(+24.5 %) and ss_hot (+23.6 %) and this OTA's at ss_hot (-14.2 %).  Every
+gm, UGF and noise figure of the five lands within 7 %.  The settling model
+holds two poles and the Miller zero, and the next section shows where its
+time goes astray.
 
 ### The settling model against the waveform
 
@@ -415,6 +418,8 @@ at the corners where each OTA misses most and at tt, gave these times to
 | ota2 | ff_hot | 1.190 | 1.481 | 1.216 | 1.503 | 1.123 |
 | ota2 | ss_hot | 1.198 | 1.482 | 1.201 | 1.501 | 1.051 |
 | ota2 | tt | 1.193 | 1.325 | 1.047 | 1.502 | 1.084 |
+| ota2 | ss_cold | 1.202 | 1.215 | 0.925 | 1.499 | 1.033 |
+| ota2 | ff_cold | 1.078 | 1.202 | 0.928 | 1.502 | 1.119 |
 | ota | ss_hot | 1.267 | 1.089 | 1.025 | 3.492 | 1.298 |
 | ota | tt | 1.066 | 1.120 | 0.827 | 3.512 | 1.344 |
 
@@ -437,12 +442,34 @@ and linear settling says it slews.  The kick on the wrong mode hides part of
 this, so the model is 14 % short at ss_hot with the kick and 19 % short
 without it.
 
-The nulling zero is no part of these errors.  It sits at 40 MHz and above at
-these corners, thirty times the crossover or more.
+The nulling zero is no part of these errors.  It sits at 29 MHz and above at
+these corners, nearly thirty times the crossover or more.
 
-The mend puts the kick on the second stage's mode and replaces the switch
+At the cold corners ngspice settles slowly from 5 % of the step down to
+0.1 %, a part that neither form of the model holds.  For ota2 at ss_cold it
+takes 0.63 to 1.20 us, against 0.66 to 0.93 us in the model without its
+kick, so the kick's excess there stood in for this slow part.  The slow part
+belongs to the bench's ideal common-mode loop, which the transient runs at
+0.3 V/V (`benches.CM_GAIN`).  The study's option `--cm-gain` changes it, and
+ota2 at ss_cold then settles in these times.
+
+| common-mode loop V/V | ngspice us |
+|---|---|
+| 0.03 | 1.130 |
+| 0.3 | 1.202 |
+| 3 | 2.371 |
+
+The class-A second stage pulls an output down far harder than its source
+pulls the other up, so a large differential step moves the outputs' common
+mode too.  The loop's answer moves the first stage's loads through vbn, and
+the differential output settles with the common mode.  The model holds no common mode, and the bench's
+ideal loop is not the cmfb cell that the integrator uses.
+
+A mend puts the kick on the second stage's mode and replaces the switch
 with the pair's large-signal current, a tanh of the input over its linear
-range, integrated on the slow mode.  The integrator's OTA is sized from this
+range, integrated on the slow mode.  The bench must then settle its common
+mode as the OTA's own loop does, or the mend trades the warm corners'
+overshoot for an undershoot at the cold ones.  The integrator's OTA is sized from this
 model, since the engine raises its crossover until every corner settles in
 its share.  A mended model therefore resizes the OTA, and with it the drawn
 OTA, the integrator's switches and its figures.  The model stands as it is,
