@@ -145,14 +145,16 @@ update-views: views
 pytest: sizing views | $(PYTHON)
 	$(PYTHON) -m pytest -q
 
-# Give each of the integrator's faults every core.  signoff hands a fault
-# -j // faults cores, so the dropped-unit fault's 120 mc_gain runs would
-# otherwise go one after another.  The spec phase then runs up to this many
-# simulations at once, as many to a core as there are faults, which stretches
-# each run that many times within its bench's 30 min time-out (docs/cds_integrator.md).
+# Run the integrator's sign-off at most two simulations to a core.  signoff
+# hands a fault -j // faults cores and lets the spec check run -j simulations
+# at once.  With -j at the core count the dropped-unit fault's 120 mc_gain
+# runs went one after another.  With -j at the faults times the cores, every
+# fault on every core, the spec check ran four to a core, its runs slowed
+# each other, and it took half as long again.
 # nproc obeys OMP_NUM_THREADS, which this file sets to 1, so it runs without it.
 INTEGRATOR_FAULTS := $(shell grep -c '^\[\[fault\]\]' signoff/integrator.toml)
-INTEGRATOR_CORES := $(shell echo $$(( $(INTEGRATOR_FAULTS) * $$(env -u OMP_NUM_THREADS nproc) )))
+INTEGRATOR_CORES := $(shell echo $$(( $$(env -u OMP_NUM_THREADS nproc) * \
+	($(INTEGRATOR_FAULTS) < 2 ? $(INTEGRATOR_FAULTS) : 2) )))
 
 # Run a sign-off and keep its wall time in build/times/NAME.seconds
 define timed_signoff

@@ -63,7 +63,7 @@ def test_guard_faults_look_for_the_miss_phrase():
     assert len(guard) == 2 and all(f["says"] == "guard ring missing" for f in guard)
 
 
-def test_integrator_signoff_gives_each_fault_every_core():
+def test_integrator_signoff_runs_two_simulations_a_core():
     faults = len(CONFIG["fault"])
     cores = len(os.sched_getaffinity(0))
     dry = subprocess.run(["make", "-s", "-n", "signoff"], cwd=ROOT, capture_output=True, text=True,
@@ -71,4 +71,6 @@ def test_integrator_signoff_gives_each_fault_every_core():
     given = set(re.findall(r"signoff run (.*?) ?signoff/integrator\.toml", dry.stdout))
     print(f"{faults} faults on {cores} cores: signoff run {given}")
     assert dry.returncode == 0, dry.stderr
-    assert given == {f"-j {faults * cores}"}
+    assert given == {f"-j {min(faults, 2) * cores}"}
+    # every fault gets more than one core
+    assert min(faults, 2) * cores // faults > 1

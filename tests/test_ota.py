@@ -499,3 +499,19 @@ def test_predicting_under_another_specification_fails(corners):
     d = ota_cell.from_json(ROOT / "designs/ota2.json")
     with pytest.raises(ota_cell.SizingError, match="the specification of low_noise, not of ota2"):
         ota.predictions(d, corners, spec="tests/cases/ota_family/low_noise.toml")
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_refusal_reads_a_stopped_draft_over_the_current(sized_second, corners, order):
+    # a draft stopped at the common-mode margin, far over its share, outweighs
+    # a candidate that left the device tables
+    n = dataclasses.replace(sized_second.need, current_max_a=0.1 * sized_second.need.current_max_a)
+    start = ota.Choices.first(n)
+    worst = max(corners, key=lambda c: sized_second.prediction(c).current_a)
+    stopped = ota.Attempt(start, sized_second, [ota.Miss("common-mode margin", "all", "text", 1.0),
+                                                ota.Miss("supply current", worst.name, "text", 9.0)],
+                          stopped=True)
+    lost = _attempt(dataclasses.replace(start, ibias_a=start.ibias_a / 2), ("device tables", "all", 1.0))
+    text, miss = ota.refusal(n, [stopped, lost][::order], False)
+    print(text)
+    assert miss.limit in ("noise", "settling")

@@ -454,13 +454,16 @@ def refusal(n: Need, tried: list[Attempt], more: bool) -> tuple[str, Miss]:
     # prefer a whole sizing within the current share, then the least severe
     whole = [a for a in tried if a.sizing is not None and not a.stopped]
     within = [a for a in whole if a.within_current]
-    if within or not whole:
+    # a stopped draft over the share still shows what its current serves
+    over = [a for a in whole if not a.within_current] or \
+        [a for a in tried if a.sizing is not None and not a.within_current]
+    if within or not over:
         best = min(within or tried, key=lambda a: a.severity)
         miss = best.misses[0]
         ran_out = _ran_out(n, best, miss)
     else:
         # every whole sizing is over the share: the limit that set its current binds
-        best = min(whole, key=lambda a: _current_miss(a).excess)
+        best = min(over, key=lambda a: _current_miss(a).excess)
         miss, ran_out = _over_current(n, best, _current_miss(best))
     searched = (f"{len(tried)} candidates tried" + (f", the search stopped at {MAX_CANDIDATES}" if more else ""))
     return (f"{n.cell}: {miss.limit} binds at {miss.corner}: best {miss.text}; {ran_out} "
@@ -696,15 +699,17 @@ def _size_with(n: Need, choices: Choices, corners: list[simulate.Corner], folder
             if keeping == choices.cm_rank:
                 break
     else:
-        # Name the draft's other misses with the last path: a pair sized past
-        # the current share loads the common-mode loop too.
         if keeping >= 0:
             raise Missed(Miss("common-mode recovery", "all",
                               f"each of the {keeping + 1} paths that keep {CM_PM_TARGET:g} degrees "
                               f"tried", 1.0))
+
+        # Name the draft's other misses with the first path, which draws the
+        # least: a pair sized past the current share loads the loop too.
+        sizing.description = draft_with((1, FEED_WIDTHS[0]))
         try:
             others = [m for m in misses(sizing, corners)
-                      if m.limit not in ("common-mode recovery", "vicm window")]
+                      if m.limit not in ("common-mode recovery", "common-mode margin", "vicm window")]
         except SizingError:
             others = []
         raise Missed(Miss("common-mode margin", "all",

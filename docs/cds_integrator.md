@@ -237,12 +237,51 @@ part of the packet, and the engine's model of a half leaves that out.
 
 ## Runs
 
-The CI run of commit 06f4798 (`bash .ci/run` on a clean clone, an empty
-HOME) took 38 min 17 s and 130.1 CPU minutes.  `make test` runs the
-integrator's sign-off beside the tests and the other checks.  Its spec check
-took 650 s and its faults 1522 s, since signoff runs each fault's
-simulations one at a time and dropped_cfb_unit has 120 of them.  The ngspice
-runs of that CI run were these.
+`make test` runs the integrator's sign-off beside the tests and the other
+checks.  signoff hands each fault `-j` // faults cores and lets the spec
+check run up to `-j` simulations at once.  The Makefile gives the
+integrator's sign-off `-j` of its four faults times the machine's cores, 32
+on an 8-core machine, so that each fault gets every core.  dropped_cfb_unit's
+120 mc_gain runs then go eight at a time, not one after another.  The
+compiler's two faults that need no simulation, mim_spacing_cut and
+guard_ring_removed, are judged in signoff/arrays.toml, on the test list and
+on cfb_array.
+
+Two CI runs (`bash .ci/run` on a clean clone, an empty HOME) on the same
+8-core machine show the change, one of commit dd6d577 before it and one of
+commit ba4f9eb after it.
+
+| figure | dd6d577 | ba4f9eb |
+|---|---|---|
+| CI wall time | 59 min 17 s | 40 min 17 s |
+| CPU minutes | 221.4 | 248.7 |
+| the integrator's spec check | 1112 s | 1646 s |
+| the integrator's fault check | 2285 s | 535 s |
+| dropped_cfb_unit | 2280 s | 532 s |
+| input_pair_eighth_gain | 472 s | 275 s |
+| input_pair_eighth_noise | 456 s | 281 s |
+| cm_sign_reversed | 469 s | 278 s |
+| mim_spacing_cut on cfb_array | 26 s | 25 s, in signoff/arrays.toml |
+| guard_ring_removed | 34 s | 42 s, in signoff/arrays.toml |
+| longest spec run (integ at tt) | 174 s | 974 s |
+| ngspice runs at once, at most | 15 | 39 |
+| memory in use at the peak | 3.4 GB | 8.9 GB |
+
+Every figure and verdict of the integrator's sign-off is the same in both
+runs.  Their spec/values.csv files, 195 lines each, are equal, and each
+fault is caught or missed with the same figure (dropped_cfb_unit at
+1.000357 %).  A fault's length runs from its folder's creation to its last
+file.
+
+The fault check now takes a quarter of its former time.  The spec check takes
+half as long again, since its runs share each core four ways and slow each
+other.  Each run takes longer, and the longest, integ at tt, took 974 s of
+its bench's 30 min time-out.  Each of the 39 ngspice runs held about 220 MB,
+so the peak stayed at 8.9 GB of the machine's 23 GB.  `.ci/run` prints each
+sign-off's wall time beside the total: the integrator's took 36 min 22 s and
+signoff/arrays.toml's 1 min 42 s in the run of ba4f9eb.
+
+The ngspice runs of a CI run are these.
 
 | part | runs |
 |---|---|
@@ -252,10 +291,10 @@ runs of that CI run were these.
 | bench offset, 40 samples at tt | 40 |
 | faults: the input pair twice and the common-mode sign at 7 corners each, dropped_cfb_unit at 120 samples | 141 |
 | signoff/arrays.toml, mos_arrays.toml and res_arrays.toml, 3 each | 9 |
-| `make agree` | 14 |
+| `make agree`, two OTAs and three cases of the family at 7 corners | 35 |
 | device tables | 14 |
 | decks written under pytest's temporary folders | 77 |
-| total | 469 |
+| total | 490 |
 
 An extracted ota bench run took 31.7 s alone at tt, where the sizing's
 netlist took 5.2 s a run on average in the spec check of commit c8af128's CI

@@ -176,14 +176,18 @@ the fastest sizing it had and lets the limit itself judge it.
 
 When no candidate meets every limit, `fumarole size` stops with the binding
 limit, its corner, the best figure reached and what ran out.  Where every
-whole candidate draws more than its share, the limit that sets the current
-binds: the noise where the pair's tail takes more than the second stage,
-the settling otherwise.  An example is the family's case
-infeasible_noise_at_3ua:
+candidate draws more than its share, the limit that sets the current binds:
+the noise where the pair's tail takes more than the second stage, the
+settling otherwise.  A candidate that stops at the common-mode margin counts
+here too, with the current of its first common-mode path, since a pair sized
+past the share loads the common-mode loop as well.  Where the share would
+still meet that limit, the current itself binds and the search's choices
+ran out.  An example is the family's case infeasible_noise_at_3ua, from the
+family check's run of this commit:
 
-    infeasible_noise_at_3ua: noise binds at ss_hot: best 31.6 nV/sqrt(Hz) against at most 40
-    on 16.29 uA against a share of 2.70 uA; supply current: 2.70 uA gives gm1 at most 11.8 uS
-    at ss_hot; noise needs 62.7 uS (5 candidates tried)
+    infeasible_noise_at_3ua: noise binds at ss_hot: best 31.9 nV/sqrt(Hz) against at most 40
+    on 15.67 uA against a share of 2.70 uA; supply current: 2.70 uA gives gm1 at most 11.7 uS
+    at ss_hot; noise needs 62.2 uS (5 candidates tried)
 
 ### Sizing a new OTA
 
