@@ -77,15 +77,15 @@ names the row of signoff/pending that keeps the part not built yet.
      - Serious
      - Benches are merged, and gain_spread and the stretch rows run at fewer
        corners.
-       The integrator's sign-off runs with ``-j`` of its fault count times
-       the cores, so that each fault, dropped_cfb_unit's 120 mc_gain runs
-       among them, gets every core.  The compiler's two faults that need no
-       simulation are judged in signoff/arrays.toml.
+       The integrator's sign-off runs with ``-j`` of the cores times its
+       faults, at most twice the cores, so that each fault, dropped_cfb_unit's
+       120 mc_gain runs among them, gets several cores.  The compiler's two
+       faults that need no simulation are judged in signoff/arrays.toml.
        ``.ci/run`` prints the wall time and CPU minutes of every run and each
        sign-off's wall time.
      - The CI runs' wall time and CPU minutes before and after, and the run
        tally in docs/cds_integrator.md, section "Runs".
-       ``tests/test_faults.py::test_integrator_signoff_gives_each_fault_every_core``.
+       ``tests/test_faults.py::test_integrator_signoff_runs_two_simulations_a_core``.
        The drawn input pair takes four sized fingers as one, so that the
        extracted ota bench runs in 32 s at tt, not 50 s, and the drawn
        netlists give each member one line with its finger count

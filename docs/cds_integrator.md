@@ -240,46 +240,54 @@ part of the packet, and the engine's model of a half leaves that out.
 `make test` runs the integrator's sign-off beside the tests and the other
 checks.  signoff hands each fault `-j` // faults cores and lets the spec
 check run up to `-j` simulations at once.  The Makefile gives the
-integrator's sign-off `-j` of its four faults times the machine's cores, 32
-on an 8-core machine, so that each fault gets every core.  dropped_cfb_unit's
-120 mc_gain runs then go eight at a time, not one after another.  The
+integrator's sign-off `-j` of the machine's cores times its faults, at most
+twice the cores: 16 on an 8-core machine, so that each of the four faults
+gets four cores and the spec check runs two simulations to a core.  The
 compiler's two faults that need no simulation, mim_spacing_cut and
 guard_ring_removed, are judged in signoff/arrays.toml, on the test list and
 on cfb_array.
 
-Two CI runs (`bash .ci/run` on a clean clone, an empty HOME) on the same
-8-core machine show the change, one of commit dd6d577 before it and one of
-commit ba4f9eb after it.
+Three CI runs (`bash .ci/run` on a clean clone, an empty HOME) on the same
+8-core machine show the choice.  Commit dd6d577 ran the sign-off at signoff's
+default of one simulation a core, commit ba4f9eb at four to a core (every
+fault on every core), and commit 7a59e6c at two to a core.  The run of
+7a59e6c also sized the family of OTA specifications and ran 21 more
+agreement runs beside the sign-off.
 
-| figure | dd6d577 | ba4f9eb |
-|---|---|---|
-| CI wall time | 59 min 17 s | 40 min 17 s |
-| CPU minutes | 221.4 | 248.7 |
-| the integrator's spec check | 1112 s | 1646 s |
-| the integrator's fault check | 2285 s | 535 s |
-| dropped_cfb_unit | 2280 s | 532 s |
-| input_pair_eighth_gain | 472 s | 275 s |
-| input_pair_eighth_noise | 456 s | 281 s |
-| cm_sign_reversed | 469 s | 278 s |
-| mim_spacing_cut on cfb_array | 26 s | 25 s, in signoff/arrays.toml |
-| guard_ring_removed | 34 s | 42 s, in signoff/arrays.toml |
-| longest spec run (integ at tt) | 174 s | 974 s |
-| ngspice runs at once, at most | 15 | 39 |
-| memory in use at the peak | 3.4 GB | 8.9 GB |
+| figure | dd6d577 | ba4f9eb | 7a59e6c |
+|---|---|---|---|
+| `-j` of the integrator's sign-off | 8 | 32 | 16 |
+| CI wall time | 59 min 17 s | 40 min 17 s | 42 min 20 s |
+| CPU minutes | 221.4 | 248.7 | 286.8 |
+| the integrator's sign-off | | 36 min 22 s | 38 min 40 s |
+| its spec check | 1112 s | 1646 s | 1431 s |
+| its fault check | 2285 s | 535 s | 888 s |
+| dropped_cfb_unit | 2280 s | 532 s | 884 s |
+| input_pair_eighth_gain | 472 s | 275 s | 352 s |
+| input_pair_eighth_noise | 456 s | 281 s | 355 s |
+| cm_sign_reversed | 469 s | 278 s | 350 s |
+| mim_spacing_cut on cfb_array | 26 s | 25 s, in signoff/arrays.toml | 21 s, in signoff/arrays.toml |
+| guard_ring_removed | 34 s | 42 s, in signoff/arrays.toml | 65 s, in signoff/arrays.toml |
+| longest spec run | 174 s (integ at tt) | 974 s (integ at tt) | 503 s (integ at sf_cold) |
+| ngspice runs at once, at most | 15 | 39 | 23 |
+| memory in use at the peak | 3.4 GB | 8.9 GB | 5.0 GB |
 
-Every figure and verdict of the integrator's sign-off is the same in both
-runs.  Their spec/values.csv files, 195 lines each, are equal, and each
-fault is caught or missed with the same figure (dropped_cfb_unit at
+Every figure and verdict of the integrator's sign-off is the same in the
+three runs.  Their spec/values.csv and spec/table.md files are equal, and
+each fault is caught or missed with the same figure (dropped_cfb_unit at
 1.000357 %).  A fault's length runs from its folder's creation to its last
-file.
+file, and a spec run's from its deck to its log.
 
-The fault check now takes a quarter of its former time.  The spec check takes
-half as long again, since its runs share each core four ways and slow each
-other.  Each run takes longer, and the longest, integ at tt, took 974 s of
-its bench's 30 min time-out.  Each of the 39 ngspice runs held about 220 MB,
-so the peak stayed at 8.9 GB of the machine's 23 GB.  `.ci/run` prints each
-sign-off's wall time beside the total: the integrator's took 36 min 22 s and
-signoff/arrays.toml's 1 min 42 s in the run of ba4f9eb.
+At four simulations to a core the fault check took a quarter of its former
+time, but the spec check's runs slowed each other.  The check took half as
+long again, and the longest run, integ at tt, took 974 s of its bench's
+30 min time-out.  At two to a core the longest run took 503 s, and the
+fault check 888 s, where dropped_cfb_unit ran on four cores after the other
+faults had ended.  The sign-off takes two minutes more than at four to a
+core.  The drawn integrator's benches will run more slowly, so the Makefile
+keeps the time-out's margin rather than those two minutes.  Each ngspice run
+held about 220 MB, and the peak stayed at 5.0 GB of the machine's 23 GB.
+`.ci/run` prints each sign-off's wall time beside the total.
 
 The ngspice runs of a CI run are these.
 

@@ -183,7 +183,7 @@ here too, with the current of its first common-mode path, since a pair sized
 past the share loads the common-mode loop as well.  Where the share would
 still meet that limit, the current itself binds and the search's choices
 ran out.  An example is the family's case infeasible_noise_at_3ua, from the
-family check's run of this commit:
+CI run of commit 7a59e6c:
 
     infeasible_noise_at_3ua: noise binds at ss_hot: best 31.9 nV/sqrt(Hz) against at most 40
     on 15.67 uA against a share of 2.70 uA; supply current: 2.70 uA gives gm1 at most 11.7 uS
@@ -219,9 +219,9 @@ into build/family/ and prints a table.  A sizing must meet every predicted
 limit at every corner again when the check reads it back.  A feasible case
 that is refused, an infeasible one that sizes, or a refusal on another limit
 is a miss.  A miss stands in signoff/pending as `fumarole:family:CASE`, and a
-listed case that meets its expectation fails the check.  In the check's run
-of this commit 13 of the 14 cases meet their expectation in 2 min 10 s on
-three cores.  slow_clock is refused at 2.83 uA against its 2.70 uA share and
+listed case that meets its expectation fails the check.  In the CI run of
+commit 7a59e6c, 13 of the 14 cases meet their expectation.  slow_clock is
+refused at 2.83 uA against its 2.70 uA share and
 stands listed.  Its second stage takes whole units of the 125 nA bias, and
 half the unit current takes the pair's source 1.02 V below its body at
 ff_hot, past the pfet tables' 1 V.
@@ -399,7 +399,7 @@ and vicm it otherwise wandered into gmin stepping at some corners.  The
 tolerance is the 25 % of specs/agreement.toml.  A miss must stand in
 signoff/pending as `fumarole:agree:DESIGN/CORNER/QUANTITY`, and a listed row
 that agrees fails the check.  CI prints the whole table.  In the
-`make agree` run of this commit's CI, 137 of the 140 quantities agree.  The
+`make agree` run of commit 7a59e6c's CI, 137 of the 140 quantities agree.  The
 three misses are settling times of the family, large_caps at tt (+32.9 %)
 and ff_hot (+27.0 %) and fastest_clock at ff_cold (+25.9 %), and they stand
 listed.  The worst of the two OTAs are settling times too, ota2's at ff_hot
@@ -413,9 +413,9 @@ time goes astray.
 `python -m fumarole.settling_study DESIGN CORNER...` runs the agreement bench
 at each corner and prints the last instant the settling waveform lies
 outside each error level.  Beside it stand the model's own waveform and the
-same waveform started without the kick.  Its runs on this commit's sizings,
-at the corners where each OTA misses most and at tt, gave these times to
-0.1 %.
+same waveform started without the kick.  Its runs on designs/ota.json and
+designs/ota2.json, at the corners where each OTA misses most, at tt and at
+ota2's cold corners, gave these times to 0.1 %.
 
 | OTA | corner | ngspice us | model us | model without the kick us | kicked start, steps | farthest in ngspice, steps |
 |---|---|---|---|---|---|---|
