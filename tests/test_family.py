@@ -86,6 +86,7 @@ def test_a_listed_case_that_meets_fails(tmp_path):
 @pytest.mark.parametrize("row, phrase", [
     ("fumarole:family:other  no such case", "no such case in this run"),
     ("fumarole:family:member", "garbled"),
+    ("fumarole:family:member/tt  a corner in the key", "the key is fumarole:family:CASE"),
 ])
 def test_a_garbled_or_unknown_row_fails(tmp_path, row, phrase):
     failures = family.judge([outcome("sized")], listing(tmp_path, row))

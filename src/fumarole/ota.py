@@ -493,7 +493,7 @@ def _over_current(n: Need, best: Attempt, over: Miss) -> tuple[Miss, str]:
     share = f"supply current: {n.current_max_a * 1e6:.2f} uA"
     searched = (f"the search's choices: unit current down to {best.choices.ibias_a * 1e9:.1f} nA, "
                 f"settling share {best.choices.settle_share:g}, slew share {best.choices.slew_share:g}")
-    if currents["tail"] >= currents["stage2"]:
+    if _noise_sets_current(best):
         noisy = max((sizing.prediction(c) for c in corners.values()), key=lambda p: p.op.noise)
         needed = noisy.op.gm1 * (noisy.op.noise / n.noise_max) ** 2
         if noisy.op.gm1 * ratio >= needed:

@@ -134,8 +134,10 @@ def read_spec(path: str | Path, limits: str | Path = simulate.LIMITS) -> Spec:
 
 # ---- the pending list -------------------------------------------------------------
 
-def listed_rows(pending_path: str | Path) -> dict[str, Listed]:
-    """The agree rows of the pending list by key, garbled ones included."""
+def listed_rows(pending_path: str | Path, kind: str = OWNER_KIND,
+                item: str = "DESIGN/CORNER/QUANTITY") -> dict[str, Listed]:
+    """The rows of one own kind of the pending list by key, garbled ones
+    included; item is the form of the key's last part."""
     pending_path = Path(pending_path)
     try:
         text = pending.read_list(pending_path)
@@ -150,7 +152,7 @@ def listed_rows(pending_path: str | Path) -> dict[str, Listed]:
             continue
         key = line.split()[0]
         parts = key.split(":")
-        if parts[:2] != OWNER_KIND.split(":"):
+        if parts[:2] != kind.split(":"):
             continue
 
         # mark garbled and repeated rows
@@ -160,8 +162,8 @@ def listed_rows(pending_path: str | Path) -> dict[str, Listed]:
         problem = ""
         if not row:
             problem = "a row is KEY, whitespace and a reason"
-        elif len(parts) != 3 or len(parts[2].split("/")) != 3:
-            problem = f"the key is {OWNER_KIND}:DESIGN/CORNER/QUANTITY"
+        elif len(parts) != 3 or len(parts[2].split("/")) != len(item.split("/")):
+            problem = f"the key is {kind}:{item}"
         if key in listed:
             listed[key].problem = f"the key is repeated at line {number}"
             continue

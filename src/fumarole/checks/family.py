@@ -10,8 +10,8 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from fumarole import devices, ota, ota_cell, simulate, spec
-from fumarole.checks import pending
-from fumarole.checks.agree import FAIL, LISTED, MISS, OK, ROW
+from fumarole.checks import agree
+from fumarole.checks.agree import FAIL, LISTED, MISS, OK
 
 OWNER_KIND = "fumarole:family"
 
@@ -97,24 +97,12 @@ def read_case(path: str | Path) -> Case:
     return Case(path, path.stem, expect, binding, reason)
 
 
-def listed_rows(pending_path: str | Path) -> dict[str, tuple[str, str]]:
-    """The family rows of the pending list: key to (PATH:LINE, problem)."""
+def listed_rows(pending_path: str | Path) -> dict[str, agree.Listed]:
+    """The family rows of the pending list by key, garbled ones included."""
     try:
-        text = pending.read_list(Path(pending_path))
-    except pending.InputError as error:
+        return agree.listed_rows(pending_path, OWNER_KIND, "CASE")
+    except agree.InputError as error:
         raise InputError(str(error)) from None
-    listed: dict[str, tuple[str, str]] = {}
-    for number, raw in enumerate(text.splitlines(), start=1):
-        line = raw.strip()
-        if not line or line.startswith("#") or not line.startswith(OWNER_KIND + ":"):
-            continue
-        key = line.split()[0]
-        place = f"{pending_path}:{number}"
-        problem = "" if ROW.fullmatch(line) else "a row is KEY, whitespace and a reason"
-        if key in listed:
-            problem = f"the key is repeated at line {number}"
-        listed[key] = (place, problem)
-    return listed
 
 
 # ---- sizing ------------------------------------------------------------------------
@@ -155,18 +143,18 @@ def judge(outcomes: list[Outcome], listed: dict) -> list[str]:
     for outcome in outcomes:
         entry = listed.get(outcome.key)
         if outcome.fault:
-            note = f" ({entry[0]} can't list a fault away)" if entry else ""
+            note = f" ({entry.place} can't list a fault away)" if entry else ""
             failures.append(f"{outcome.case.name}: {outcome.fault}{note}")
         elif not outcome.met and entry is None:
             failures.append(f"{outcome.case.name}: {outcome.finding}; not listed")
-        elif outcome.met and entry is not None and not entry[1]:
-            failures.append(f"{entry[0]}: {outcome.key}: meets its expectation now: remove the row")
+        elif outcome.met and entry is not None and not entry.problem:
+            failures.append(f"{entry.place}: {outcome.key}: meets its expectation now: remove the row")
     names = {outcome.key for outcome in outcomes}
-    for key, (place, problem) in listed.items():
-        if problem:
-            failures.append(f"{place}: {key}: garbled: {problem}")
+    for key, entry in listed.items():
+        if entry.problem:
+            failures.append(f"{entry.place}: {key}: garbled: {entry.problem}")
         elif key not in names:
-            failures.append(f"{place}: {key}: no such case in this run")
+            failures.append(f"{entry.place}: {key}: no such case in this run")
     return failures
 
 
