@@ -454,7 +454,7 @@ def refusal(n: Need, tried: list[Attempt], more: bool) -> tuple[str, Miss]:
     # prefer a whole sizing within the current share, then the least severe
     whole = [a for a in tried if a.sizing is not None and not a.stopped]
     within = [a for a in whole if a.within_current]
-    # a stopped draft over the share still shows what its current serves
+    # keep stopped drafts over the share, which still show what the current serves
     over = [a for a in whole if not a.within_current] or \
         [a for a in tried if a.sizing is not None and not a.within_current]
     if within or not over:
@@ -462,7 +462,7 @@ def refusal(n: Need, tried: list[Attempt], more: bool) -> tuple[str, Miss]:
         miss = best.misses[0]
         ran_out = _ran_out(n, best, miss)
     else:
-        # every whole sizing is over the share: the limit that set its current binds
+        # name the limit that sets the current of the sizings over the share
         best = min(over, key=lambda a: _current_miss(a).excess)
         miss, ran_out = _over_current(n, best, _current_miss(best))
     searched = (f"{len(tried)} candidates tried" + (f", the search stopped at {MAX_CANDIDATES}" if more else ""))

@@ -47,13 +47,13 @@ def study(sizing: ota.Sizing, corner: simulate.Corner, folder: Path,
     times, values = benches.read_wrdata(Path(folder) / "settle.txt")
     times, values = np.asarray(times), np.asarray(values)
 
-    # error over the step from the phase's start
+    # take the error over the step from the phase's start
     start = benches.PHASE1_S + benches.GAP_S
     first = np.interp(start, times, values)
     after = times >= start
     t, error = times[after] - start, (values[after] - values[-1]) / (values[-1] - first)
 
-    # the model with and without its kick
+    # draw the model with and without its kick
     grid = np.linspace(0.0, t[-1], 40001)
     kicked, plain = model_error(pr, n, grid), model_error(pr, n, grid, kick=False)
     kick_start, _ = ota_prediction.kick(n, pr.op.cin_f, n.cl_f + n.extra_load_f + pr.op.c1_f)
@@ -102,7 +102,7 @@ def main(argv=None) -> int:
         print(f"settling study: ERROR: unknown corner {' '.join(unknown)}", file=sys.stderr)
         return 2
 
-    # one run a corner
+    # run each corner
     for name in args.corners:
         print(f"settling study: running {sizing.need.cell} at {name}", flush=True)
         try:
