@@ -283,9 +283,10 @@ time, but the spec check's runs slowed each other.  The check took half as
 long again, and the longest run, integ at tt, took 974 s of its bench's
 30 min time-out.  At two to a core the longest run took 503 s, and the
 fault check 888 s, where dropped_cfb_unit ran on four cores after the other
-faults had ended.  The sign-off takes two minutes more than at four to a
-core.  The drawn integrator's benches will run more slowly, so the Makefile
-keeps the time-out's margin rather than those two minutes.  Each ngspice run
+faults had ended.  The sign-off took 38 min 40 s there and 34 min 6 s in the
+CI run of commit c6f5f6c, against 36 min 22 s at four to a core, so the two
+choices differ by less than the runs' spread.  The drawn integrator's
+benches will run more slowly, so the Makefile keeps the time-out's margin.  Each ngspice run
 held about 220 MB, and the peak stayed at 5.0 GB of the machine's 23 GB.
 `.ci/run` prints each sign-off's wall time beside the total.
 
