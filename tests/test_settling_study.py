@@ -7,7 +7,7 @@ import math
 import numpy as np
 import pytest
 
-from fumarole import benches, settling_study, simulate
+from fumarole import benches, settling_study, simulate, transient
 
 
 def test_last_outside_of_an_exponential():
@@ -38,15 +38,27 @@ def test_a_short_ragged_or_unsettled_waveform_fails(times, errors, phrase):
 
 
 @pytest.mark.parametrize("corner", ["tt", "ss_hot"])
-def test_the_kicked_model_ends_where_the_prediction_does(second_ota, corner):
-    # the waveform of model_error against loop.settling_time's own figure
+def test_the_first_cuts_waveform_ends_where_its_figure_does(second_ota, corner):
+    # the waveform of first_cut_error against loop.settling_time's own figure
     c = next(c for c in simulate.corners() if c.name == corner)
     pr = second_ota.prediction(c)
-    grid = np.linspace(0.0, 3 * pr.settling.total_s, 60001)
-    found = settling_study.last_outside(grid, settling_study.model_error(pr, second_ota.need, grid),
+    first_cut = pr.first_cut(second_ota.need)
+    grid = np.linspace(0.0, 3 * first_cut.total_s, 60001)
+    found = settling_study.last_outside(grid, settling_study.first_cut_error(pr, second_ota.need, grid),
                                         second_ota.need.accuracy)
+    print(f"{corner}: waveform {found * 1e6:.4f} us, first cut {first_cut.total_s * 1e6:.4f} us")
+    assert found == pytest.approx(first_cut.total_s, rel=2e-3)
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss_hot"])
+def test_the_models_waveform_ends_where_the_prediction_does(second_ota, corner):
+    c = next(c for c in simulate.corners() if c.name == corner)
+    pr = second_ota.prediction(c)
+    grid = np.linspace(0.0, pr.network.end_s, 150001)
+    error, _ = transient.waveform(pr.network, grid)
+    found = settling_study.last_outside(grid, error, second_ota.need.accuracy)
     print(f"{corner}: waveform {found * 1e6:.4f} us, prediction {pr.settling.total_s * 1e6:.4f} us")
-    assert found == pytest.approx(pr.settling.total_s, rel=2e-3)
+    assert found == pytest.approx(pr.settling.total_s, abs=1e-10)
 
 
 def test_main_refuses_an_unknown_corner_or_a_missing_sizing(tmp_path, capsys):

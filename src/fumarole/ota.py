@@ -532,6 +532,12 @@ def _ran_out(n: Need, best: Attempt, miss: Miss) -> str:
     }[miss.limit]
 
 
+def sizing_settling(pr: Prediction, n: Need) -> float:
+    """The settling time that a draft must bring within its share: the
+    longer of the large-signal model's and the first cut's."""
+    return max(pr.settling.total_s, pr.first_cut(n).total_s)
+
+
 def _size_with(n: Need, choices: Choices, corners: list[simulate.Corner], folder: Path) -> Sizing:
     """The sizing procedure under one set of choices."""
     n = replace(n, ibias_a=choices.ibias_a, pair_l=choices.pair_l, vicm=choices.vicm)
@@ -641,8 +647,8 @@ def _size_with(n: Need, choices: Choices, corners: list[simulate.Corner], folder
         predictions = [sizing.prediction(c) for c in corners]
         new_cin = max(pr.op.cin_f for pr in predictions)
         noisy = max(pr.op.noise for pr in predictions) > NOISE_MARGIN * n.noise_max
-        slow = max(predictions, key=lambda pr: pr.settling.total_s)
-        slowest = slow.settling.total_s / (choices.settle_share * n.settle_s)
+        slow = max(predictions, key=lambda pr: sizing_settling(pr, n))
+        slowest = sizing_settling(slow, n) / (choices.settle_share * n.settle_s)
         if noisy and pair_fingers + PAIR_FINGER_STEP <= MAX_PAIR_FINGERS:
             pair_fingers += PAIR_FINGER_STEP
         elif slowest > 1.0:
@@ -826,7 +832,7 @@ def report(sizing: Sizing, corners: list[simulate.Corner]) -> str:
     lines.append("")
 
     # predictions at each corner
-    header = ("corner   gm1 uS  UGF MHz  PM deg  gain dB  settle us  slew us  noise nV  "
+    header = ("corner   gm1 uS  UGF MHz  PM deg  gain dB  settle us  first cut us  slewing us  noise nV  "
               "I uA   vicm window V   swing Vpp  beta")
     lines.append(header)
     for c in corners:
@@ -834,7 +840,8 @@ def report(sizing: Sizing, corners: list[simulate.Corner]) -> str:
         op = pr.op
         lines.append(
             f"{c.name:<8} {op.gm1 * 1e6:6.2f} {pr.ugf_hz / 1e6:8.3f} {phase_margin_of(d, pr):7.1f} "
-            f"{op.gain_db:8.1f} {pr.settling.total_s * 1e6:10.3f} {pr.settling.slew_s * 1e6:8.3f} "
+            f"{op.gain_db:8.1f} {pr.settling.total_s * 1e6:10.3f} {pr.first_cut(n).total_s * 1e6:13.3f} "
+            f"{pr.settling.slew_s * 1e6:11.3f} "
             f"{op.noise * 1e9:9.1f} {pr.current_a * 1e6:6.2f}   {op.window[0]:.3f} to {op.window[1]:.3f} "
             f"{op.swing_vpp:9.2f}  {pr.beta:.3f}")
     lines.append("")

@@ -4,9 +4,10 @@ from __future__ import annotations
 
 import math
 from dataclasses import dataclass, field
+from functools import cached_property
 from pathlib import Path
 
-from . import devices, loop, simulate
+from . import devices, loop, simulate, transient
 from .ota_cell import (Description, SizingError, Transistor, cap_corner, mim_value, res_corner,
                        resistor_value)
 
@@ -272,9 +273,22 @@ class Prediction:
     p2_hz: float
     slew_rate: float
     linear_range_v: float
-    settling: loop.Settling
+    network: transient.Network
     current_a: float
     cm: "CommonModeLoop"
+
+    # Solve the settling only where it is read: the sizing predicts many
+    # drafts for their common-mode loop alone.
+    @cached_property
+    def settling(self) -> loop.Settling:
+        return transient.settling(self.network)
+
+    def first_cut(self, n: Need) -> loop.Settling:
+        """Slew, then two poles from the kicked start (loop.settling_time),
+        the form that sizes the crossover."""
+        start, at_input = kick(n, self.op.cin_f, n.cl_f + n.extra_load_f + self.op.c1_f)
+        return loop.settling_time(n.step_v, self.beta, self.crossover_hz, self.p2_hz, self.slew_rate,
+                                  self.linear_range_v, n.accuracy, start, at_input)
 
     def quantities(self) -> dict[str, float]:
         return {"input_pair_gm": self.op.gm1, "unity_gain_frequency": self.ugf_hz,
@@ -342,12 +356,21 @@ def predict(d: Description, n: Need, c: simulate.Corner, tables: Tables,
     crossover = beta * op.gm1 / (2 * math.pi * cc)
     slew = min(op.currents["tail"] / cc, (op.currents["stage2"] / 2) / c2)
     linear = op.currents["tail"] / op.gm1
-    start, at_input = kick(n, op.cin_f, n.cl_f + n.extra_load_f + op.c1_f)
-    settling = loop.settling_time(n.step_v, beta, crossover, p2, slew, linear, n.accuracy,
-                                  start, at_input)
+    network = settling_network(d, n, op, cc, c)
     cm = common_mode_loop(d, n, op, cc, c2, p2)
-    return Prediction(c.name, op, beta, c2, cc, ugf, crossover, p2, slew, linear, settling,
+    return Prediction(c.name, op, beta, c2, cc, ugf, crossover, p2, slew, linear, network,
                       op.currents["total"], cm)
+
+
+def settling_network(d: Description, n: Need, op: Operating, cc_f: float,
+                     c: simulate.Corner) -> transient.Network:
+    """The OTA's large-signal terms in its phase-2 network, solved over the
+    agreement bench's phase of three settling limits."""
+    return transient.Network(
+        n.network, n.cfb_f, n.cs_f, n.cp_f, n.ch_f if n.network == "cds" else None,
+        n.cl_f + n.extra_load_f, op.cin_f, op.c1_f, cc_f,
+        resistor_value(d.resistor("null_p").l, res_corner(c)), op.currents["tail"], op.gm1,
+        op.currents["stage2"] / 2, op.gm6, c.temp, n.step_v, n.accuracy, 3 * n.settle_s)
 
 
 def phase_margin_of(d: Description, pr: Prediction) -> float:

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import benches, loop, ota, ota_prediction, simulate
+from . import benches, loop, ota, ota_prediction, simulate, transient
 
 LEVELS = (0.5, 0.1, 0.05, 0.02, 0.01, 0.005, 0.002, 0.001)
 
@@ -24,14 +24,14 @@ def last_outside(times, errors, level: float) -> float:
     return float(times[outside[-1]]) if outside.size else 0.0
 
 
-def model_error(pr: ota_prediction.Prediction, n: ota_prediction.Need, times, kick: bool = True):
-    """The model's error over the step: slew from the kicked start, then the
-    two-pole tail from the pair's linear range (loop.settling_time)."""
+def first_cut_error(pr: ota_prediction.Prediction, n: ota_prediction.Need, times):
+    """The first cut's error over the step: slew from the kicked start, then
+    the two-pole tail from the pair's linear range (loop.settling_time)."""
     times = np.asarray(times, dtype=float)
-    start = ota_prediction.kick(n, pr.op.cin_f, n.cl_f + n.extra_load_f + pr.op.c1_f)[0] if kick else 1.0
+    start = ota_prediction.kick(n, pr.op.cin_f, n.cl_f + n.extra_load_f + pr.op.c1_f)[0]
     left = pr.linear_range_v / pr.beta
     error = start * n.step_v
-    if pr.settling.slew_s == 0.0 or left >= error:
+    if pr.first_cut(n).slew_s == 0.0 or left >= error:
         return start * loop.step_error(times, pr.crossover_hz, pr.p2_hz)
     slewing = (error - left) / pr.slew_rate
     tail = left / n.step_v * loop.step_error(np.maximum(times - slewing, 0.0), pr.crossover_hz,
@@ -41,7 +41,8 @@ def model_error(pr: ota_prediction.Prediction, n: ota_prediction.Need, times, ki
 
 def study(sizing: ota.Sizing, corner: simulate.Corner, folder: Path,
           cm_gain: float = benches.CM_GAIN) -> str:
-    """The agreement run's waveform at one corner beside the model's parts."""
+    """The agreement run's waveform at one corner beside the large-signal
+    model's and the first cut's."""
     n, pr = sizing.need, sizing.prediction(corner)
     figures = benches.agreement(sizing.description, n, corner, folder, pr.op, cm_gain)
     times, values = benches.read_wrdata(Path(folder) / "settle.txt")
@@ -53,25 +54,28 @@ def study(sizing: ota.Sizing, corner: simulate.Corner, folder: Path,
     after = times >= start
     t, error = times[after] - start, (values[after] - values[-1]) / (values[-1] - first)
 
-    # draw the model with and without its kick
-    grid = np.linspace(0.0, t[-1], 40001)
-    kicked, plain = model_error(pr, n, grid), model_error(pr, n, grid, kick=False)
-    kick_start, _ = ota_prediction.kick(n, pr.op.cin_f, n.cl_f + n.extra_load_f + pr.op.c1_f)
+    # draw the model and the first cut on one grid
+    grid = np.linspace(0.0, min(t[-1], pr.network.end_s), 40001)
+    model, drive = transient.waveform(pr.network, grid)
+    cut = first_cut_error(pr, n, grid)
+    first_cut = pr.first_cut(n)
     zero = ota_prediction.zero_hz(sizing.description, pr.op, pr.cc_f, corner)
     lines = [
         f"{n.cell} at {corner.name}, common-mode loop {cm_gain:g} V/V: ngspice "
-        f"{figures['settling_time_0p1pct'] * 1e6:.3f} us, model "
-        f"{pr.settling.total_s * 1e6:.3f} us (slew {pr.settling.slew_s * 1e6:.3f} us, linear "
-        f"{pr.settling.linear_s * 1e6:.3f} us)",
-        f"  kicked start {kick_start:.3f} steps, ngspice's farthest {1 + max(error.max(), 0.0):.3f}; "
-        f"crossover {pr.crossover_hz / 1e3:.0f} kHz, second pole {pr.p2_hz / 1e3:.0f} kHz, "
+        f"{figures['settling_time_0p1pct'] * 1e6:.3f} us, model {pr.settling.total_s * 1e6:.3f} us "
+        f"(pair past its linear range until {pr.settling.slew_s * 1e6:.3f} us), first cut "
+        f"{first_cut.total_s * 1e6:.3f} us (slew {first_cut.slew_s * 1e6:.3f} us)",
+        f"  farthest from the final value, steps: ngspice {1 + max(error.max(), 0.0):.3f}, model "
+        f"{1 + max(model.max(), 0.0):.3f}, first cut {1 + max(cut.max(), 0.0):.3f}; pair drive at "
+        f"most {np.abs(drive).max():.2f} of its linear range",
+        f"  crossover {pr.crossover_hz / 1e3:.0f} kHz, second pole {pr.p2_hz / 1e3:.0f} kHz, "
         f"zero {zero / 1e3:.0f} kHz, slew rate {pr.slew_rate / 1e6:.3f} V/us",
-        "  level     ngspice us  model us  model without kick us",
+        "  level     ngspice us  model us  first cut us",
     ]
     for level in LEVELS:
         lines.append(f"  {level:<8g} {last_outside(t, error, level) * 1e6:10.3f} "
-                     f"{last_outside(grid, kicked, level) * 1e6:9.3f} "
-                     f"{last_outside(grid, plain, level) * 1e6:9.3f}")
+                     f"{last_outside(grid, model, level) * 1e6:9.3f} "
+                     f"{last_outside(grid, cut, level) * 1e6:12.3f}")
     return "\n".join(lines) + "\n"
 
 
@@ -79,7 +83,7 @@ def main(argv=None) -> int:
     parser = argparse.ArgumentParser(
         prog="python -m fumarole.settling_study",
         description="Run the agreement bench at some corners and print the settling waveform's "
-                    "level crossings beside the model's, with and without its kick.")
+                    "level crossings beside the large-signal model's and the first cut's.")
     parser.add_argument("design", help="integrator, ota2 or an OTA specification (*.toml)")
     parser.add_argument("corners", nargs="+")
     parser.add_argument("--sized", default="build/sizing", help="the folder of the description")

@@ -4,13 +4,13 @@ from __future__ import annotations
 
 import json
 import math
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 import numpy as np
 
-from . import (cmfb, cmfb_cell, cmfb_prediction, descriptions, devices, loop, models, ota, ota_cell,
-               ota_prediction, simulate, spec)
+from . import (cmfb, cmfb_cell, cmfb_prediction, descriptions, devices, models, ota, ota_cell,
+               ota_prediction, simulate, spec, transient)
 
 ROOT = Path(__file__).resolve().parents[2]
 CELL = "cds_integrator"
@@ -541,26 +541,15 @@ def switch_pole_hz(sizing: Sizing, corner: simulate.Corner) -> float:
 
 
 def predicted_settling(sizing: Sizing, corner: simulate.Corner) -> float:
-    """The integ bench's t_settle_us, in s: the OTA's slew, then its two
-    poles and the integrate gate's pole settling linearly."""
-    load = sizing.loading(corner)
-    pr, n = load.prediction, sizing.amplifier.need
-
-    # Start the linear part where the OTA's own prediction does: at the
-    # kicked step, or at the pair's linear range after slewing.
-    start, _ = ota_prediction.kick(n, pr.op.cin_f, n.cl_f + n.extra_load_f + pr.op.c1_f)
-    if pr.settling.slew_s > 0:
-        start = pr.linear_range_v / pr.beta / n.step_v
-
-    # Take the gate's pole as a third pole of the loop gain.  Adding
-    # ln(1000) tau to the OTA's prediction instead can fall short, where the
-    # extra lag lifts a ringing peak out of the band.
-    linear = loop.linear_settling_time(pr.crossover_hz, pr.p2_hz, n.accuracy, start,
-                                       p3_hz=switch_pole_hz(sizing, corner))
+    """The integ bench's t_settle_us, in s: the OTA's large-signal settling
+    in its network with the integrate gate's worst on-resistance between
+    CFB's plate and X."""
+    network = sizing.loading(corner).prediction.network
+    gate = sizing.figure(corner, "integrate").ohm
 
     # The CMFB's switched capacitors meet the outputs only in phase 1, while
     # the output is held, so phase 2 has no common-mode kick to add.
-    return pr.settling.slew_s + linear
+    return transient.settling(replace(network, gate_ohm=gate)).total_s
 
 
 # ---- report ----------------------------------------------------------------

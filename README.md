@@ -65,6 +65,7 @@ will do, and how it is chosen.  The other files serve them all.
 | cmfb.py | the CMFB's sizing and its report |
 | switches.py, integrator.py | the integrator's switches (description, sizing, report) and its netlist |
 | loop.py, spread.py | the loop equations, and the gain spread of the drawn arrays |
+| transient.py | the OTA's large-signal settling in its network, solved in time |
 | devices.py, models.py | the device tables (characterisation and lookups), and the kit's mismatch terms |
 | simulate.py, benches.py, measure.py | ngspice runs at the corners, the OTA's own runs, and the integrator benches' measures |
 | arrays.py, floorplan.py, layout.py, netlist.py, views.py | the array compiler's MiM arrays (placement, drawing, SPICE) and the LEF of every view |
@@ -74,7 +75,7 @@ will do, and how it is chosen.  The other files serve them all.
 | kit.py, spec.py, descriptions.py | the kit's facts, the specification and the design files |
 | cli.py | the `fumarole` command |
 | checks/ | the own checks, the agreement check and the family check |
-| settling_study.py | the settling waveform of the agreement bench beside the model's parts |
+| settling_study.py | the settling waveform of the agreement bench beside the large-signal model's and the first cut's |
 
 A test, tests/test_imports.py, holds that no file imports another that
 imports it back.
@@ -89,7 +90,7 @@ imports it back.
 | `fumarole size path/to/spec.toml` | size an OTA from a specification in the form of specs/ota2.toml, or name the limit that binds |
 | `make check-family` | size or refuse each OTA specification of tests/cases/ota_family against its expectation |
 | `make agree` | compare the engine's predictions with ngspice and print one table |
-| `python -m fumarole.settling_study ota2 ff_hot` | set the agreement bench's settling waveform beside the model's parts |
+| `python -m fumarole.settling_study ota2 ff_hot` | set the agreement bench's settling waveform beside the large-signal model's and the first cut's |
 | `fumarole layout designs/ota.json` | draw the OTA (or the CMFB, from designs/cmfb.json): its drawn netlist, GDS and LEF under build/ |
 | `fumarole predict designs/ota.json` | predict a description's figures at every corner |
 | `make check-floating` | hold that the emulator's string middle nodes are cfb_array's only nets without a DC path |

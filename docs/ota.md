@@ -118,9 +118,10 @@ are these.
    (`ota.kick`).
 3. Slew plus two-pole settling to 0.1 % in 60 % of the 2.5 us row, with the
    second pole 2.5 times above the crossover, asks the crossover
-   (`loop.settling_requirements`).  The rest of the row is left to the
-   switches and the common-mode loop.  The engine raises the crossover until
-   every corner settles in that share.
+   (`loop.settling_requirements`).  This is the first cut.  The rest of the
+   row is left to the switches and the common-mode loop.  The engine raises
+   the crossover until every corner settles in that share, by the longer of
+   the first cut and the large-signal model (section "The settling model").
 4. The pair's white noise may take 35 % of the noise budget, which sets its
    gm.  The tail current follows from gm/ID at two thirds of its
    weak-inversion peak at the typical corner, rounded up to whole units.
@@ -398,86 +399,91 @@ operating point at the engine's (`benches.nodesets`), since with the replica
 and vicm it otherwise wandered into gmin stepping at some corners.  The
 tolerance is the 25 % of specs/agreement.toml.  A miss must stand in
 signoff/pending as `fumarole:agree:DESIGN/CORNER/QUANTITY`, and a listed row
-that agrees fails the check.  CI prints the whole table.  In the
-`make agree` run of commit 7a59e6c's CI, 137 of the 140 quantities agree.  The
-three misses are settling times of the family, large_caps at tt (+32.9 %)
-and ff_hot (+27.0 %) and fastest_clock at ff_cold (+25.9 %), and they stand
-listed.  The worst of the two OTAs are settling times too, ota2's at ff_hot
-(+24.5 %) and ss_hot (+23.6 %) and this OTA's at ss_hot (-14.2 %).  Every
-gm, UGF and noise figure of the five lands within 7 %.  The settling model
-holds two poles and the Miller zero, and the next section shows where its
-time goes astray.
+that agrees fails the check.  CI prints the whole table.  In the `make agree`
+run of this commit's CI, all 140 quantities agree.  Every gm, UGF and
+noise figure lands within 7 %, and every settling time within 23 %.
+
+### The settling model
+
+The engine predicts the settling time with a large-signal model of the OTA
+in its network (`transient.settling`).  It solves both halves in time, with
+these parts.
+
+| part | in the model |
+|---|---|
+| network | each half's CFB, sense, beam and hold capacitors as the agreement bench places them, and the load on each output |
+| step | the packet lands on the summing node and shares itself among the capacitors there before the OTA answers |
+| input pair | the tail current times tanh(gm1 vid / I_tail), into the first stage's node and its capacitance |
+| Miller branch | Cc behind the nulling resistor at the corner's res_xhigh_po value |
+| second stage | a device current of ln(1 + e^u)^2, fitted to gm6/ID at its bias, against a fixed source of the bias current |
+
+The kick therefore moves the output and the first stage's node together
+through Cc, and the second stage pulls the output back at its own rate.  The
+pair's current compresses gradually as its input leaves the linear range,
+and the class-A second stage pulls an output down harder than its source
+pulls the other up.  The model holds no common-mode loop.  The outputs'
+common mode settles through the second stage's own Miller loop.
+
+The sizing still asks the crossover from the first cut: slew, then two
+poles started at the kicked error (`loop.settling_requirements`).  A draft
+must then settle in its share at every corner by the longer of the first cut
+and the model (`ota.sizing_settling`).  Both OTAs keep their sizings, since
+ota2's is the same by either form, and this OTA's is set by the first cut
+at ff_hot, where it is the longer.  Sized by the model alone, this OTA would
+take seven second-stage units instead of eight
+and 11 second-stage fingers, which the drawn cross-quad can't hold, and the
+drawn OTA and the integrator would need a new sign-off.
 
 ### The settling model against the waveform
 
 `python -m fumarole.settling_study DESIGN CORNER...` runs the agreement bench
 at each corner and prints the last instant the settling waveform lies
-outside each error level.  Beside it stand the model's own waveform and the
-same waveform started without the kick.  Its runs on designs/ota.json and
-designs/ota2.json, at the corners where each OTA misses most, at tt and at
-ota2's cold corners, gave these times to 0.1 %.
+outside each error level.  Beside it stand the model's waveform and the
+first cut's.  Before this model, the first cut was the prediction.  The
+first cut counted the kick on the slow mode, so it started the whole
+two-pole response 1.5 steps (ota2) and 3.5 steps (this OTA) from the final
+value, where ngspice's output never went more than 1.12 and 1.34 steps away.
+It also switched from slewing to linear settling where the pair's current
+compresses gradually.
 
-| OTA | corner | ngspice us | model us | model without the kick us | kicked start, steps | farthest in ngspice, steps |
-|---|---|---|---|---|---|---|
-| ota2 | ff_hot | 1.190 | 1.481 | 1.216 | 1.503 | 1.123 |
-| ota2 | ss_hot | 1.198 | 1.482 | 1.201 | 1.501 | 1.051 |
-| ota2 | tt | 1.193 | 1.325 | 1.047 | 1.502 | 1.084 |
-| ota2 | ss_cold | 1.202 | 1.215 | 0.925 | 1.499 | 1.033 |
-| ota2 | ff_cold | 1.078 | 1.202 | 0.928 | 1.502 | 1.119 |
-| ota | ss_hot | 1.267 | 1.089 | 1.025 | 3.492 | 1.298 |
-| ota | tt | 1.066 | 1.120 | 0.827 | 3.512 | 1.344 |
+The table gives the settling errors against ngspice before and after the
+model, as counts of the seven corners within 15 % and the worst error.  The
+errors before come from the settling study on the sizings of commit 6815ea2.
+The errors after come from the `make agree` run of this commit's CI.
+low_noise is sized again by the longer of the two forms, and the others keep
+their sizings.
 
-The model counts the kick on the wrong mode.  It starts the whole two-pole
-response at the kicked error, 1.5 steps for ota2 and 3.5 for this OTA.  The
-Miller capacitor holds the difference between the output and the first
-stage's output through the step, so the packet's feedthrough moves both, and
-the second stage pulls the output back at the rate of the second pole.  In
-ngspice the output never lies more than 1.12 steps (ota2) and 1.34 steps
-(this OTA) from its final value.  For ota2 the kick adds 0.25 V of slewing at
-0.95 V/us, 0.26 us, which is the whole of its overshoot at ff_hot and
-ss_hot.  Started without the kick, the model lands within 2.4 % of ngspice
-at both corners.
+| OTA | within 15 %, before | worst, before | within 15 %, after | worst, after |
+|---|---|---|---|---|
+| ota | 7 | -14.2 % at ss_hot | 6 | +22.7 % at sf_cold |
+| ota2 | 4 | +24.5 % at ff_hot | 7 | -9.3 % at sf_cold |
+| fastest_clock | 2 | +25.8 % at ff_cold | 4 | +20.7 % at ff_cold |
+| large_caps | 1 | +32.9 % at tt | 6 | +21.3 % at tt |
+| low_noise | 5 | -18.3 % at ss_cold | 7 | -13.2 % at ss_cold |
 
-This OTA settles more slowly than the linear model between 50 % and 10 % of
-its step (0.18 to 0.61 us at ss_hot, against 0.18 to 0.36 us).  Its input
-starts 96 mV from balance, near the pair's 109 mV linear range, so the
-pair's current compresses well before the model's switch between slewing
-and linear settling says it slews.  The kick on the wrong mode hides part of
-this, so the model is 14 % short at ss_hot with the kick and 19 % short
-without it.
+In all, 30 of the 35 settling times lie within 15 %, against 19 before.  The
+five outside are all the model's longer ones, ota at sf_cold, fastest_clock
+at ss_cold, ff_cold and fs_hot, and large_caps at tt.  In each the model
+follows ngspice down to 0.2 % of the step within 6 %.  After ngspice settles
+to 0.1 %, its last ringing lobe peaks at 0.091 to 0.098 % of the step, just
+inside the band.  The model's lobe peaks at 0.14 to 0.18 %, so it leaves the
+band once more and settles a lobe later.  The model's last lobes are a
+little less damped than the circuit's.  It leaves out the second stage's
+gate-drain capacitance, the devices' overlap capacitances and the outputs'
+finite resistance.  Which of them damps the circuit's last lobe was not
+studied.  These errors stay inside the agreement's 25 %, and they fall on the
+long side, where they cost margin and not a missed row.
 
-The nulling zero is no part of these errors.  It sits at 29 MHz and above at
-these corners, nearly thirty times the crossover or more.
+The agreement bench holds the common mode with an ideal loop of 0.3 V/V
+(`benches.CM_GAIN`).  Its waveforms at the cold corners settle slowly from
+5 % of the step to 0.1 %, and the bench's loop gain moves that part.  With the
+study's option `--cm-gain`, ota2's sizing at ss_cold settles in 1.130, 1.202
+and 2.371 us at 0.03, 0.3 and 3 V/V.  The model leaves out a common-mode loop.
+The bench's ideal loop is not the cmfb that the integrator uses, and a model
+that copies it predicts the bench and not the circuit.
 
-At the cold corners ngspice settles slowly from 5 % of the step down to
-0.1 %, a part that neither form of the model holds.  For ota2 at ss_cold it
-takes 0.63 to 1.20 us, against 0.66 to 0.93 us in the model without its
-kick, so the kick's excess there stood in for this slow part.  The slow part
-belongs to the bench's ideal common-mode loop, which the transient runs at
-0.3 V/V (`benches.CM_GAIN`).  The study's option `--cm-gain` changes it, and
-ota2 at ss_cold then settles in these times.
-
-| common-mode loop V/V | ngspice us |
-|---|---|
-| 0.03 | 1.130 |
-| 0.3 | 1.202 |
-| 3 | 2.371 |
-
-The class-A second stage pulls an output down far harder than its source
-pulls the other up, so a large differential step moves the outputs' common
-mode too.  The loop's answer moves the first stage's loads through vbn, and
-the differential output settles with the common mode.  The model holds no common mode, and the bench's
-ideal loop is not the cmfb cell that the integrator uses.
-
-A mend puts the kick on the second stage's mode and replaces the switch
-with the pair's large-signal current, a tanh of the input over its linear
-range, integrated on the slow mode.  The bench must then settle its common
-mode as the OTA's own loop does, or the mend trades the warm corners'
-overshoot for an undershoot at the cold ones.  The integrator's OTA is sized from this
-model, since the engine raises its crossover until every corner settles in
-its share.  A mended model therefore resizes the OTA, and with it the drawn
-OTA, the integrator's switches and its figures.  The model stands as it is,
-and signoff/pending lists it as `fumarole:engine:settling_model`.
+The nulling zero is no part of these errors.  It sits at 29 MHz and above,
+nearly thirty times the crossover or more.
 
 ## The input-pair fault
 
