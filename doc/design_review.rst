@@ -108,9 +108,14 @@ names the row of signoff/pending that keeps the part not built yet.
      - Serious
      - The engine sizes the OTA from the 2.5 us row with the real feedback
        factor and the packet's kick.
+       Each corner must settle in its share by the longer of that first cut
+       and the large-signal model of the OTA in its network (docs/ota.md,
+       section "The settling model").
        T/10 stays a tested necessary check.
      - ``tests/test_loop.py::test_sizing_to_t_over_10_misses_the_row_and_sizing_to_the_row_meets_it``
        and ``test_tau_rule_edges``.
+       ``tests/test_transient.py`` holds the model to hand figures, and
+       ``make agree`` holds its settling times to ngspice within 25 %.
        Bench integ meets the row at every corner on the schematic, and
        ``tests/test_integrator_decks.py::test_predicted_settling_agrees_with_integ``
        holds the engine's prediction to it at tt.

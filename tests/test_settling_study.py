@@ -55,7 +55,7 @@ def test_the_models_waveform_ends_where_the_prediction_does(second_ota, corner):
     c = next(c for c in simulate.corners() if c.name == corner)
     pr = second_ota.prediction(c)
     grid = np.linspace(0.0, pr.network.end_s, 150001)
-    error, _ = transient.waveform(pr.network, grid)
+    error, _, _ = transient.waveform(pr.network, grid)
     found = settling_study.last_outside(grid, error, second_ota.need.accuracy)
     print(f"{corner}: waveform {found * 1e6:.4f} us, prediction {pr.settling.total_s * 1e6:.4f} us")
     assert found == pytest.approx(pr.settling.total_s, abs=1e-10)

@@ -277,8 +277,8 @@ class Prediction:
     current_a: float
     cm: "CommonModeLoop"
 
-    # Solve the settling only where it is read: the sizing predicts many
-    # drafts for their common-mode loop alone.
+    # Solve the settling only where it is read, since the sizing predicts
+    # many drafts for their common-mode loop alone.
     @cached_property
     def settling(self) -> loop.Settling:
         return transient.settling(self.network)
@@ -370,7 +370,8 @@ def settling_network(d: Description, n: Need, op: Operating, cc_f: float,
         n.network, n.cfb_f, n.cs_f, n.cp_f, n.ch_f if n.network == "cds" else None,
         n.cl_f + n.extra_load_f, op.cin_f, op.c1_f, cc_f,
         resistor_value(d.resistor("null_p").l, res_corner(c)), op.currents["tail"], op.gm1,
-        op.currents["stage2"] / 2, op.gm6, c.temp, n.step_v, n.accuracy, 3 * n.settle_s)
+        op.currents["stage2"] / 2, op.gm6, op.gds1 + op.gds3, op.gds6 + op.gds7, c.temp,
+        n.step_v, n.accuracy, 3 * n.settle_s)
 
 
 def phase_margin_of(d: Description, pr: Prediction) -> float:

@@ -25,18 +25,19 @@ def last_outside(times, errors, level: float) -> float:
 
 
 def first_cut_error(pr: ota_prediction.Prediction, n: ota_prediction.Need, times):
-    """The first cut's error over the step: slew from the kicked start, then
-    the two-pole tail from the pair's linear range (loop.settling_time)."""
+    """The first cut's error over the step, negative short of the final
+    value as in the waveform: slew from the kicked start, then the two-pole
+    tail from the pair's linear range (loop.settling_time)."""
     times = np.asarray(times, dtype=float)
     start = ota_prediction.kick(n, pr.op.cin_f, n.cl_f + n.extra_load_f + pr.op.c1_f)[0]
     left = pr.linear_range_v / pr.beta
     error = start * n.step_v
     if pr.first_cut(n).slew_s == 0.0 or left >= error:
-        return start * loop.step_error(times, pr.crossover_hz, pr.p2_hz)
+        return -start * loop.step_error(times, pr.crossover_hz, pr.p2_hz)
     slewing = (error - left) / pr.slew_rate
     tail = left / n.step_v * loop.step_error(np.maximum(times - slewing, 0.0), pr.crossover_hz,
                                              pr.p2_hz)
-    return np.where(times < slewing, (error - pr.slew_rate * times) / n.step_v, tail)
+    return -np.where(times < slewing, (error - pr.slew_rate * times) / n.step_v, tail)
 
 
 def study(sizing: ota.Sizing, corner: simulate.Corner, folder: Path,
@@ -56,7 +57,7 @@ def study(sizing: ota.Sizing, corner: simulate.Corner, folder: Path,
 
     # draw the model and the first cut on one grid
     grid = np.linspace(0.0, min(t[-1], pr.network.end_s), 40001)
-    model, drive = transient.waveform(pr.network, grid)
+    model, drive, _ = transient.waveform(pr.network, grid)
     cut = first_cut_error(pr, n, grid)
     first_cut = pr.first_cut(n)
     zero = ota_prediction.zero_hz(sizing.description, pr.op, pr.cc_f, corner)
@@ -65,9 +66,10 @@ def study(sizing: ota.Sizing, corner: simulate.Corner, folder: Path,
         f"{figures['settling_time_0p1pct'] * 1e6:.3f} us, model {pr.settling.total_s * 1e6:.3f} us "
         f"(pair past its linear range until {pr.settling.slew_s * 1e6:.3f} us), first cut "
         f"{first_cut.total_s * 1e6:.3f} us (slew {first_cut.slew_s * 1e6:.3f} us)",
-        f"  farthest from the final value, steps: ngspice {1 + max(error.max(), 0.0):.3f}, model "
-        f"{1 + max(model.max(), 0.0):.3f}, first cut {1 + max(cut.max(), 0.0):.3f}; pair drive at "
-        f"most {np.abs(drive).max():.2f} of its linear range",
+        f"  farthest from the final value, steps: ngspice {np.abs(error).max():.3f}, model "
+        f"{np.abs(model).max():.3f}, first cut {np.abs(cut).max():.3f}; past it: ngspice "
+        f"{max(error.max(), 0.0):.3f}, model {max(model.max(), 0.0):.3f}, first cut "
+        f"{max(cut.max(), 0.0):.3f}; pair drive at most {np.abs(drive).max():.2f} of its linear range",
         f"  crossover {pr.crossover_hz / 1e3:.0f} kHz, second pole {pr.p2_hz / 1e3:.0f} kHz, "
         f"zero {zero / 1e3:.0f} kHz, slew rate {pr.slew_rate / 1e6:.3f} V/us",
         "  level     ngspice us  model us  first cut us",

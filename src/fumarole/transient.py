@@ -43,6 +43,8 @@ class Network:
     gm1: float
     stage2_a: float
     gm6: float
+    first_s: float               # the first stage's output conductance, gds1 + gds3
+    output_s: float              # the output's conductance, gds6 + gds7
     temp_c: float
     step_v: float                # differential output step
     accuracy: float
@@ -53,7 +55,7 @@ class Network:
         for name in ("cfb_f", "cs_f", "load_f", "c1_f", "cc_f", "rz_ohm", "tail_a", "gm1",
                      "stage2_a", "gm6", "step_v", "accuracy", "end_s"):
             _positive(name, getattr(self, name))
-        for name in ("cp_f", "cin_f"):
+        for name in ("cp_f", "cin_f", "first_s", "output_s"):
             _not_negative(name, getattr(self, name))
         if self.network not in ("cds", "sc"):
             raise ValueError(f"network {self.network!r} is neither cds nor sc")
@@ -122,7 +124,7 @@ def _system(net: Network) -> _System:
                 if q in nodes:
                     c[nodes[p], nodes[q]] -= value
 
-    # place each half's network; the sense capacitor's far plate steps
+    # place both halves
     for half, sign in (("a", 1.0), ("b", -1.0)):
         summing = f"x_{half}" if net.network == "cds" else f"in_{half}"
         plate = f"fb_{half}" if net.gate_ohm else summing
@@ -136,7 +138,7 @@ def _system(net: Network) -> _System:
         capacitor(f"out_{half}", "ground", net.load_f)
         injected[nodes[summing]] = -sign * net.step_v / 2 * net.cfb_f
 
-    # share the packet among the capacitors before the OTA answers
+    # share the packet
     inverse = np.linalg.inv(c)
     return _System(c, inverse, inverse @ injected, nodes)
 
@@ -153,7 +155,7 @@ def _solve(net: Network):
     gates = [(nodes[f"fb_{h}"], nodes[f"x_{h}"]) for h in "ab"] if net.gate_ohm else []
     size = len(nodes)
 
-    # fit the second stage's gm/ID with ln(1 + e^u)^2
+    # fit the second stage's law
     thermal = SLOPE_FACTOR * loop.BOLTZMANN * (net.temp_c + 273.15) / ELEMENTARY_CHARGE
     u0 = _ekv_start(net.gm6 / net.stage2_a, thermal)
     level0 = math.log1p(math.exp(u0))
@@ -166,6 +168,8 @@ def _solve(net: Network):
         i[first[1]] -= pair
         u = u0 + v[first] / (2 * thermal)
         i[outputs] += net.stage2_a * (1.0 - (np.logaddexp(0.0, u) / level0) ** 2)
+        i[first] -= net.first_s * v[first]
+        i[outputs] -= net.output_s * v[outputs]
         through = (v[first] - v[miller]) / net.rz_ohm
         i[first] -= through
         i[miller] += through
@@ -189,6 +193,8 @@ def _solve(net: Network):
         level = np.logaddexp(0.0, u)
         gm = net.stage2_a * level * expit(u) / (level0 ** 2 * thermal)
         j[outputs, first] -= gm
+        j[first, first] -= net.first_s
+        j[outputs, outputs] -= net.output_s
         g = 1.0 / net.rz_ohm
         j[first, first] -= g
         j[first, miller] += g
@@ -210,40 +216,48 @@ def _solve(net: Network):
     return solution, nodes, system
 
 
-def waveform(net: Network, times) -> tuple[np.ndarray, np.ndarray]:
-    """Error of the differential output over the step, and the pair's drive
-    gm1 vid / I_tail (beyond 1 it is past its linear range), at times."""
+def waveform(net: Network, times) -> tuple[np.ndarray, np.ndarray, float]:
+    """Error of the differential output from its value at end_s, over that
+    value; the pair's drive gm1 vid / I_tail (beyond 1 it is past its linear
+    range) at times; and the output at end_s over the step."""
     times = np.asarray(times, dtype=float)
     if np.any(times < 0) or np.any(times > net.end_s) or not np.all(np.isfinite(times)):
         raise ValueError(f"large-signal settling: times outside 0 to {net.end_s:g} s")
     solution, nodes, _ = _solve(net)
     v = solution.sol(times)
+    last = solution.sol(net.end_s)
+    final = last[nodes["out_a"]] - last[nodes["out_b"]]
     difference = v[nodes["out_a"]] - v[nodes["out_b"]]
     drive = net.gm1 * (v[nodes["in_a"]] - v[nodes["in_b"]]) / net.tail_a
-    return difference / net.step_v - 1.0, drive
+    return difference / final - 1.0, drive, final / net.step_v
 
 
-# Keep the drafts of one search: its paths share their settling networks.
+# Cache the solved networks, since the paths of one search share them.
 @lru_cache(maxsize=4096)
 def settling(net: Network) -> loop.Settling:
-    """Time after which the output stays within accuracy of its step, the
-    last instant the pair is past its linear range, and the input's kick."""
+    """Time after which the output stays within accuracy of its final
+    value, the last instant the pair is past its linear range, and the
+    input's kick."""
     solution, nodes, system = _solve(net)
     out_a, out_b, in_a, in_b = nodes["out_a"], nodes["out_b"], nodes["in_a"], nodes["in_b"]
 
-    def error(t):
-        v = solution.sol(t)
-        return (v[out_a] - v[out_b]) / net.step_v - 1.0
-
-    # scan, then bisect the last exit from the band
+    # Measure from the value at the end of the phase, as the agreement bench
+    # does.  The finite gain leaves the output short of the step.
     times = np.linspace(0.0, net.end_s, SCAN_POINTS)
     v = solution.sol(times)
-    errors = (v[out_a] - v[out_b]) / net.step_v - 1.0
+    final = v[out_a][-1] - v[out_b][-1]
+
+    def error(t):
+        v = solution.sol(t)
+        return (v[out_a] - v[out_b]) / final - 1.0
+
+    # bisect the last exit
+    errors = (v[out_a] - v[out_b]) / final - 1.0
     outside = np.nonzero(np.abs(errors) > net.accuracy)[0]
     total = 0.0
     if outside.size and outside[-1] >= SCAN_POINTS - SCAN_POINTS // 20:
-        # A draft still outside the band in the last twentieth never settles
-        # here; its time is infinite, which every limit refuses.
+        # Give a draft still outside the band in the last twentieth an
+        # infinite time, which every limit refuses.
         total = math.inf
     elif outside.size:
         low, high = times[outside[-1]], times[outside[-1] + 1]
@@ -255,7 +269,7 @@ def settling(net: Network) -> loop.Settling:
                 high = middle
         total = high
 
-    # find the pair's time past its linear range
+    # time the pair's slewing
     drive = np.abs(net.gm1 * (v[in_a] - v[in_b]) / net.tail_a)
     beyond = np.nonzero(drive > 1.0)[0]
     slew = float(times[beyond[-1]]) if beyond.size else 0.0

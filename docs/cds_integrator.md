@@ -150,13 +150,13 @@ the engine's input window of the OTA's pair (build/sizing/ota.txt).
 
 | corner | settling us, predicted | settling us, first edge | settling us, second edge | supply uA | full scale Vpp | INL % | vocm error mV | OTA input common mode V | window V |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 1.093 | 1.228 | 1.249 | 8.682 | 1.9345 | 0.0090 | 2.59 | 0.439 to 0.488 | 0.107 to 0.817 |
-| ss_hot | 1.325 | 1.462 | 1.527 | 8.453 | 1.9345 | 0.0038 | 2.48 | 0.483 to 0.539 | 0.162 to 0.743 |
-| ss_cold | 1.125 | 1.379 | 1.430 | 7.841 | 1.9345 | 0.0032 | 1.11 | 0.469 to 0.520 | 0.000 to 0.591 |
-| ff_hot | 1.322 | 1.060 | 1.083 | 9.256 | 1.9342 | 0.0290 | 3.98 | 0.386 to 0.433 | 0.202 to 1.029 |
-| ff_cold | 0.880 | 0.999 | 1.009 | 8.913 | 1.9342 | 0.0436 | 2.42 | 0.384 to 0.429 | 0.037 to 0.875 |
-| sf_cold | 1.058 | 1.294 | 1.340 | 7.807 | 1.9344 | 0.0073 | 1.61 | 0.407 to 0.453 | -0.112 to 0.535 |
-| fs_hot | 1.396 | 1.249 | 1.257 | 8.967 | 1.9305 | 0.0060 | 0.64 | 0.451 to 0.496 | 0.353 to 0.924 |
+| tt | 1.105 | 1.228 | 1.249 | 8.682 | 1.9345 | 0.0090 | 2.59 | 0.439 to 0.488 | 0.107 to 0.817 |
+| ss_hot | 1.343 | 1.462 | 1.527 | 8.453 | 1.9345 | 0.0038 | 2.48 | 0.483 to 0.539 | 0.162 to 0.743 |
+| ss_cold | 0.907 | 1.379 | 1.430 | 7.841 | 1.9345 | 0.0032 | 1.11 | 0.469 to 0.520 | 0.000 to 0.591 |
+| ff_hot | 1.312 | 1.060 | 1.083 | 9.256 | 1.9342 | 0.0290 | 3.98 | 0.386 to 0.433 | 0.202 to 1.029 |
+| ff_cold | 0.895 | 0.999 | 1.009 | 8.913 | 1.9342 | 0.0436 | 2.42 | 0.384 to 0.429 | 0.037 to 0.875 |
+| sf_cold | 1.023 | 1.294 | 1.340 | 7.807 | 1.9344 | 0.0073 | 1.61 | 0.407 to 0.453 | -0.112 to 0.535 |
+| fs_hot | 1.171 | 1.249 | 1.257 | 8.967 | 1.9305 | 0.0060 | 0.64 | 0.451 to 0.496 | 0.353 to 0.924 |
 
 Every binding row of the integrator and the own row vocm_err are met on the
 schematic at every corner.  They stay open in signoff/pending until the
@@ -166,11 +166,13 @@ run: the staircase after the release reaches full scale and settles there,
 and the OTA input common mode keeps 75 mV from the window's upper edge.
 
 Against the later of the two edges, the engine's settling prediction is
-within 13.2 % of the bench at tt, ss_hot, ff_cold and fs_hot.  It reads 21 %
-short at ss_cold and sf_cold and 22 % long at ff_hot.  The first cut, the
-prediction before the large-signal model, read 34 % short and 33 % long
-there.  tests/test_integrator_decks.py holds the prediction to 25 % at tt.
-At the cold corners the prediction still gives no margin to size against.
+within 12 % of the bench at tt, ss_hot, ff_cold and fs_hot.  It reads 37 %
+short at ss_cold, 24 % short at sf_cold and 21 % long at ff_hot.  The first
+cut, the prediction before the large-signal model, read 34 % short at both
+cold corners and 33 % long at ff_hot.  tests/test_integrator_decks.py holds
+the prediction to 25 % at tt.  At the cold corners the integ bench, with the
+cmfb in place, settles its last part more slowly than the model, and the
+prediction gives no margin to size against there.
 
 ### Gain spread
 

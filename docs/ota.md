@@ -401,7 +401,7 @@ tolerance is the 25 % of specs/agreement.toml.  A miss must stand in
 signoff/pending as `fumarole:agree:DESIGN/CORNER/QUANTITY`, and a listed row
 that agrees fails the check.  CI prints the whole table.  In the `make agree`
 run of this commit's CI, all 140 quantities agree.  Every gm, UGF and
-noise figure lands within 7 %, and every settling time within 23 %.
+noise figure lands within 7 %, and every settling time within 13 %.
 
 ### The settling model
 
@@ -416,71 +416,76 @@ these parts.
 | input pair | the tail current times tanh(gm1 vid / I_tail), into the first stage's node and its capacitance |
 | Miller branch | Cc behind the nulling resistor at the corner's res_xhigh_po value |
 | second stage | a device current of ln(1 + e^u)^2, fitted to gm6/ID at its bias, against a fixed source of the bias current |
+| conductances | gds1 + gds3 on the first stage's node, gds6 + gds7 on each output |
 
 The kick therefore moves the output and the first stage's node together
 through Cc, and the second stage pulls the output back at its own rate.  The
 pair's current compresses gradually as its input leaves the linear range,
 and the class-A second stage pulls an output down harder than its source
-pulls the other up.  The model holds no common-mode loop.  The outputs'
-common mode settles through the second stage's own Miller loop.
+pulls the other up.  The settling time runs to the last exit from 0.1 % of
+the value at the end of the phase, as the agreement bench measures it, since
+the finite gain leaves the output short of the ideal step.  The model holds
+no common-mode loop.  The outputs' common mode settles through the second
+stage's own Miller loop.
 
 The sizing still asks the crossover from the first cut: slew, then two
 poles started at the kicked error (`loop.settling_requirements`).  A draft
 must then settle in its share at every corner by the longer of the first cut
-and the model (`ota.sizing_settling`).  Both OTAs keep their sizings, since
-ota2's is the same by either form, and this OTA's is set by the first cut
-at ff_hot, where it is the longer.  Sized by the model alone, this OTA would
-take seven second-stage units instead of eight
-and 11 second-stage fingers, which the drawn cross-quad can't hold, and the
-drawn OTA and the integrator would need a new sign-off.
+and the model (`ota.sizing_settling`).  ota2 sizes the same by either form.
+This OTA is set by the first cut at ff_hot, where the first cut is the
+longer.  Sized by the model alone, this OTA would take seven second-stage
+units instead of eight and 7.86 uA instead of 8.38 uA at tt, and settle in
+1.45 us at its slowest corner against the 1.5 us share.  Its second stage
+would take 11 fingers, which the drawn cross-quad can't hold, and the drawn
+OTA and the integrator would need a new sign-off.
 
 ### The settling model against the waveform
 
 `python -m fumarole.settling_study DESIGN CORNER...` runs the agreement bench
 at each corner and prints the last instant the settling waveform lies
 outside each error level.  Beside it stand the model's waveform and the
-first cut's.  Before this model, the first cut was the prediction.  The
-first cut counted the kick on the slow mode, so it started the whole
-two-pole response 1.5 steps (ota2) and 3.5 steps (this OTA) from the final
-value, where ngspice's output never went more than 1.12 and 1.34 steps away.
-It also switched from slewing to linear settling where the pair's current
-compresses gradually.
+first cut's.  Before this model, the first cut was the prediction.
+
+In the bench the packet kicks ota2's output 1.545 steps from its final value
+and this OTA's 3.557 steps, within the first 1.3 ns (ff_hot and tt).  The
+first cut's kick gives 1.503 and 3.512.  The second stage pulls the output
+back inside one step after about 112 ns in both, while the slow mode has hardly
+begun.  The first cut starts the whole two-pole response at the kicked
+error instead, and it switches from slewing to linear settling where the
+pair's current compresses gradually.  The model follows the kick to 1.554
+and 3.595 steps and comes back inside one step at 118 and 112 ns.
 
 The table gives the settling errors against ngspice before and after the
 model, as counts of the seven corners within 15 % and the worst error.  The
 errors before come from the settling study on the sizings of commit 6815ea2.
-The errors after come from the `make agree` run of this commit's CI.
-low_noise is sized again by the longer of the two forms, and the others keep
-their sizings.
+The errors after come from the `make agree` run of this commit's CI, on the
+same sizings.
 
 | OTA | within 15 %, before | worst, before | within 15 %, after | worst, after |
 |---|---|---|---|---|
-| ota | 7 | -14.2 % at ss_hot | 6 | +22.7 % at sf_cold |
-| ota2 | 4 | +24.5 % at ff_hot | 7 | -9.3 % at sf_cold |
-| fastest_clock | 2 | +25.8 % at ff_cold | 4 | +20.7 % at ff_cold |
-| large_caps | 1 | +32.9 % at tt | 6 | +21.3 % at tt |
-| low_noise | 5 | -18.3 % at ss_cold | 7 | -13.2 % at ss_cold |
+| ota | 7 | -14.2 % at ss_hot | 7 | +3.2 % at fs_hot |
+| ota2 | 4 | +24.5 % at ff_hot | 7 | -12.3 % at tt |
+| fastest_clock | 2 | +25.8 % at ff_cold | 7 | +3.6 % at ff_cold |
+| large_caps | 1 | +32.9 % at tt | 7 | +5.1 % at tt |
+| low_noise | 5 | -18.3 % at ss_cold | 7 | -9.3 % at sf_cold |
 
-In all, 30 of the 35 settling times lie within 15 %, against 19 before.  The
-five outside are all the model's longer ones, ota at sf_cold, fastest_clock
-at ss_cold, ff_cold and fs_hot, and large_caps at tt.  In each the model
-follows ngspice down to 0.2 % of the step within 6 %.  After ngspice settles
-to 0.1 %, its last ringing lobe peaks at 0.091 to 0.098 % of the step, just
-inside the band.  The model's lobe peaks at 0.14 to 0.18 %, so it leaves the
-band once more and settles a lobe later.  The model's last lobes are a
-little less damped than the circuit's.  It leaves out the second stage's
-gate-drain capacitance, the devices' overlap capacitances and the outputs'
-finite resistance.  Which of them damps the circuit's last lobe was not
-studied.  These errors stay inside the agreement's 25 %, and they fall on the
-long side, where they cost margin and not a missed row.
+All 35 settling times lie within 15 %, against 19 before.  The outputs'
+conductances damp the last ringing lobe near the 0.1 % band.  Without them,
+in the model of commit eb0ca83, five times ran 16 to 23 % long.  Their last
+lobe peaked at 0.14 to 0.18 % of the step, where ngspice's stays under
+0.1 %.  The 0.1 % time is sensitive to such a lobe, so
+the settling study prints every level from 50 % down.  ota2 at tt, the worst
+after, crosses 50 %, 1 % and 0.2 % within 3 % of ngspice.  At 5 % and at
+0.1 % ngspice's waveform has one more lobe outside the band than the
+model's, so its last 0.1 % comes 0.15 us later.
 
 The agreement bench holds the common mode with an ideal loop of 0.3 V/V
-(`benches.CM_GAIN`).  Its waveforms at the cold corners settle slowly from
-5 % of the step to 0.1 %, and the bench's loop gain moves that part.  With the
+(`benches.CM_GAIN`), and its gain moves the cold corners' times.  With the
 study's option `--cm-gain`, ota2's sizing at ss_cold settles in 1.130, 1.202
-and 2.371 us at 0.03, 0.3 and 3 V/V.  The model leaves out a common-mode loop.
-The bench's ideal loop is not the cmfb that the integrator uses, and a model
-that copies it predicts the bench and not the circuit.
+and 2.371 us at 0.03, 0.3 and 3 V/V.  The model leaves out a common-mode loop
+and lands 4.3 % short of the 0.3 V/V run there.  The bench's ideal loop is
+not the cmfb that the integrator uses, and a model that copies it would
+predict the bench and not the circuit.
 
 The nulling zero is no part of these errors.  It sits at 29 MHz and above,
 nearly thirty times the crossover or more.
