@@ -9,7 +9,7 @@ export OMP_NUM_THREADS := 1
 COMPILER := $(wildcard src/fumarole/*.py src/fumarole/templates/*)
 ENGINE := src/fumarole/ota.py src/fumarole/ota_cell.py src/fumarole/ota_prediction.py \
 	src/fumarole/loop.py src/fumarole/devices.py src/fumarole/spec.py src/fumarole/simulate.py \
-	src/fumarole/kit.py src/fumarole/models.py
+	src/fumarole/kit.py src/fumarole/models.py src/fumarole/transient.py
 
 # the integrator's arrays
 ARRAYS := cfb_array cmfb_caps hold_caps
