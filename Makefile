@@ -11,8 +11,10 @@ ENGINE := src/fumarole/ota.py src/fumarole/ota_cell.py src/fumarole/ota_predicti
 	src/fumarole/loop.py src/fumarole/devices.py src/fumarole/spec.py src/fumarole/simulate.py \
 	src/fumarole/kit.py src/fumarole/models.py src/fumarole/transient.py
 
-# the integrator's arrays
-ARRAYS := cfb_array cmfb_caps hold_caps
+# the integrator's arrays: its capacitors, and its switches as one array a
+# role and device kind
+ARRAYS := cfb_array cmfb_caps hold_caps \
+	$(foreach r,sample hold integrate drive reset,$(foreach k,nfet pfet,cds_$(r)_$(k)))
 VIEWS := $(foreach c,$(ARRAYS),build/spice/$(c).spice build/gds/$(c).gds build/lef/$(c).lef)
 
 # the OTAs, sized from the device tables into build/sizing and committed to designs/
@@ -59,7 +61,7 @@ DRAWN_VIEWS := $(foreach c,$(DRAWN),build/spice/$(c).spice build/gds/$(c).gds bu
 
 views: $(VIEWS) $(OTA_VIEWS) $(DRAWN_VIEWS) build/spice/cds_integrator.spice
 
-$(VIEWS) &: $(COMPILER) designs/integrator.py specs/integrator.toml | $(PYTHON)
+$(VIEWS) &: $(COMPILER) designs/integrator.py designs/cds_switches.json specs/integrator.toml | $(PYTHON)
 	$(PYTHON) -m fumarole build $(ARRAYS)
 
 case-views: $(CASE_VIEWS) $(MOS_CASE_VIEWS) $(RES_CASE_VIEWS)

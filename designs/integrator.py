@@ -4,7 +4,7 @@ from __future__ import annotations
 
 from pathlib import Path
 
-from fumarole import arrays, loop, ota, spec
+from fumarole import arrays, loop, mos, ota, spec, switches
 
 ROOT = Path(__file__).resolve().parent.parent
 SPEC = ROOT / "specs/integrator.toml"
@@ -148,3 +148,46 @@ SWITCHES = (
     ("reset_n", "cfb_n_top", "reset_n", "rst", "reset"),
     ("reset_n_ph1", "reset_n", "vicm", "ph1", "reset"),
 )
+
+
+# ---- switch arrays ---------------------------------------------------------
+
+SWITCH_SIZES = ROOT / "designs/cds_switches.json"
+
+
+def twin(gate: str) -> str:
+    """The gate of the other half: each p and n of the name swapped."""
+    swaps = {"p": "n", "n": "p", "outp": "outn", "outn": "outp"}
+    return "_".join(swaps.get(part, part) for part in gate.split("_"))
+
+
+def switch_array(role: str, kind: str) -> mos.MosArray:
+    """One role's devices of one kind: half p's gates in the table's order,
+    a gate of both halves in the middle, then half n's twins mirrored."""
+    gates = [s for s in SWITCHES if s[4] == role]
+    names = [g[0] for g in gates]
+    first = [n for n in names if twin(n) != n and names.index(n) < names.index(twin(n))]
+    order = first + [n for n in names if twin(n) == n] + [twin(n) for n in reversed(first)]
+
+    # Take as the drain the terminal that fewer of the role's gates share, so
+    # that no two devices of the array drain into one net.
+    shared: dict[str, int] = {}
+    for _, a, b, _, _ in gates:
+        shared[a] = shared.get(a, 0) + 1
+        shared[b] = shared.get(b, 0) + 1
+    members = {}
+    for name, a, b, clock, _ in gates:
+        drain, source = (b, a) if shared[b] < shared[a] else (a, b)
+        members[name] = mos.Member(name, 1, drain, clock if kind == "nfet" else f"{clock}_b", source)
+
+    # size every finger as the role's gate
+    gate = switches.from_json(SWITCH_SIZES).roles[role]
+    w, l = (gate.w_nfet, gate.l_nfet) if kind == "nfet" else (gate.w_pfet, gate.l_pfet)
+    return mos.MosArray(cell=f"cds_{role}_{kind}", device=kind, w=w, l=l, pattern="interdigitated",
+                        members=tuple(members[n] for n in order), centred=False, mirrored=True,
+                        source="designs/cds_switches.json")
+
+
+SWITCH_ARRAYS = {f"cds_{role}_{kind}": (lambda role=role, kind=kind: switch_array(role, kind))
+                 for role in switches.ROLES for kind in ("nfet", "pfet")}
+ARRAYS.update(SWITCH_ARRAYS)

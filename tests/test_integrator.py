@@ -6,7 +6,7 @@ from types import SimpleNamespace
 
 import pytest
 
-from fumarole import arrays, descriptions, integrator, netlist, switches
+from fumarole import arrays, descriptions, integrator, mos, netlist, switches
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -114,3 +114,42 @@ def test_committed_netlist_is_the_built_one():
     committed = ROOT / "views/spice/cds_integrator.spice"
     assert built.is_file(), "make views writes build/spice/cds_integrator.spice"
     assert committed.read_text() == built.read_text()
+
+
+# ---- switch arrays -----------------------------------------------------------
+
+@pytest.mark.parametrize("gate, twin", [("sample_p", "sample_n"), ("drv1_p_ph1", "drv1_n_ph1"),
+                                        ("reset_outp", "reset_outn"), ("reset_p_ph1", "reset_n_ph1"),
+                                        ("reset_out_ph1", "reset_out_ph1")])
+def test_twin_swaps_the_halves(gate, twin):
+    assert DESIGN.twin(gate) == twin
+    assert DESIGN.twin(twin) == gate
+
+
+@pytest.mark.parametrize("kind", ["nfet", "pfet"])
+def test_each_gate_stands_once_in_its_roles_array(kind):
+    sizes = switches.from_json(ROOT / "designs/cds_switches.json")
+    found = {}
+    for role in switches.ROLES:
+        array = DESIGN.SWITCH_ARRAYS[f"cds_{role}_{kind}"]()
+        gate = sizes.roles[role]
+        assert (array.w, array.l) == ((gate.w_nfet, gate.l_nfet) if kind == "nfet" else (gate.w_pfet, gate.l_pfet))
+        for m in array.members:
+            assert m.name not in found, f"{m.name} stands in two arrays"
+            found[m.name] = (role, m)
+    print(f"{kind}: {len(found)} gates in {len(switches.ROLES)} arrays")
+    assert sorted(found) == sorted(s[0] for s in DESIGN.SWITCHES)
+    for name, a, b, clock, role in DESIGN.SWITCHES:
+        placed, m = found[name]
+        assert placed == role
+        assert {m.drain, m.source} == {a, b}
+        assert m.gate == (clock if kind == "nfet" else f"{clock}_b")
+        assert m.fingers == 1
+
+
+@pytest.mark.parametrize("cell", sorted(DESIGN.SWITCH_ARRAYS))
+def test_switch_array_mirrors_half_n_from_half_p(cell):
+    row = mos.place(DESIGN.SWITCH_ARRAYS[cell]()).rows[0]
+    print(f"{cell}: " + " ".join(f.member for f in row))
+    for finger, image in zip(row, reversed(row)):
+        assert image.member == (DESIGN.twin(finger.member) if finger.member != mos.DUMMY else mos.DUMMY)

@@ -264,3 +264,59 @@ def test_four_row_cross_quad_needs_fingers_divisible_by_eight(fingers, passes):
         print(f"{m.name}: mean row {sum(rows) / len(rows):.2f}, mean column {sum(columns) / len(columns):.2f}")
         assert sum(rows) / len(rows) == pytest.approx(1.5)
         assert sum(columns) / len(columns) == pytest.approx((len(placement.rows[0]) - 1) / 2)
+
+
+# ---- mirrored arrays -----------------------------------------------------------
+
+def mirrored_switches(*fingers: int) -> mos.MosArray:
+    """Two gates of half p, one of both halves, and half n's twins."""
+    members = (mos.Member("sa_p", 1, drain="ap", gate="ph", source="common"),
+               mos.Member("sb_p", 1, drain="xp", gate="ph", source="bp"),
+               mos.Member("bridge", 1, drain="bp", gate="ph", source="bn"),
+               mos.Member("sb_n", 1, drain="xn", gate="ph", source="bn"),
+               mos.Member("sa_n", 1, drain="an", gate="ph", source="common"))
+    if fingers:
+        members = tuple(dataclasses.replace(m, fingers=n) for m, n in zip(members, fingers))
+    return mos.MosArray(cell="mirrored", device="nfet", w=0.42, l=0.5, pattern="interdigitated",
+                        members=members, centred=False, mirrored=True)
+
+
+@pytest.mark.parametrize("fingers", [(1, 1, 1, 1, 1), (2, 1, 1, 1, 2), (1, 2, 3, 2, 1)])
+def test_mirrored_array_stands_mirrored_about_its_centre(fingers):
+    array = mirrored_switches(*fingers)
+    twins = mos.twin_nets(array)
+    names = [m.name for m in array.members]
+    twin_member = dict(zip(names, reversed(names)), dummy="dummy")
+    row = mos.place(array).rows[0]
+    print(" ".join(f"{f.left}|{f.member}|{f.right}" for f in row))
+    for finger, image in zip(row, reversed(row)):
+        assert image.member == twin_member[finger.member]
+        assert (image.left, image.gate, image.right) == \
+            (twins[finger.right], twins[finger.gate], twins[finger.left])
+
+
+@pytest.mark.parametrize("fingers", [(2, 1, 1, 1, 2), (1, 2, 3, 2, 1)])
+def test_mirrored_array_keeps_each_finger(fingers):
+    placement = mos.place(mirrored_switches(*fingers))
+    counts = collections.Counter(f.member for f in placement.fingers if f.member != mos.DUMMY)
+    print(dict(counts))
+    assert [counts[m.name] for m in placement.array.members] == list(fingers)
+
+
+MIRRORED_GARBLED = [
+    ("twins of 2 and 1 fingers", mirrored_switches(2, 1, 1, 1, 1), "twins sa_p and sa_n have 2 and 1"),
+    ("twins of 1 and 2 fingers", mirrored_switches(1, 1, 1, 1, 2), "twins sa_p and sa_n have 1 and 2"),
+    ("net with two twins", dataclasses.replace(mirrored_switches(), members=(
+        *mirrored_switches().members[:3],
+        dataclasses.replace(mirrored_switches().members[3], source="cn"),
+        mirrored_switches().members[4])), "has the twins"),
+    ("two rows", dataclasses.replace(mirrored_switches(), rows=2), "on one row"),
+    ("cross_quad", dataclasses.replace(PAIR, mirrored=True), "interdigitated"),
+]
+
+
+@pytest.mark.parametrize("what, array, says", MIRRORED_GARBLED, ids=[g[0] for g in MIRRORED_GARBLED])
+def test_garbled_mirrored_description_fails(what, array, says):
+    with pytest.raises(DescriptionError, match=re.escape(says)) as error:
+        mos.place(array)
+    print(f"{what}: {error.value}")

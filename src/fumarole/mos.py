@@ -42,6 +42,7 @@ class MosArray:
     rows: int = 0                 # 0: the pattern's own, two for cross_quad, one for interdigitated
     source: str = ""              # where the sizes came from, for the netlist header
     centred: bool = True          # False lets several members share the middle (bias devices)
+    mirrored: bool = False        # True: member i and member N-1-i are twins, drawn mirrored
 
     @property
     def kit_device(self) -> kit.MosDevice:
@@ -99,6 +100,9 @@ class MosArray:
             raise DescriptionError(f"{self.cell}: rows must be a whole number, or 0 for the "
                                    f"pattern's own, got {self.rows!r}")
 
+        if self.mirrored:
+            twin_nets(self)
+
         # Each drain belongs to one member, so that no diffusion joins two members' drains.
         drains = [m.drain for m in self.members]
         repeated = sorted({net for net in drains if drains.count(net) > 1})
@@ -124,6 +128,30 @@ class MosArray:
         if not (self.rows in (0, 2) or (isinstance(self.rows, int) and self.rows > 0 and self.rows % 4 == 0)):
             raise DescriptionError(f"{self.cell}: cross_quad draws two rows or a multiple of four, "
                                    f"the description asks {self.rows!r}")
+
+
+def twin_nets(array: MosArray) -> dict[str, str]:
+    """Each net of a mirrored array and its twin: member i's drain, gate and
+    source against those of member N-1-i.  A net with two twins, or twins of
+    unequal finger counts, is refused."""
+    if array.pattern != "interdigitated" or array.row_count != 1:
+        raise DescriptionError(f"{array.cell}: a mirrored array is interdigitated on one row")
+    members = array.members
+    nets: dict[str, str] = {array.rail: array.rail}
+    for i, m in enumerate(members):
+        other = members[len(members) - 1 - i]
+        if m.fingers != other.fingers:
+            raise DescriptionError(f"{array.cell}: twins {m.name} and {other.name} have "
+                                   f"{m.fingers} and {other.fingers} fingers")
+
+        # A single finger in the middle is its own mirror with drain and source swapped.
+        ends = ((m.drain, other.source), (m.source, other.drain)) if m is other and m.fingers % 2 \
+            else ((m.drain, other.drain), (m.source, other.source))
+        for net, twin in ((m.gate, other.gate), *ends):
+            if nets.setdefault(net, twin) != twin:
+                raise DescriptionError(f"{array.cell}: net {net} has the twins {nets[net]} and "
+                                       f"{twin}; the members are not mirrored halves")
+    return nets
 
 
 # ---- placement -------------------------------------------------------------
@@ -234,6 +262,33 @@ def interdigitated_units(array: MosArray) -> list[Unit]:
     return left + centre + left[::-1]
 
 
+def _units(m: Member) -> list[Unit]:
+    return [Unit(m, 2)] * (m.fingers // 2) + ([Unit(m, 1)] if m.fingers % 2 else [])
+
+
+def _mirrored_row(array: MosArray) -> list[tuple[str, str, str, str]]:
+    """The first half's members laid left to right, the middle member if
+    their count is odd, then the first half mirrored onto its twins.  The
+    middle member is its own mirror under the twins of twin_nets."""
+    nets = twin_nets(array)
+    members = array.members
+    half = len(members) // 2
+    twins = {m.name: members[len(members) - 1 - i].name for i, m in enumerate(members)}
+    twins[DUMMY] = DUMMY
+    middle = [u for m in members[half:len(members) - half] for u in _units(m)]
+
+    # lay the first half and the middle, without the right end dummy
+    laid = _lay_row([u for m in members[:half] for u in _units(m)] + middle, array.rail)[:-1]
+    left = laid[:len(laid) - sum(u.size for u in middle)]
+    mirrored = [(twins[member], nets[right], nets[gate], nets[left_net])
+                for member, left_net, gate, right in reversed(left)]
+
+    # part the halves by a dummy where they meet on two nets
+    if laid[-1][3] != mirrored[0][1]:
+        laid.append((DUMMY, laid[-1][3], array.rail, mirrored[0][1]))
+    return laid + mirrored
+
+
 def place(array: MosArray) -> Placement:
     array.validate()
     placement = Placement(array)
@@ -248,6 +303,8 @@ def place(array: MosArray) -> Placement:
 
         # stack the two orders as BA over AB, or BA, AB, AB, BA on each four rows
         laid = [_lay_row(top if r % 4 in (1, 2) else bottom, rail) for r in range(rows)]
+    elif array.mirrored:
+        laid = [_mirrored_row(array)]
     else:
         units = interdigitated_units(array)
         rows = array.row_count

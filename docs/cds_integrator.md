@@ -81,6 +81,42 @@ the nfets' channel charge goes uncompensated.  The two halves inject alike,
 so that charge moves the common mode.  Only its mismatch reaches the
 differential output (see "Offset" below).
 
+### Switch arrays
+
+The MOS compiler draws the switches as ten arrays, one for each role and
+device kind (`switch_array` in designs/integrator.py, docs/mos_arrays.md).
+Each array holds both halves on one row.  Half p's gates stand in the
+order of the switch table, a gate of both halves stands in the middle, and
+half n's twins follow mirrored, so each net of half p has a twin in half n
+of equal length and equal neighbours.  Each gate is one finger of its role's
+W, and end dummies and a tap ring close each array as in the OTA.  The
+drain of each finger is the terminal that fewer of the role's gates share,
+so that no two fingers drain into one net.
+
+`make views` builds them from designs/cds_switches.json, and signoff's run of
+this commit finds drc, lvs, pex and lef clean on every one.  The areas come
+from that run.
+
+| array | gates | W / L um | fingers and dummies | area um2 |
+|---|---|---|---|---|
+| cds_sample_nfet | sample_p, sample_n | 1.14 / 0.5 | 2 and 3 | 53.3 |
+| cds_sample_pfet | sample_p, sample_n | 1.14 / 0.35 | 2 and 3 | 49.2 |
+| cds_hold_nfet | hold_p, hold_n | 3.91 / 0.5 | 2 and 3 | 79.2 |
+| cds_hold_pfet | hold_p, hold_n | 3.91 / 0.35 | 2 and 3 | 72.8 |
+| cds_integrate_nfet | integrate_p, integrate_n | 2.31 / 0.5 | 2 and 3 | 66.9 |
+| cds_integrate_pfet | integrate_p, integrate_n | 2.31 / 0.35 | 2 and 3 | 61.6 |
+| cds_drive_nfet | the eight drive gates | 0.57 / 0.5 | 8 and 9 | 212.2 |
+| cds_drive_pfet | the eight drive gates | 0.57 / 0.35 | 8 and 9 | 182.9 |
+| cds_reset_nfet | the seven reset gates | 0.42 / 0.5 | 7 and 8 | 162.2 |
+| cds_reset_pfet | the seven reset gates | 0.42 / 0.35 | 7 and 8 | 140.9 |
+
+The middle dummy of sample, hold and integrate stands between the twin
+nets of the two halves, X of half p and X of half n for sample.  Its gate
+sits on the rail, so it is off and leaks as an open switch does.  The
+integrator's netlist still places each gate as its own pair of devices and
+holds none of these dummies, and the integrator's rows are judged on it
+until the top cell is drawn.
+
 ### Clocks
 
 The benches drive the clocks from benches/clocks.inc.  The period is

@@ -21,6 +21,7 @@ An array is a `MosArray` with these fields.
 | rows | rows of an interdigitated array (default one); a cross-quad has two, or a multiple of four |
 | source | where the sizes came from, for the netlist's header |
 | centred | True (the default) lets one member only own the middle of an interdigitated array |
+| mirrored | True draws member i and member N-1-i as mirrored twins about the array's centre |
 
 A member has a name, a finger count and the nets of its drain, gate and
 source.  Its body is the rail: vssa for an nfet array and vdda for a pfet
@@ -75,7 +76,19 @@ move off the centre by up to half the middle's length.  With more than one row, 
 equal length, and each row below the middle is mirrored into its image row
 above.
 
-Each member's centroid lies at the array centre within one poly pitch.
+A mirrored array holds two halves of a differential circuit on one row.
+You list half p's members, then a member of both halves if there is one,
+then half n's twins in reverse order.  The compiler lays the first half and
+the middle member, and draws the second half as their mirror image, each
+finger on its twin's nets.  It pairs member i's drain, gate and source with
+those of member N-1-i, and refuses twins of unequal finger counts and a net
+with two twins.  A middle member of an odd finger count swaps its drain and
+source in the mirror.  The CDS integrator's switch arrays use it
+(docs/cds_integrator.md).  A mirrored array keeps each twin's centroid at the
+image of the other's, not at the centre.
+
+In a cross-quad and in an interdigitated array that is not mirrored, each
+member's centroid lies at the array centre within one poly pitch.
 Every finger has a dummy or another finger on both sides, so all of them see
 the same neighbours.
 
