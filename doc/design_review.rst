@@ -8,8 +8,10 @@ release-1 plan*, CM-1 to CM-3 in its section "Review of the common-mode
 loop (second round on the changed plan)", and the corrected DR-1 with EM-1 to
 EM-4 in its section "Emulator mismatch (third round, on the changed plan)".
 R2-1 and R2-2 come from the second review of the plan, a reading of the plan
-and the specification with nothing simulated, and a cell that says "open:"
-names the row of signoff/pending that keeps the part not built yet.
+and the specification with nothing simulated.  DI-1, DI-3 and DI-4 come from
+the notes' section "The drawn integrator (fourth round, on section 9 of the plan)".
+A cell that says "open:" names the row of signoff/pending that keeps the part
+not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -229,3 +231,26 @@ names the row of signoff/pending that keeps the part not built yet.
      - ``make check-floating``, ``tests/test_floating.py`` and
        ``tests/test_arrays.py::test_ngspice_ratio_at_each_corner``, which
        fails on a singular matrix.
+   * - DI-1 Charge at the OTA input weighs M times charge at X
+     - Serious
+     - The integrator's switches are drawn as arrays, the hold gates in
+       their own array.
+       The top cell, with the hold gates and hold_caps against the OTA's
+       input pair and the coupling check weighting the OTA input by M, is
+       not drawn yet.
+     - ``tests/test_integrator.py::test_each_gate_stands_once_in_its_roles_array``.
+       open: ``fumarole:cell:cds_integrator``.
+   * - DI-3 The middle-node bound was measured on the array alone
+     - Minor
+     - Not fixed yet.
+       The middle-node row is held on cfb_array alone until the top cell,
+       with its met5 keep-out over every bridge, is drawn.
+     - ``make check-parasitics`` on cfb_array.
+       open: ``fumarole:cell:cds_integrator``.
+   * - DI-4 The drive row leaves its offset share unbudgeted
+     - Minor
+     - The drive gates of each half stand as mirrored twins in one array a
+       device kind, half n the mirror of half p.
+       The plates' routes in the top cell are not drawn yet.
+     - ``tests/test_integrator.py::test_switch_array_mirrors_half_n_from_half_p``.
+       open: ``fumarole:cell:cds_integrator``.
