@@ -184,7 +184,7 @@ def switch_array(role: str, kind: str) -> mos.MosArray:
     gate = switches.from_json(SWITCH_SIZES).roles[role]
     w, l = (gate.w_nfet, gate.l_nfet) if kind == "nfet" else (gate.w_pfet, gate.l_pfet)
     return mos.MosArray(cell=f"cds_{role}_{kind}", device=kind, w=w, l=l, pattern="interdigitated",
-                        members=tuple(members[n] for n in order), centred=False, mirrored=True,
+                        members=tuple(members[n] for n in order), mirrored=True,
                         source="designs/cds_switches.json")
 
 

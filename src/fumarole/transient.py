@@ -3,7 +3,6 @@
 from __future__ import annotations
 
 import math
-import numbers
 from dataclasses import dataclass
 from functools import lru_cache
 
@@ -12,6 +11,7 @@ from scipy.integrate import solve_ivp
 from scipy.special import expit
 
 from . import loop
+from .loop import _not_negative, _positive
 
 ELEMENTARY_CHARGE = 1.602176634e-19
 # points of the first scan for the last exit from the band
@@ -69,20 +69,6 @@ class Network:
             raise ValueError(f"temp_c = {self.temp_c!r} is not a temperature")
 
 
-def _positive(name: str, value) -> float:
-    if isinstance(value, bool) or not isinstance(value, numbers.Real) or not math.isfinite(value) \
-            or value <= 0:
-        raise ValueError(f"{name} = {value!r} must be a positive number")
-    return float(value)
-
-
-def _not_negative(name: str, value) -> float:
-    if isinstance(value, bool) or not isinstance(value, numbers.Real) or not math.isfinite(value) \
-            or value < 0:
-        raise ValueError(f"{name} = {value!r} must be a number, not negative")
-    return float(value)
-
-
 def _ekv_start(gm_over_id: float, thermal_v: float) -> float:
     """Normalised gate drive u0 where ln(1 + e^u)^2 has the given gm/ID;
     the deep subthreshold end where gm/ID reaches 1 / (n UT)."""
@@ -101,7 +87,6 @@ def _ekv_start(gm_over_id: float, thermal_v: float) -> float:
 
 @dataclass
 class _System:
-    capacitance: np.ndarray
     inverse: np.ndarray
     start: np.ndarray
     nodes: dict
@@ -140,7 +125,7 @@ def _system(net: Network) -> _System:
 
     # share the packet
     inverse = np.linalg.inv(c)
-    return _System(c, inverse, inverse @ injected, nodes)
+    return _System(inverse, inverse @ injected, nodes)
 
 
 def _solve(net: Network):
