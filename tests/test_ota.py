@@ -9,7 +9,7 @@ from pathlib import Path
 
 import pytest
 
-from fumarole import cmfb_prediction, ota, ota_cell, ota_prediction, simulate
+from fumarole import cmfb_prediction, loop, ota, ota_cell, ota_prediction, simulate
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches/ota.sp"
@@ -515,3 +515,19 @@ def test_refusal_reads_a_stopped_draft_over_the_current(sized_second, corners, o
     text, miss = ota.refusal(n, [stopped, lost][::order], False)
     print(text)
     assert miss.limit in ("noise", "settling")
+
+
+SETTLED = loop.Settling(total_s=1e-6, slew_s=0.0, linear_s=1e-6, input_step_v=0.1)
+
+
+@pytest.mark.parametrize("model_us, first_cut_us", [(1.2, 1.4), (1.4, 1.2)])
+def test_a_draft_settles_by_the_longer_of_the_model_and_the_first_cut(model_us, first_cut_us):
+    class Draft:
+        settling = dataclasses.replace(SETTLED, total_s=model_us * 1e-6)
+
+        def first_cut(self, n):
+            return dataclasses.replace(SETTLED, total_s=first_cut_us * 1e-6)
+
+    found = ota.sizing_settling(Draft(), None)
+    print(f"model {model_us} us, first cut {first_cut_us} us: the sizing reads {found * 1e6:.3f} us")
+    assert found == pytest.approx(1.4e-6)
