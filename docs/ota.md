@@ -457,15 +457,15 @@ and 3.595 steps and comes back inside one step at 118 and 112 ns.
 
 The table gives the settling errors against ngspice before and after the
 model, as counts of the seven corners within 15 % and the worst error.  The
-errors before come from the settling study on the sizings of commit 6815ea2.
-The errors after come from the `make agree` run of this commit's CI, on the
-same sizings.
+times before are the first cut's (`Prediction.first_cut`), the prediction of
+commit 6815ea2, on the same sizings.  ngspice's times and the model's come
+from the `make agree` run of this commit's CI.
 
 | OTA | within 15 %, before | worst, before | within 15 %, after | worst, after |
 |---|---|---|---|---|
 | ota | 7 | -14.2 % at ss_hot | 7 | +3.2 % at fs_hot |
 | ota2 | 4 | +24.5 % at ff_hot | 7 | -12.3 % at tt |
-| fastest_clock | 2 | +25.8 % at ff_cold | 7 | +3.6 % at ff_cold |
+| fastest_clock | 2 | +25.9 % at ff_cold | 7 | +3.6 % at ff_cold |
 | large_caps | 1 | +32.9 % at tt | 7 | +5.1 % at tt |
 | low_noise | 5 | -18.3 % at ss_cold | 7 | -9.3 % at sf_cold |
 
