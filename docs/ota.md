@@ -487,6 +487,16 @@ and lands 4.3 % short of the 0.3 V/V run there.  The bench's ideal loop is
 not the cmfb that the integrator uses, and a model that copies it would
 predict the bench and not the circuit.
 
+At each OTA's own sense share, 0.92 to 0.96 V/V, the loop is stiffer, and
+the model misses more.  Run so with `--cm-gain`, 33 of the 35 times stay
+within 15 % of the model.  low_noise at sf_cold (`--cm-gain 0.9169`) settles
+in 1.488 us against the model's 1.106 us, and its output overshoots by 0.232
+steps against the model's 0.108.  The stiff loop's answer to the class-A
+stage's common-mode step reaches the differential output, and the model
+leaves that out.  The integ bench's cold corners, where the prediction reads
+up to 37 % short (docs/cds_integrator.md), show the same gap with the real
+cmfb.
+
 The nulling zero is no part of these errors.  It sits at 29 MHz and above,
 nearly thirty times the crossover or more.
 
