@@ -10,11 +10,11 @@ import numpy as np
 from scipy.integrate import solve_ivp
 from scipy.special import expit
 
-from . import loop
+from . import loop, measure
 from .loop import _not_negative, _positive
 
 ELEMENTARY_CHARGE = 1.602176634e-19
-# points of the first scan for the last exit from the band
+# points of the scan for the last exit from the band
 SCAN_POINTS = 20001
 # Solve to these tolerances, the absolute one in steps.  Ten times tighter
 # moves no agreement network's 0.1 % time by more than 0.03 ns.
@@ -201,6 +201,12 @@ def _solve(net: Network):
     return solution, nodes, system
 
 
+def _read(solution, nodes: dict, times: np.ndarray) -> tuple[np.ndarray, np.ndarray]:
+    """The differential output and the differential input at times."""
+    v = solution.sol(times)
+    return v[nodes["out_a"]] - v[nodes["out_b"]], v[nodes["in_a"]] - v[nodes["in_b"]]
+
+
 def waveform(net: Network, times) -> tuple[np.ndarray, np.ndarray, float]:
     """Error of the differential output from its value at end_s, over that
     value; the pair's drive gm1 vid / I_tail (beyond 1 it is past its linear
@@ -209,12 +215,9 @@ def waveform(net: Network, times) -> tuple[np.ndarray, np.ndarray, float]:
     if np.any(times < 0) or np.any(times > net.end_s) or not np.all(np.isfinite(times)):
         raise ValueError(f"large-signal settling: times outside 0 to {net.end_s:g} s")
     solution, nodes, _ = _solve(net)
-    v = solution.sol(times)
-    last = solution.sol(net.end_s)
-    final = last[nodes["out_a"]] - last[nodes["out_b"]]
-    difference = v[nodes["out_a"]] - v[nodes["out_b"]]
-    drive = net.gm1 * (v[nodes["in_a"]] - v[nodes["in_b"]]) / net.tail_a
-    return difference / final - 1.0, drive, final / net.step_v
+    difference, vid = _read(solution, nodes, times)
+    final = _read(solution, nodes, np.array([net.end_s]))[0][0]
+    return difference / final - 1.0, net.gm1 * vid / net.tail_a, final / net.step_v
 
 
 # Cache the solved networks, since the paths of one search share them.
@@ -224,39 +227,28 @@ def settling(net: Network) -> loop.Settling:
     value, the last instant the pair is past its linear range, and the
     input's kick."""
     solution, nodes, system = _solve(net)
-    out_a, out_b, in_a, in_b = nodes["out_a"], nodes["out_b"], nodes["in_a"], nodes["in_b"]
 
-    # Measure from the value at the end of the phase, as the agreement bench
-    # does.  The finite gain leaves the output short of the step.
+    # scan the output
     times = np.linspace(0.0, net.end_s, SCAN_POINTS)
-    v = solution.sol(times)
-    final = v[out_a][-1] - v[out_b][-1]
-
-    def error(t):
-        v = solution.sol(t)
-        return (v[out_a] - v[out_b]) / final - 1.0
-
-    # bisect the last exit
-    errors = (v[out_a] - v[out_b]) / final - 1.0
+    difference, vid = _read(solution, nodes, times)
+    errors = difference / difference[-1] - 1.0
     outside = np.nonzero(np.abs(errors) > net.accuracy)[0]
-    total = 0.0
     if outside.size and outside[-1] >= SCAN_POINTS - SCAN_POINTS // 20:
         # Give a draft still outside the band in the last twentieth an
         # infinite time, which every limit refuses.
         total = math.inf
-    elif outside.size:
-        low, high = times[outside[-1]], times[outside[-1] + 1]
-        for _ in range(50):
-            middle = 0.5 * (low + high)
-            if abs(error(middle)) > net.accuracy:
-                low = middle
-            else:
-                high = middle
-        total = high
+    else:
+        # Measure as the agreement bench does, from the output before the
+        # step to its value at the end of the phase, since the finite gain
+        # leaves it short of the step.  The output rests at zero just before
+        # the kick.
+        before = times[1] * 1e-6
+        total = measure.settling_time(np.concatenate(([-before], times)),
+                                      np.concatenate(([0.0], difference)),
+                                      -before, net.end_s, net.accuracy) - before
 
     # time the pair's slewing
-    drive = np.abs(net.gm1 * (v[in_a] - v[in_b]) / net.tail_a)
-    beyond = np.nonzero(drive > 1.0)[0]
+    beyond = np.nonzero(np.abs(net.gm1 * vid / net.tail_a) > 1.0)[0]
     slew = float(times[beyond[-1]]) if beyond.size else 0.0
-    kick = abs(system.start[in_a] - system.start[in_b])
+    kick = abs(system.start[nodes["in_a"]] - system.start[nodes["in_b"]])
     return loop.Settling(total, min(slew, total), total - min(slew, total), kick)
