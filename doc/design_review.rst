@@ -10,8 +10,10 @@ EM-4 in its section "Emulator mismatch (third round, on the changed plan)".
 R2-1 and R2-2 come from the second review of the plan, a reading of the plan
 and the specification with nothing simulated.  DI-1, DI-3 and DI-4 come from
 the notes' section "The drawn integrator (fourth round, on section 9 of the plan)".
+EX-1 comes from runs of the integrator with the extracted ota, cmfb, cfb_array
+and hold_caps inside.
 A cell that says "open:" names the row of signoff/pending that keeps the part
-not built yet.
+not built yet or the figure not met.
 
 .. list-table::
    :header-rows: 1
@@ -188,7 +190,8 @@ not built yet.
      - ``tests/test_ota.py::test_vicm_inside_the_window_at_every_corner``,
        ``tests/test_integrator.py::test_reset_is_gated_with_phase_one`` and
        bench integ, which holds the reset over two periods at every corner,
-       ss_cold among them, and prints the OTA input common mode.
+       ss_cold among them, from outputs at vcm, and prints the OTA input
+       common mode.
        ``tests/test_integrator_decks.py::test_input_common_mode_stays_inside_the_predicted_window``
        at tt.
    * - CM-3 No bench sees the common-mode loop
@@ -254,3 +257,9 @@ not built yet.
        The plates' routes in the top cell are not drawn yet.
      - ``tests/test_integrator.py::test_switch_array_mirrors_half_n_from_half_p``.
        open: ``fumarole:cell:cds_integrator``.
+   * - EX-1 The reset's charge moves vicm, and hold_caps' unequal parasitics
+       split the halves
+     - Serious
+     - Not fixed yet.
+       docs/cds_integrator.md states both cases as failing.
+     - open: ``integrator:spec:settling`` and ``integrator:spec:gain_spread``.

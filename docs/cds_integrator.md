@@ -45,8 +45,10 @@ the OTA's inn, since outp rises with inp.
   of order 1/A^2.
 - **Reset.** The outputs short to each other and CFB's free plates go to
   vicm, each path through a gate on rst in series with a gate on ph1.  The
-  reset therefore acts only in phase 1, never ties an output to an OTA
-  input, and leaves the OTA inputs at vicm, inside the pair's window.
+  reset therefore acts only in phase 1 and never ties an output to an OTA
+  input.  The charge that the free plates give up moves vicm, so the OTA
+  inputs can leave the reset well above vicm.  From outputs stuck at the
+  supply at ss_cold, the first packets after the release are not integrated.
 
 The cells inside are cfb_array (both CFBs and the emulator, docs/cfb_array.md),
 hold_caps (CH), ota (docs/ota.md) and cmfb (docs/cmfb.md).  hold_caps is the
@@ -69,7 +71,7 @@ nfet and 0.35 um for the pfet, and one W serves both devices of a gate.
 | hold | hold_p, hold_n | ph1 | CFB's free plate to the OTA input | 3.91 | its pole with CH stays 10 times above the phase-1 loop's crossover, at ss_cold |
 | integrate | integrate_p, integrate_n | ph2e | CFB's free plate to X | 2.31 | its pole with X stays 10 times above the phase-2 loop's crossover, at ss_cold |
 | drive | one a plate and phase | ph1l, ph2l | each plate to its level | 0.57 | a 150 fF plate settles to 0.1 % in 5 % of a phase, at ss_cold |
-| reset | reset_out, reset_p, reset_n and their ph1 gates | rst, ph1 | outputs together, free plates to vicm | 0.42 | the least width; it only starts the integrator |
+| reset | reset_out, reset_p, reset_n and their ph1 gates | rst, ph1 | outputs together, free plates to vicm | 0.42 | the least width; it starts the integrator |
 
 The early copy of phase 1 opens X first, so the charge that the plates put
 on X in phase 2 is sealed against vicm before anything else moves.  The
@@ -196,10 +198,8 @@ the engine's input window of the OTA's pair (build/sizing/ota.txt).
 
 Every binding row of the integrator and the own row vocm_err are met on the
 schematic at every corner.  They stay open in signoff/pending until the
-integrator is drawn and judged after extraction.  Each run begins with the
-reset held over two periods, so the reset case at ss_cold is the ss_cold
-run: the staircase after the release reaches full scale and settles there,
-and the OTA input common mode keeps 75 mV from the window's upper edge.
+integrator is drawn and judged after extraction.  The benches start with the
+outputs at vcm, so they cover no reset from another state.
 
 Against the later of the two edges, the engine's settling prediction is
 within 12 % of the bench at tt, ss_hot, ff_cold and fs_hot.  It reads 37 %
@@ -226,9 +226,11 @@ spread are these.
 `fumarole size integrator` predicts a half's sigma of 0.0245 % at the
 combined set and a worse-half 3 sigma of 0.094 % (build/sizing/ota.txt).
 The bench's halves agree within 30 %.  Its mean of -0.07 % is the
-schematic's own error, finite gain and the switches' charge among it.  The
-ngspice set's larger term, 0.406 % a unit, is never sampled by signoff
-(signoff/pending, `fumarole:check:gain_spread_ngspice_set`).
+schematic's own error, finite gain and the switches' charge among it.  With
+the extracted hold_caps the halves move apart, and half p driven alone fails
+the row (signoff/pending).  The ngspice set's larger term, 0.406 % a unit, is
+never sampled by signoff (signoff/pending,
+`fumarole:check:gain_spread_ngspice_set`).
 
 ### Offset
 
