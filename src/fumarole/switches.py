@@ -510,9 +510,8 @@ def size(folder: str | Path = "build/devices", root: Path = ROOT) -> Sizing:
         f"drive at W = {found['drive']:g} um: the least that settles a {PLATE_F * 1e15:g} fF "
         f"plate to {SETTLE_ACCURACY * 100:g} % in {SETTLE_SHARE * 100:g} % of the phase",
         f"reset at the least W = {MIN_W:g} um: it acts only in the first two periods and "
-        f"starts the integrator, so it needs no accuracy; its gates "
-        f"sit on the outputs and CFB's free plates, where the narrowest adds the least junction "
-        f"capacitance and leakage",
+        "starts the integrator, so it needs no accuracy; its gates sit on the outputs and "
+        "CFB's free plates, where the narrowest adds the least junction capacitance and leakage",
     )
     sizing.description = draft(found, notes)
     sizing.requirements = [
